@@ -1,0 +1,74 @@
+* Clutchbuffer power-down and standby: supply current and output leakage near each rail
+.include spice/clutchbuffer.spice
+
+* One copy of the buffer per case, so that one transient serves them all.
+* Every copy starts active, then PD rises (or EN falls for standby) at 5 us.
+* The 10 kohm load returns to 0.1 V or VDD-0.1 V, so a high-Z OUT rests near a rail.
+.subckt case supply pd en return
+xdut in out out en pd supply 0 clutchbuffer
+vin src 0 {vdd/2}
+rin src in 1k
+cload out 0 5p
+rload out return 10k
+.ends
+
+.param t_mode=5u
+vlow low 0 0.1
+vhigh high 0 {vdd-0.1}
+ven_on en_on_src 0 pwl(0 0 1u {vdd})
+ren_on en_on_src en_on 1k
+ven_off en_off_src 0 pwl(0 0 1u {vdd} {t_mode} {vdd} {t_mode+5n} 0)
+ren_off en_off_src en_off 1k
+vpd_on pd_on_src 0 pwl(0 0 {t_mode} 0 {t_mode+5n} {vdd})
+rpd_on pd_on_src pd_on 1k
+vpd_off pd_off_src 0 0
+rpd_off pd_off_src pd_off 1k
+
+* power-down with EN high and low
+vdd1 s1 0 pwl(0 0 1u {vdd})
+vload1 r1 low 0
+x1 s1 pd_on en_on r1 case
+vdd2 s2 0 pwl(0 0 1u {vdd})
+vload2 r2 high 0
+x2 s2 pd_on en_on r2 case
+vdd3 s3 0 pwl(0 0 1u {vdd})
+vload3 r3 low 0
+x3 s3 pd_on en_off r3 case
+vdd4 s4 0 pwl(0 0 1u {vdd})
+vload4 r4 high 0
+x4 s4 pd_on en_off r4 case
+
+* standby, output leakage only
+vdd5 s5 0 pwl(0 0 1u {vdd})
+vload5 r5 low 0
+x5 s5 pd_off en_off r5 case
+vdd6 s6 0 pwl(0 0 1u {vdd})
+vload6 r6 high 0
+x6 s6 pd_off en_off r6 case
+
+.save i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vdd5) i(vdd6)
+.save i(vload1) i(vload2) i(vload3) i(vload4) i(vload5) i(vload6)
+.save v(x1.out) v(x2.out) v(x5.out) v(x6.out)
+
+.control
+set num_threads=1
+tran 10n 40u
+let ivdd_ua = 0
+let iout_ua = 0
+foreach k 1 2 3 4 5 6
+  meas tran isupply avg i(vdd$k) from=35u to=40u
+  meas tran iload avg i(vload$k) from=35u to=40u
+  let supply_ua = -isupply * 1e6
+  let load_ua = abs(iload) * 1e6
+  echo "case $k: supply $&supply_ua uA, into OUT $&load_ua uA"
+  if $k <= 4 & supply_ua > ivdd_ua
+    let ivdd_ua = supply_ua
+  end
+  if load_ua > iout_ua
+    let iout_ua = load_ua
+  end
+end
+echo "ivdd_ua = $&ivdd_ua"
+echo "iout_ua = $&iout_ua"
+.endc
+.end
