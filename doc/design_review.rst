@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation only, and a
+second reading of the plan followed later. Every finding below held for the plan as it
+stood, and the plan was changed. No limit was eased. The last column says which bench or
+run covers each finding today and which are not covered yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain follower shift dV = Vsg_f + (k R_S / R_R) I_R R_R keeps Vsg_f as a free term,
+       so a ratio fitted at tt leaves a dead zone of 0.3 to 0.4 V at ss_cold and 0.3 V of
+       extra overlap at ff_hot.
+     - high
+     - A diode-connected copy of the follower sits in the replica stack, so
+       I_R R_R = X - Vsg_f, and k R_S = R_R gives dV = X.
+     - gm bench at every corner in CI, and the planted R_S slip (k R_S about 0.72 R_R),
+       which the gm row at tt must catch. The ratio sweep at 3.0 V and 3.6 V belongs to the
+       design note (not written yet).
+   * - R2
+     - With the n diode stacked high above the substrate, body effect made the replica
+       under-read X by 0.19 V (ss_cold) to 0.38 V (ff_hot).
+     - high
+     - Each replica diode sits on its own tail device at its original's current density.
+     - gm bench at ss_cold and ff_hot (run in CI).
+   * - R3
+     - R_S with the p-pair gate forms a pole near 17 to 21 MHz in the p path, the only path
+       near VSS, which takes the phase margin at Vcm = 0.1 V below 55 deg.
+     - high
+     - The shifter pole is kept above 5 x GBW at every corner by the follower current and
+       R_S.
+     - loop bench, Vcm = 0.1 V included, every corner.
+   * - R4
+     - An output device sized for quiescent gm is in triode at 0.1 V from a rail under the
+       170 uA load, so the output stage gain falls below 1 and GBW collapses there.
+     - high
+     - Output devices are sized for weak inversion at the full load at 0.1 V with a stage
+       gain of at least 10, and compensation is cascoded Miller.
+     - loop bench at both ends of the range, follower bench ends.
+   * - R5
+     - Wake-up items were typical figures. At ss_cold the PD-edge sum reaches 1.85 to
+       2.2 us.
+     - high
+     - Every wake-up item is budgeted at ss_cold, with a start-up boost and slew of at
+       least 5 V/us.
+     - wakeup bench from the PD edge and the EN edge, inputs at 0.1 V and VDD-0.1 V, every
+       corner.
+   * - R6
+     - The start-up branch keeps drawing VDD/R_st after start, and an injector parked at
+       0 V loses about 0.44 us at the enabling edge.
+     - medium
+     - The branch current is budgeted, opened in power-down, and its injector is held
+       ready.
+     - startup, powerdown and wakeup benches.
+   * - R7
+     - With the load returned to VDD/2, the leakage case with OUT near a rail was never
+       measured.
+     - medium
+     - The powerdown bench returns the 10 kohm to 0.1 V and to VDD-0.1 V.
+     - powerdown bench.
+   * - R8
+     - 3.3 V control levels on a 3.6 V supply leave the input inverter's PMOS partly on
+       (0.1 to 1.2 uA per pin at ff_hot).
+     - medium
+     - EN and PD are CMOS levels on the buffer's own supply, and the benches drive them
+       from VDD.
+     - powerdown bench.
+   * - R9
+     - The follower cannot reach 0 V or VDD under the 10 kohm load, so an error taken at
+       the rails would fail outside the specified range.
+     - medium
+     - error_mv is taken over 0.1 V to VDD-0.1 V, and the rail points are a separate
+       sweep for phase reversal.
+     - follower bench.
+   * - R10
+     - Kind models runs no DRC, LVS or extraction, so the drawn core cannot be signed off
+       in the models configuration.
+     - medium
+     - A second configuration of kind analog for the input core, with its own limits,
+       once the core is drawn.
+     - not covered yet (the core is not drawn, and the item is on the pending list).
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five more cases, again by
+reading only. Each held for the plan as it then stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the replica fed from its own stack, I_R grows about 2.3 times from 3.0 V to
+       3.6 V at ss -40 C while the tails stay fixed, so the replica diodes leave the pairs'
+       current density and the shift follows only part of X. The schematic showed 32.3 %
+       and 37.6 % gm deviation at ss 3.0 V and ff 3.6 V.
+     - high
+     - The replica pair and its tails run at fixed, scaled currents, and a buffer puts the
+       voltage between the replica diodes onto R_R and the follower copy (10.9 % and
+       10.5 % at the same points).
+     - gm bench at every corner in CI. The 3.0 V and 3.6 V sweep at each process belongs
+       to the design note (not written yet).
+   * - S2
+     - A buffer that never wakes passes the wake-up row, because the load holds OUT at
+       VDD/2 and the last sample of the waveform is taken as final.
+     - high
+     - The final value is taken from an always-enabled copy at the same input and corner,
+       and the bench fails unless that value is within 10 mV of IN and OUT enters and stays
+       within 1 mV of it.
+     - wakeup bench, every corner.
+   * - S3
+     - No row showed that OUT is high impedance when off. A missing GN clamp would sink
+       about 350 uA from the load source while the supply current row passes.
+     - high
+     - The powerdown bench also measures the current into OUT with the load returned near
+       each rail, in power-down and in standby, against the project's own
+       output_off_leakage row (1 uA).
+     - powerdown bench, every corner.
+   * - S4
+     - The one-time crossings left out ff at 125 C and 3.0 V, ss_cold with bcs passives and
+       ff_hot with wcs passives. At ss -40 C with bcs resistors the replica stack has the
+       least room for R_R, and the shifter current can collapse there.
+     - medium
+     - The follower, gm, startup, wakeup, loop and offset benches run once at those three
+       crossings and at ss hot and ff cold, each at 3.0 V and 3.6 V (``make crossings``).
+     - covered by ``make crossings`` for those six benches, results in doc/crossings.md.
+       Every row that applies there is met but offset_low at ff, 125 C, 3.0 V (listed as
+       crossing_offset_ff_hot_low on the pending list). The powerdown and supply benches
+       do not run at the crossings.
+   * - S5
+     - The pin table allowed SENSE at the far end of an ADC's series resistor. With 1 kohm
+       and 5 pF there the output pole halves and the phase margin falls to about 47 deg.
+     - medium
+     - SENSE must be tied directly to OUT, as the README's pin table says. Every bench ties
+       it so.
+     - loop bench, with SENSE tied to OUT.

@@ -1,0 +1,140 @@
+# Clutchbuffer
+
+Clutchbuffer is a rail-to-rail input and output unity-gain buffer for the sampling input
+of an SAR ADC on IHP SG13G2. It runs from one supply of 3.0 V to 3.6 V, from -40 C to
+125 C, and every device is sg13_hv. The chip powers it only around each conversion, so it
+wakes from power-down or standby in under 2 us and draws under 1 uA when powered down.
+
+Its input stage keeps gm flat from rail to rail, so the follower's bandwidth and phase
+margin do not move with the common mode. A complementary pair is used, and the p-pair's
+gates are shifted up by two PMOS source followers with rppd resistors (R_S). The shift must
+track X = VDD - Vgs_n - Vsg_p - Vds_tail,n - Vds_tail,p, and a replica stack (tail, p
+diode, R_R, follower copy, n diode, tail) sets the follower current so that k R_S = R_R
+gives a shift of exactly X. The replica pair runs at fixed, scaled tail currents and a
+buffer puts the voltage left between its diodes onto R_R, so only R_R and the follower
+copy carry the supply-dependent current. The technique follows "Constant-gm Rail-to-Rail
+CMOS Op-Amp Input Stage with Overlapped Transition Regions" (IEEE Journal of Solid-State
+Circuits), section II for the overlap of the transition regions and section III for the dc
+level shifters. Setting the shift current from replicas of the pair devices is the idea of
+"Bipolar rail-to-rail constant-gm input stage for low voltage applications" (Electronics
+Letters), carried over to MOS devices.
+
+## Block diagram
+
+```
+            EN  PD
+             |  |
+        +----v--v----+   ACTIVE, REF_ON
+        |  control   |-----------------------------+------------------+
+        +------------+                             |                  |
+              | REF_ON                             |                  |
+        +-----v------+  IBN/IBP_CORE  +------------v---+  DN_P DN_M   +------------+  GP GN  +--------------+
+        | reference  |--------------->|   input_core   |------------->|  summing   |-------->| output_stage |--> OUT
+        | (beta mult,|  IBN/IBP_SUM   | n-pair, p-pair,|  DP_P DP_M   | folded     |         | class AB,    |
+        |  rppd R_B) |--------------->| shifters, R_S, |              | cascode    |         | MP/MN, Cc to |
+        |            |  IB_AB ------->| replica, R_R   |              |            |         | DN_P, DP_P   |
+        +------------+    (to output) +--^--------^----+              +------------+         +------+-------+
+                                         |        |                                                 |
+                                         IN     SENSE <---------------- tied to OUT ---------------+
+```
+
+The five blocks are xschem schematics in xschem/ (typed out from the device tables in
+xschem/tables/ by xschem/generate.py), and the top level spice/clutchbuffer.spice is
+written by hand with the estimated wire loads between the blocks.
+
+## Pins and modes
+
+| pin | direction | function |
+|---|---|---|
+| IN | input | non-inverting input |
+| SENSE | input | inverting input, which must be tied directly to OUT |
+| OUT | output | follower output, high impedance unless active |
+| EN | input | enable, CMOS level on VDD, active high |
+| PD | input | power-down, CMOS level on VDD, active high, overrides EN |
+| VDD, VSS | supply | 3.0 V to 3.6 V |
+
+| PD | EN | mode | OUT |
+|---|---|---|---|
+| 1 | x | power-down, every branch and resistor path cut | high impedance |
+| 0 | 0 | standby, only the reference runs | high impedance |
+| 0 | 1 | active | drives |
+
+SENSE must be tied directly to OUT. A series resistor between OUT and SENSE (for example
+at the far end of an ADC's input resistor) adds to 1/gm_out inside the loop and moves the
+output pole down, and no bench covers that connection. With 1 kohm and 5 pF the phase
+margin would fall below the 55 deg of the specification.
+
+## Results
+
+Every figure below comes from the schematic (all five cells as transistors) in ngspice,
+made by CI's `signoff run signoff/clutchbuffer.toml` (the test command) on the netlists
+built from source, each bench at every corner its row names. Corners are those of the specification: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
+-40 C, wcs passives), ff_hot (ff, 3.6 V, 125 C, bcs passives), sf and fs (3.3 V, 27 C).
+The gm and gain-bandwidth rows are specified on the extracted core, which is not drawn
+yet, so their figures here are schematic only.
+
+| row | figure | limit | value at the worst corner | corner | view | run |
+|---|---|---|---|---|---|---|
+| follower_error_tt | follower error | at most 5 mV at tt | 0.19 mV, met | tt | schematic | follower bench |
+| follower_error | follower error | at most 10 mV | 0.79 mV, met | ff_hot | schematic | follower bench |
+| gm_deviation | input gm deviation, 0 V to VDD | at most 20 % | 10.85 %, met | ss_cold | schematic | gm bench |
+| gm_deviation_tt | input gm deviation at tt | at most 15 % | 6.87 %, met | tt | schematic | gm bench |
+| gm_deviation_stretch | input gm deviation at tt (stretch) | at most 10 % | 6.87 %, met | tt | schematic | gm bench |
+| phase_margin | follower loop phase margin | at least 55 deg | 61.3 deg, met | ff_hot | schematic | loop bench |
+| gain_bandwidth | loop gain-bandwidth | at least 4 MHz | 5.35 MHz, met | ss_cold | schematic | loop bench |
+| wake_up | settling to 1 mV after EN or PD | at most 2 us | 0.85 us, met | ss_cold | schematic | wakeup bench |
+| supply_current | enabled quiescent current | at most 400 uA at tt | 344 uA, met | tt | schematic | supply bench |
+| power_down_current | supply current in power-down | at most 1 uA | 0.17 uA, met | ff_hot | schematic | powerdown bench |
+| output_off_leakage (own row) | current into OUT, power-down and standby | at most 1 uA | 0.14 uA, met | ff_hot | schematic | powerdown bench |
+| reference_start_up | reference current after a slow supply ramp | at least 1 uA | 7.5 uA, met | ss_cold | schematic | startup bench |
+| offset_low | offset at 0.1 V, mean and 3 sigma, 100 seeds, at tt | within 10 mV | -8.36 mV, met | tt | schematic | offset bench |
+| offset_mid | offset at VDD/2, at tt | within 10 mV | -6.10 mV, met | tt | schematic | offset bench |
+| offset_high | offset at VDD-0.1 V, at tt | within 10 mV | -5.80 mV, met | tt | schematic | offset bench |
+| model_ugf_agreement | model against transistors, UGF | at most 10 % | not built | - | model | - |
+| follower_thd | THD at 10 kHz, 2.8 Vpp (stretch) | at most -70 dB at tt | not built | - | model | - |
+
+The offset rows are specified at typical with mismatch, and CI runs them at tt. Run
+beyond that at ff_hot (`make sim BENCH=offset CORNER=ff_hot`, schematic), they read
+-9.77, +6.22 and -5.82 mV.
+
+At the corner crossings that CI does not run (`make crossings`, results in
+doc/crossings.md) six benches ran on the schematic, and every row that applies there is
+met but one: offset_low at ff, 125 C, 3.0 V reads +12.45 mV. It is listed open in
+signoff/pending.
+
+Rows that are not met, and parts that are not built yet, are listed in signoff/pending
+with their reasons. Design failures and the attempts at missed limits are in
+doc/failures.md, and the review findings with what covers each are in
+doc/design_review.rst.
+
+## Running
+
+The tools are ngspice, xschem, Python 3 with pytest, and `signoff`, the project's
+sign-off command, which must be installed. The PDK is read from PDK_ROOT (default
+/opt/pdk).
+
+| command | what it does |
+|---|---|
+| `make follower` | netlists the cells and runs the follower, the main job, at tt |
+| `make check` | the test command: pytest tests, the open items, and `signoff run signoff/clutchbuffer.toml` whole |
+| `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner |
+
+Two planted circuit faults in tests/faults/ are deliberate test bugs: one cuts the
+reference's start-up branch, and one shortens R_S so that k R_S no longer equals R_R.
+`signoff run` applies each to a copy, and each must fail its row (reference_start_up and
+gm_deviation_tt).
+
+.ci/run installs what CI needs and calls `make check`. Only the last line of
+`signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item
+is on the pending list, which is the state of this first cut.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf cells, their device tables and the generator |
+| spice/ | hand-written top level |
+| benches/ | ngspice testbenches and the gm extraction script |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review table and design failures |

@@ -1,0 +1,123 @@
+# Design failures and attempts
+
+Each entry gives what failed, its cause and the fix, with the run that showed it. Attempts
+at a missed limit are numbered per limit, because three recorded attempts decide whether
+a row may stay open at a release.
+
+
+All figures below come from the schematic (`signoff sim signoff/clutchbuffer.toml BENCH --corner C`, with the bench and corner named in each entry).
+
+## Reference
+
+**The first beta-multiplier started without help.** The first sizing came up at every
+corner with its start-up branch removed, so the planted cut-branch fault could not be
+caught. Longer channels in the core mirror did not change that. The cause was leakage and
+the diode's charge at the supply ramp pushing the core out of its zero state. A 0.6 pF
+cap_cmim on each of PGATE and NGATE holds the zero state through the ramp, and the branch
+is then what starts the core (startup bench, every corner).
+
+**The faulty copy still starts late at ff_hot.** With the branch cut, the ff_hot copy
+leaves its zero state by leakage after about 150 to 300 us. The startup bench judges the
+current within its own window, so the fault is caught there, but a longer window would
+miss it. This is a property of the corner and not a fix.
+
+**Start-up overshoot.** The reference current overshoots by about 46 % at tt during the
+supply ramp before it settles at 10.0 uA. It is inside the wake-up budget, and no fix was
+made.
+
+**Bias outputs exceed the distribution budget.** Five outputs of 10 uA each make 50 uA
+against the 20 uA bias-distribution budget of the architecture. The total active current
+is 330.5 uA at tt (supply bench), inside the 400 uA row, so the budget line is left over
+and the sizes stand.
+
+## Input core
+
+**The plain replica stack did not track supply.** With the replica fed straight from its
+own stack, gm deviation was 32.3 % at ss 3.0 V and 37.6 % at ff 3.6 V. The replica now runs
+at a fixed current with a five-transistor buffer onto R_R, which gave 10.9 % and 10.5 % at
+the same points (gm bench). Earlier tries are kept here because they failed: ratio 1 at
+half the tail current (28.3 %), a ratio of 1.136 that only worked at one supply, and a
+current source that left saturation at ff_hot 3.6 V (19.3 %).
+
+**Shifter pole below its budget.** The shifter's -3 dB point is 20 to 31 MHz, under the
+5 x GBW budget of 40 MHz, with 9.7 to 11.8 deg of lag at 8 MHz. R_S and the p-pair area
+were held for offset. The phase margin row is met at every corner where the loop bench
+ran (see the results table), so the budget line is left over.
+
+**Shifter settling.** The shifter settles in 0.41 to 0.45 us against its 0.3 us
+wake-up budget. The wake-up row (2 us) is met, so the budget line is left over.
+
+## Summing stage and output stage
+
+**Output-stage gain at 0.1 V from a rail.** A stage gain of at least 10 under 170 uA at
+0.1 V from either rail was not reached at ff_hot. The best NMOS sizing gave 4.8 to 9.6 and
+the PMOS 7.7. The chosen MN 320u/0.45u gives a gain of 3.2 at ff_hot and MP 960u/0.4u about
+3.7. The follower error rows are met (follower bench), so the item is listed open rather
+than as a limit.
+
+**DC gain under the architecture's targets.** At ff_hot the DC gain is 67.2 dB mid-rail
+and 38.6 and 53.8 dB at 0.1 V from the rails, against 80 and 60 dB targets. MPC2 goes into
+triode because GP sits close to VDD at ff_hot. An early follower error of 8.9 mV at ff_hot
+was fixed to 1.5 mV by holding the fold drop at about 0.2 V (MPCB).
+
+**GBW at ss_cold.** With Cc = 3 pF, GBW at ss_cold was 4.50 MHz, too close to the 4 MHz
+row. Cc was reduced to 2.4 pF, which gave 5.49 MHz (loop bench, ss_cold).
+
+## Attempts at offset_low
+
+The offset rows take the mean plus and minus 3 sigma of 100 fixed-seed mismatch samples
+(offset bench, tt). The fold mirror MN1/MN2 dominated, because at 0.1 V the p-pair drains
+add to its current and its mismatch current is referred to the input through the pair gm.
+In strong inversion the mirror's share falls as 1/L at a fixed W/L, and the fold nodes
+cannot rise much above 0.3 V because GN sits at only 0.6 V.
+
+| attempt | change | offset_low | offset_mid | offset_high | other figures (tt) |
+|---|---|---|---|---|---|
+| 0 | MN1/MN2 60u/1u, MP1/MP2 140u/2u | -18.06 mV, missed | 12.68 mV, missed | 10.98 mV, missed | PM 78.8 deg, GBW 6.19 MHz |
+| 1 | MN1/MN2 80u/4u | -10.62 mV, missed | -6.93 mV | -6.82 mV | PM 67.8 deg, follower error 1.11 mV |
+| 2 | MN1/MN2 100u/5u | -10.09 mV, missed | -6.68 mV | -6.53 mV | PM 61.2 deg, GBW 5.62 MHz |
+| 3 | attempt 2 and MP1/MP2 280u/4u | -8.75 mV, met | -6.01 mV | -5.69 mV | PM 61.3 deg, GBW 5.69 MHz, wake-up 0.69 us |
+| 4 | MN1/MN2 160u/4u, MP1/MP2 280u/4u | -8.36 mV | -6.10 mV | -5.80 mV | PM 63.7 deg, GBW 6.04 MHz |
+
+Attempt 3 met the three rows at tt and ss_cold, but at ff_hot offset_low was -14.47 mV
+(mean -5.1 mV, sigma 3.11 mV). The follower bench at ff_hot showed why, with an error of
+5.99 mV between 0.1 V and 0.55 V. At the low end the p-pair adds its current to MN1/MN2,
+and at W/L 20 their overdrive reached the 0.25 V left across them, so they sat at the edge
+of triode and the low-end gain fell. Attempt 4 raises W/L to 40 at L = 4 um, which keeps
+most of the offset gain and moves the mirror pole up again. At ff_hot it gives -9.77 mV
+for offset_low (sigma 3.17 mV), met with little room, and phase margins of 63.7 deg
+(ss_cold) and 61.3 deg (ff_hot). Attempt 4 stands.
+
+## Offset at ff, 125 C, 3.0 V
+
+This is a crossing corner that CI does not run (`make crossings`, doc/crossings.md). There
+offset_low was +12.45 mV against the 10 mV row (offset bench, mean +2.8 mV, sigma 3.22 mV).
+The follower bench at the same corner shows the cause: a systematic error of +2.83 mV at
+0.1 V that falls to 0.16 mV at 1.5 V. When the output sinks near VSS, MP sits at its
+minimum class-AB current in weak inversion with VDD - GP of only 0.29 V. The PMOS side of
+the fold (MP1/MP2 under MPC1/MPC2) needs about 0.46 V, so both MPC devices run in triode
+(Vds 0.10 V, Vdsat 0.23 V) and the gain at GN falls.
+
+Three tries on the follower bench did not mend it. The sizes of attempt 4 stand.
+
+| try | change | ff 125 C 3.0 V, error at 0.1 V | ff_hot (3.6 V), largest error | note |
+|---|---|---|---|---|
+| A | MPAB 16u/0.4u and MPAD2 20u/0.4u (twice the width) | -0.31 mV | 2.17 mV, was 0.79 mV | moves the miss to ff_hot |
+| B | MPCB 7u or 14u, was 3.5u (VCP nearer VDD) | 1.56 or 0.43 mV | not run | MP1/MP2 fall into triode; mid-rail error 0.46 or 2.61 mV, Iq 451 or 515 uA at that corner |
+| C | MP 1440u/0.6u or 1920u/0.8u (less DIBL, same W/L) | 2.51 or 2.43 mV | not run | GP does not move: the class-AB loop sets VDD - GP through MPAD1, MPAD2 and MPAB, and only MP's current falls |
+
+A one-off mismatch split at that corner, not kept in the project, shows how the low gain
+spreads. It ran the offset deck on the schematic with seeds 1 to 30 and mm_ok=0 on every
+device outside one group: sigma at 0.1 V is 1.43 mV from the
+class-AB bias stacks, 1.19 mV from the shifter current sources MSP/MSM, 1.15 mV from
+MN1/MN2, 0.91 mV from the p-pair, 0.54 mV from the shifter followers, 0.51 mV from R_S and
+0.48 mV from the class-AB pair, against 2.89 mV with every device. The bias stacks count
+only because the gain at GN is low there.
+
+The mend that remains is a PMOS fold that fits in 0.3 V. Lower-Vdsat MP1/MP2 in weak
+inversion would need W/L near 700, and their mismatch would then be referred to the input
+about 8.6 times at the high end, where offset_high is set. A minimum MP current set much
+higher in the class-AB loop raises VDD - GP only by about 45 mV per decade of current in
+weak inversion. It stays open in signoff/pending
+as crossing_offset_ff_hot_low. The same effect leaves offset_low at ff_hot (3.6 V)
+at -9.77 mV, met with little room.
