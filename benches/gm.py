@@ -61,6 +61,9 @@ def main():
         supply = os.environ.get("SIGNOFF_VDD")
         if supply:
             check_span(curve, float(supply))
+        else:
+            print("gm.py: SIGNOFF_VDD is not set, so the sweep's span was not checked",
+                  file=sys.stderr)
         deviation, mean = flatness(curve)
     except (CurveError, ValueError) as error:
         print(f"gm.py: {error}", file=sys.stderr)
