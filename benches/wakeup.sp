@@ -78,7 +78,7 @@ foreach case xen_low.out xpd_low.out xen_high.out xpd_high.out
     echo "wakeup: $case is still outside 1 mV of the final value at the end"
     let woke = 0
   else
-    meas tran leave when deviation=1m cross=last
+    meas tran leave when deviation=$&band cross=last
     let settle = (leave - t_edge) * 1e6
     echo "$case: settled $&settle us after the edge"
     if settle > worst
