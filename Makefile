@@ -4,12 +4,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 CELLS := control reference input_core summing output_stage
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlist test follower signoff sim crossings check clean
+.PHONY: all schematics netlist gds test follower signoff sim crossings check clean
 
 all: netlist
 
@@ -27,6 +28,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+gds: build/gds/input_core.gds
+
+# Magic leaves EXTBlock out of the rppd it writes, so extblock.py adds it
+build/gds/input_core.gds: layout/input_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_core.tcl \
+	  < /dev/null > $(@D)/input_core.log 2>&1 || { tail -20 $(@D)/input_core.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/input_core.log; echo "magic wrote no $@"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# the layout picture in doc/, drawn from the GDS
+doc/input_core_layout.png: build/gds/input_core.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

@@ -75,22 +75,32 @@ proc place_cell {cell x y} {
     getcell $cell child 0 0 parent [g $x]um [g $y]um
 }
 
-# channels of metal3 tracks, one per net, joined by metal4 trunks at the right
+# channels of metal3 tracks, one per net, joined by metal4 trunks at the left
 
 set track_pitch 0.8
 set device_gap 0.6
 array set net_tracks {}
-set channel_spans {}
+array set track_reach {}
+
+# The shifter nodes carry the p-pair's drive above the follower pole, so their tracks
+# sit at the channel edges next to their own follower net, away from each other.
+set track_rank [dict create SHIFT_P 0 FOLLOW_P 1 FOLLOW_M 8 SHIFT_M 9]
+
+proc rank {net} {
+    global track_rank
+    return [expr {[dict exists $track_rank $net] ? [dict get $track_rank $net] : 5}]
+}
 
 # Records the tracks of one channel, top track at y_top, and returns net -> y
-proc channel {nets y_top x_left} {
-    global track_pitch net_tracks channel_spans
+proc channel {nets y_top} {
+    global track_pitch net_tracks
+    set ordered [lsort -command {apply {{a b} {expr {[rank $a] - [rank $b]}}}} $nets]
     set lanes [dict create]
     set index 0
-    foreach net $nets {
-        set y [expr {$y_top - $index * $track_pitch}]
+    foreach net $ordered {
+        set y [g [expr {$y_top - $index * $track_pitch}]]
         dict set lanes $net $y
-        lappend net_tracks($net) [list $y $x_left]
+        lappend net_tracks($net) $y
         incr index
     }
     return $lanes
@@ -101,6 +111,15 @@ proc channel_height {nets} {
     return [expr {[llength $nets] * $track_pitch}]
 }
 
+# a track runs from its trunk to its last via
+proc reach {x track_y} {
+    global track_reach
+    set key [g $track_y]
+    if {![info exists track_reach($key)] || $track_reach($key) < $x + 0.3} {
+        set track_reach($key) [expr {$x + 0.3}]
+    }
+}
+
 # metal2 stub from a terminal at (x, y) to its track, via2 on the track
 proc stub {x y track_y} {
     if {$track_y < $y} {
@@ -109,6 +128,7 @@ proc stub {x y track_y} {
         vwire metal2 0.2 $x $y [expr {$track_y + 0.15}]
     }
     square via2 $x $track_y 0.2
+    reach $x $track_y
 }
 
 # unique nets of a list, first seen first
@@ -200,13 +220,13 @@ proc stack_rows {x0 y_top rows {extra_gate {}} {extra_strip {}}} {
         set gate_nets [nets_of $gate_nets]
         set strip_nets [nets_of $strip_nets]
 
-        set gate_lanes [channel $gate_nets [expr {$y - 0.4}] [expr {$x0 - 1.5}]]
+        set gate_lanes [channel $gate_nets [expr {$y - 0.4}]]
         set y [expr {$y - [channel_height $gate_nets] - 0.4}]
         set centre [expr {$y - $tallest / 2.0 - 0.3}]
         lassign [place_row $x0 $centre $slots] gate_ends strip_ends
         wire_ends $gate_ends $gate_lanes
         set y [expr {$centre - $tallest / 2.0 - 0.6}]
-        set strip_lanes [channel $strip_nets [expr {$y - 0.4}] [expr {$x0 - 1.5}]]
+        set strip_lanes [channel $strip_nets [expr {$y - 0.4}]]
         wire_ends $strip_ends $strip_lanes
         set y [expr {$y - [channel_height $strip_nets] - 0.4}]
         lappend channel_lanes [list $gate_lanes $strip_lanes]
@@ -353,13 +373,14 @@ set y 0.0
 set channel_lanes {}
 set rights {}
 
-# bypass capacitors, top plate on the shifter node
+# Bypass capacitors, top plate on the shifter node. Their terminals drop on Metal4
+# across the resistor array onto its channel.
 box 0um 0um 0um 0um
 magic::gencell sg13g2::cap_cmim scratch w 30 l 30 doports 0
 select cell scratch
 set cap_cell [instance list celldef scratch]
 delete
-set cap_ends {}
+set cap_drops {}
 foreach {centre_x top bottom} {15.6 SHIFT_P FOLLOW_P 50.6 SHIFT_M FOLLOW_M} {
     set centre_y [expr {$y - 15.6}]
     place_cell $cap_cell $centre_x $centre_y
@@ -368,8 +389,9 @@ foreach {centre_x top bottom} {15.6 SHIFT_P FOLLOW_P 50.6 SHIFT_M FOLLOW_M} {
     # bottom plate through a Metal5 tab
     set x [expr {$centre_x - 6}]
     rect metal5 [expr {$x - 0.5}] [expr {$centre_y - 15.0}] [expr {$x + 0.5}] $tab_y
-    stack25 $x $tab_y
-    lappend cap_ends [list $x $tab_y $bottom]
+    square metal5 $x $tab_y 0.6
+    square via4 $x $tab_y 0.3
+    lappend cap_drops [list $x $tab_y $bottom]
 
     # top plate through a TopMetal1 tab and TopVia1
     set x [expr {$centre_x + 6}]
@@ -377,16 +399,11 @@ foreach {centre_x top bottom} {15.6 SHIFT_P FOLLOW_P 50.6 SHIFT_M FOLLOW_M} {
     rect metal6 [expr {$x - 1.0}] [expr {$centre_y - 14.0}] [expr {$x + 1.0}] [expr {$via_y - 1.0}]
     square metal5 $x $via_y 1.4
     square via5 $x $via_y 1.0
-    stack25 $x [expr {$via_y - 1.6}]
-    rect metal5 [expr {$x - 0.5}] [expr {$via_y - 1.6}] [expr {$x + 0.5}] $via_y
-    lappend cap_ends [list $x [expr {$via_y - 1.6}] $top]
+    square via4 $x $via_y 0.3
+    lappend cap_drops [list $x $via_y $top]
 }
 lappend rights 66.2
 set y [expr {$y - 15.6 - 21.0}]
-set cap_nets [end_nets $cap_ends]
-set lanes [channel $cap_nets [expr {$y - 0.4}] [expr {$x0 - 1.5}]]
-wire_ends $cap_ends $lanes
-set y [expr {$y - [channel_height $cap_nets] - 1.0}]
 
 # resistor array
 box 0um 0um 0um 0um
@@ -416,8 +433,15 @@ for {set unit 0} {$unit < [llength $unit_order]} {incr unit} {
 lappend rights [expr {$centre_x + $strips * $strip_pitch / 2.0}]
 set y [expr {$bottom_pad - 1.0}]
 set resistor_nets [end_nets $resistor_ends]
-set lanes [channel $resistor_nets [expr {$y - 0.4}] [expr {$x0 - 1.5}]]
+set lanes [channel $resistor_nets [expr {$y - 0.4}]]
 wire_ends $resistor_ends $lanes
+foreach drop $cap_drops {
+    lassign $drop x top_y net
+    set track_y [dict get $lanes $net]
+    vwire metal4 0.4 $x [expr {$track_y - 0.2}] [expr {$top_y + 0.3}]
+    square via3 $x $track_y 0.2
+    reach $x $track_y
+}
 set y [expr {$y - [channel_height $resistor_nets] - 1.0}]
 
 # followers, one n-well and tie ring each, on shared channels
@@ -433,7 +457,7 @@ foreach group $follower_groups {
 }
 set gate_nets [nets_of $gate_nets]
 set strip_nets [nets_of $strip_nets]
-set gate_lanes [channel $gate_nets [expr {$y - 0.4}] [expr {$x0 - 1.5}]]
+set gate_lanes [channel $gate_nets [expr {$y - 0.4}]]
 set y [expr {$y - [channel_height $gate_nets] - 0.4 - 2.4}]
 set centre [expr {$y - 2.0}]
 set x [expr {$x0 + 2.2}]
@@ -450,7 +474,7 @@ foreach group $follower_groups {
 }
 lappend rights [expr {$x - 6.0 + 2.2}]
 set y [expr {$centre - 2.0 - 1.6 - 0.6 - 1.0}]
-set strip_lanes [channel $strip_nets [expr {$y - 0.4}] [expr {$x0 - 1.5}]]
+set strip_lanes [channel $strip_nets [expr {$y - 0.4}]]
 wire_ends $follower_strip_ends $strip_lanes
 foreach end $ring_ends {
     lassign $end x_tap y_tap net
@@ -506,29 +530,34 @@ foreach rows [list $n_rows [list $small_n_row]] {
     set y [expr {$ring_bottom - 2.0}]
 }
 
-# trunks: one Metal4 line per net right of the blocks, each track carried to it
+# trunks: one Metal4 line per net left of the blocks, shifter nets nearest
 
 set ports {IN SENSE DN_P DN_M DP_P DP_M IBN IBP ACTIVE ACTIVE_B VDD VSS}
-set trunk_x [expr {[tcl::mathfunc::max {*}$rights] + 3.0}]
+set trunk_order [lsort -command {apply {{a b} {
+    set order [expr {[rank $a] - [rank $b]}]
+    expr {$order != 0 ? $order : [string compare $a $b]}
+}}} [array names net_tracks]]
+set shifter_first [lrange $trunk_order 0 1]
+set shifter_last [lrange $trunk_order end-1 end]
+set trunk_order [concat $shifter_first $shifter_last [lrange $trunk_order 2 end-2]]
+set trunk_x [expr {$x0 - 2.0}]
 set port_index 0
-foreach net [lsort [array names net_tracks]] {
-    set ys {}
-    foreach track $net_tracks($net) {
-        lassign $track track_y x_left
-        hwire metal3 0.3 $track_y $x_left [expr {$trunk_x + 0.15}]
+foreach net $trunk_order {
+    foreach track_y $net_tracks($net) {
+        hwire metal3 0.3 $track_y [expr {$trunk_x - 0.15}] $track_reach([g $track_y])
         square via3 $trunk_x $track_y 0.2
-        lappend ys $track_y
     }
-    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    set low [expr {[tcl::mathfunc::min {*}$net_tracks($net)] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$net_tracks($net)] + 0.3}]
     vwire metal4 0.3 $trunk_x $low $high
-    box [g $trunk_x]um [g [expr {($low + $high) / 2.0}]]um [g $trunk_x]um [g [expr {($low + $high) / 2.0}]]um
+    set middle [g [expr {($low + $high) / 2.0}]]
+    box [g $trunk_x]um ${middle}um [g $trunk_x]um ${middle}um
     label $net c metal4
     if {[lsearch -exact $ports $net] >= 0} {
         incr port_index
         port make $port_index
     }
-    set trunk_x [expr {$trunk_x + $track_pitch}]
+    set trunk_x [expr {$trunk_x - $track_pitch}]
 }
 
 select top cell
