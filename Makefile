@@ -76,14 +76,20 @@ crossings: netlist
 	@cat build/crossings/summary.txt
 	@if [ -s build/crossings/errors.txt ]; then cat build/crossings/errors.txt; exit 1; fi
 
-signoff: netlist
-	signoff run signoff/clutchbuffer.toml
+# every configuration in signoff/ that is not a limits file
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# the CI job: tests, the whole sign-off, and the open items
+signoff: netlist gds
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# the CI job: tests, every sign-off, and the open items
 check: test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/clutchbuffer.toml
+	@$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build
