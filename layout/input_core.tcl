@@ -111,12 +111,15 @@ proc channel_height {nets} {
     return [expr {[llength $nets] * $track_pitch}]
 }
 
-# a track runs from its trunk to its last via
+# a track runs between its trunk and its farthest via
 proc reach {x track_y} {
     global track_reach
     set key [g $track_y]
-    if {![info exists track_reach($key)] || $track_reach($key) < $x + 0.3} {
-        set track_reach($key) [expr {$x + 0.3}]
+    if {[info exists track_reach($key)]} {
+        lassign $track_reach($key) low high
+        set track_reach($key) [list [expr {min($low, $x - 0.3)}] [expr {max($high, $x + 0.3)}]]
+    } else {
+        set track_reach($key) [list [expr {$x - 0.3}] [expr {$x + 0.3}]]
     }
 }
 
@@ -323,10 +326,9 @@ set mirror_rows [list \
 # bias, switches and the replica buffer
 set buffer_load_w 4
 set buffer_load_l 2
-set buffer_pair_w 4
-set buffer_pair_l 2
+set buffer_pair_w 1
+set buffer_pair_l 4
 set buffer_tail [n 4 2 VSS OTA_T VBN]
-set buffer_tail_count 3
 
 set bias_p [p 8 2 VDD VBP VBP]
 set small_p_row [list [p $buffer_load_w $buffer_load_l VDD VDD VDD] \
@@ -335,15 +337,14 @@ set small_p_row [list [p $buffer_load_w $buffer_load_l VDD VDD VDD] \
     [p 6 2 VDD REP_N VBP] $bias_p $bias_p $bias_p $bias_p \
     [p 4 0.4 VBP IBP ACTIVE_B] [p 1 0.4 VDD VBP ACTIVE] [p 1 0.4 VDD VSHIFT ACTIVE]]
 
-set small_n_row [list [n $buffer_pair_w $buffer_pair_l VSS VSS VSS] \
+# the buffer pair sits right under R_R and MPASS, to keep REP_B short
+set buffer_row [list [n $buffer_pair_w $buffer_pair_l VSS VSS VSS] \
     [n $buffer_pair_w $buffer_pair_l OTA_D OTA_T REP_B] [n $buffer_pair_w $buffer_pair_l OTA_T VSHIFT REP_P] \
-    [n $buffer_pair_w $buffer_pair_l VSS VSS VSS]]
-for {set index 0} {$index < $buffer_tail_count} {incr index} {
-    lappend small_n_row $buffer_tail
-}
+    [n $buffer_pair_w $buffer_pair_l VSS VSS VSS] $buffer_tail $buffer_tail $buffer_tail]
+
 set bias_n [n 4 2 VSS VBN VBN]
-lappend small_n_row $bias_n $bias_n $bias_n $bias_n [n 3 2 VSS REP_P VBN] \
-    [n 4 0.45 VBN IBN ACTIVE] [n 1 0.45 VSS VBN ACTIVE_B]
+set small_n_row [list $bias_n $bias_n $bias_n $bias_n [n 3 2 VSS REP_P VBN] \
+    [n 4 0.45 VBN IBN ACTIVE] [n 1 0.45 VSS VBN ACTIVE_B]]
 
 # followers: MFP and MFM, eight fingers each, and MRF, each in its own n-well
 set follower_plus {}
@@ -359,6 +360,12 @@ foreach slot $follower_plus {
 }
 set follower_replica [list [p 4 4 REP_F VSS REP_N]]
 
+# a dummy at each end of each well, every terminal on the well's own net
+foreach {name net} {follower_plus FOLLOW_P follower_minus FOLLOW_M follower_replica REP_F} {
+    set dummy [p 4 4 $net $net $net]
+    set $name [concat [list $dummy] [set $name] [list $dummy]]
+}
+
 # resistors: 19 units of four 118.5 um strips in series; R_R in the middle, the
 # eight units of each R_S interleaved around it, a dummy unit at each end
 set unit_order {D P M P M P M P M R M P M P M P M P D}
@@ -371,7 +378,6 @@ set strip_pitch 0.98
 set x0 0.0
 set y 0.0
 set channel_lanes {}
-set rights {}
 
 # Bypass capacitors, top plate on the shifter node. Their terminals drop on Metal4
 # across the resistor array onto its channel.
@@ -402,7 +408,6 @@ foreach {centre_x top bottom} {15.6 SHIFT_P FOLLOW_P 50.6 SHIFT_M FOLLOW_M} {
     square via4 $x $via_y 0.3
     lappend cap_drops [list $x $via_y $top]
 }
-lappend rights 66.2
 set y [expr {$y - 15.6 - 21.0}]
 
 # resistor array
@@ -430,7 +435,6 @@ for {set unit 0} {$unit < [llength $unit_order]} {incr unit} {
     lassign [dict get $unit_nets [lindex $unit_order $unit]] one two
     lappend resistor_ends [list $strip_x(0) $bottom_pad $one] [list $strip_x(3) $bottom_pad $two]
 }
-lappend rights [expr {$centre_x + $strips * $strip_pitch / 2.0}]
 set y [expr {$bottom_pad - 1.0}]
 set resistor_nets [end_nets $resistor_ends]
 set lanes [channel $resistor_nets [expr {$y - 0.4}]]
@@ -443,6 +447,50 @@ foreach drop $cap_drops {
     reach $x $track_y
 }
 set y [expr {$y - [channel_height $resistor_nets] - 1.0}]
+
+# rows in a tie ring: an n-well at VDD for PMOS, the substrate for NMOS
+
+proc row_width {slots} {
+    global device_gap
+    set width 0
+    foreach slot $slots {
+        set width [expr {$width + [lindex $slot 2] + 0.68 + $device_gap}]
+    }
+    return $width
+}
+
+proc ring_group {kind x0 x_rows y rows} {
+    global channel_lanes tie_bars
+    set net [expr {$kind eq "well" ? "VDD" : "VSS"}]
+    set top $y
+    set first [llength $channel_lanes]
+    set y [stack_rows $x_rows [expr {$y - 1.2}] $rows $net]
+    set bottom [expr {$y - 0.6}]
+    set right 0
+    foreach slots $rows {
+        set right [expr {max($right, $x_rows + [row_width $slots] + 1.0)}]
+    }
+    if {$kind eq "well"} {
+        well_ring $x0 $bottom $right $top
+        foreach bar_y $tie_bars {
+            tie_bar hvnsd hvnsc $x0 $right $bar_y
+        }
+    } else {
+        substrate_ring $x0 $bottom $right $top
+        foreach bar_y $tie_bars {
+            tie_bar hvpsd hvpsc $x0 $right $bar_y
+        }
+    }
+    set lanes [lindex [lindex $channel_lanes $first] 0]
+    ring_tap [expr {$x0 + 1.0}] [expr {$top - 0.3}] [dict get $lanes $net]
+    return [expr {$bottom - 3.0}]
+}
+
+# replica buffer pair and tail
+set y [ring_group substrate 28.0 30.2 [expr {$y - 1.0}] [list $buffer_row]]
+
+# PMOS well at VDD: shifter mirror, p-array, bias and buffer loads
+set y [ring_group well $x0 [expr {$x0 + 2.2}] $y [concat $mirror_rows $p_rows [list $small_p_row]]]
 
 # followers, one n-well and tie ring each, on shared channels
 set follower_groups [list [list $follower_plus FOLLOW_P] [list $follower_replica REP_F] \
@@ -472,7 +520,6 @@ foreach group $follower_groups {
     lappend ring_ends [list [expr {$x - 1.3}] [expr {$ring_bottom + 0.3}] $net]
     set x [expr {$right + 6.0}]
 }
-lappend rights [expr {$x - 6.0 + 2.2}]
 set y [expr {$centre - 2.0 - 1.6 - 0.6 - 1.0}]
 set strip_lanes [channel $strip_nets [expr {$y - 0.4}]]
 wire_ends $follower_strip_ends $strip_lanes
@@ -482,53 +529,9 @@ foreach end $ring_ends {
 }
 set y [expr {$y - [channel_height $strip_nets] - 2.0}]
 
-# PMOS well at VDD: p-array, shifter mirror, bias and buffer loads
-set well_top $y
-set y [expr {$y - 1.4}]
-set y [stack_rows [expr {$x0 + 2.2}] $y [concat $p_rows $mirror_rows [list $small_p_row]] VDD]
-set well_bottom [expr {$y - 0.6}]
-set well_right 0
-foreach rows [list $p_rows $mirror_rows [list $small_p_row]] {
-    foreach slots $rows {
-        set width 0
-        foreach slot $slots {
-            set width [expr {$width + [lindex $slot 2] + 0.68 + $device_gap}]
-        }
-        set well_right [expr {max($well_right, $x0 + 2.2 + $width + 1.0)}]
-    }
-}
-well_ring $x0 $well_bottom $well_right $well_top
-foreach bar_y $tie_bars {
-    tie_bar hvnsd hvnsc $x0 $well_right $bar_y
-}
-set first_lanes [lindex [lindex $channel_lanes 0] 0]
-ring_tap [expr {$x0 + 1.0}] [expr {$well_top - 0.3}] [dict get $first_lanes VDD]
-lappend rights $well_right
-set y [expr {$well_bottom - 3.0}]
-
-# NMOS groups, each in a substrate tie ring
-foreach rows [list $n_rows [list $small_n_row]] {
-    set ring_top $y
-    set first [llength $channel_lanes]
-    set y [stack_rows [expr {$x0 + 2.2}] [expr {$y - 0.8}] $rows VSS]
-    set ring_bottom [expr {$y - 0.6}]
-    set ring_right 0
-    foreach slots $rows {
-        set width 0
-        foreach slot $slots {
-            set width [expr {$width + [lindex $slot 2] + 0.68 + $device_gap}]
-        }
-        set ring_right [expr {max($ring_right, $x0 + 2.2 + $width + 1.0)}]
-    }
-    substrate_ring $x0 $ring_bottom $ring_right $ring_top
-    foreach bar_y $tie_bars {
-        tie_bar hvpsd hvpsc $x0 $ring_right $bar_y
-    }
-    set first_lanes [lindex [lindex $channel_lanes $first] 0]
-    ring_tap [expr {$x0 + 1.0}] [expr {$ring_top - 0.3}] [dict get $first_lanes VSS]
-    lappend rights $ring_right
-    set y [expr {$ring_bottom - 2.0}]
-}
+# NMOS: n-array, then bias and switches
+set y [ring_group substrate $x0 [expr {$x0 + 2.2}] $y $n_rows]
+set y [ring_group substrate $x0 [expr {$x0 + 2.2}] $y [list $small_n_row]]
 
 # trunks: one Metal4 line per net left of the blocks, shifter nets nearest
 
@@ -540,24 +543,35 @@ set trunk_order [lsort -command {apply {{a b} {
 set shifter_first [lrange $trunk_order 0 1]
 set shifter_last [lrange $trunk_order end-1 end]
 set trunk_order [concat $shifter_first $shifter_last [lrange $trunk_order 2 end-2]]
+# REP_B is the replica loop's slow node, so it runs on its own short trunk
+set local_trunks [dict create REP_B 40.5]
+set trunk_order [lsearch -all -inline -not -exact $trunk_order REP_B]
 set trunk_x [expr {$x0 - 2.0}]
 set port_index 0
-foreach net $trunk_order {
+foreach net [concat $trunk_order [dict keys $local_trunks]] {
+    set x $trunk_x
+    if {[dict exists $local_trunks $net]} {
+        set x [dict get $local_trunks $net]
+    }
     foreach track_y $net_tracks($net) {
-        hwire metal3 0.3 $track_y [expr {$trunk_x - 0.15}] $track_reach([g $track_y])
-        square via3 $trunk_x $track_y 0.2
+        reach $x $track_y
+        lassign $track_reach([g $track_y]) low high
+        hwire metal3 0.3 $track_y $low $high
+        square via3 $x $track_y 0.2
     }
     set low [expr {[tcl::mathfunc::min {*}$net_tracks($net)] - 0.3}]
     set high [expr {[tcl::mathfunc::max {*}$net_tracks($net)] + 0.3}]
-    vwire metal4 0.3 $trunk_x $low $high
+    vwire metal4 0.3 $x $low $high
     set middle [g [expr {($low + $high) / 2.0}]]
-    box [g $trunk_x]um ${middle}um [g $trunk_x]um ${middle}um
+    box [g $x]um ${middle}um [g $x]um ${middle}um
     label $net c metal4
     if {[lsearch -exact $ports $net] >= 0} {
         incr port_index
         port make $port_index
     }
-    set trunk_x [expr {$trunk_x - $track_pitch}]
+    if {$x == $trunk_x} {
+        set trunk_x [expr {$trunk_x - $track_pitch}]
+    }
 }
 
 select top cell
