@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margin of the replica buffer loop in input_core, by Tian's double injection.
-
-The replica buffer (a five-transistor amplifier comparing REP_B with REP_P) drives VSHIFT,
-which gates the pass device into REP_B and the two shifter sources MSP and MSM. For each
-corner that signoff gives, this copies the cells' netlist ($SIGNOFF_NETLIST), breaks the loop
-at the pass device's gate with a zero volt source and a zero amp source (as benches/loop.sp
-does at SENSE), runs the whole buffer from $SIGNOFF_HEADER at several common-mode points,
-and prints the worst phase margin as phase_margin_deg. The break is found by connectivity
-and net names only, because the extracted core is flat and renames its devices.
-"""
+"""Phase margin of the replica buffer loop in input_core, by Tian's double injection at VSHIFT."""
 import argparse
 import cmath
 import math
@@ -32,11 +23,10 @@ LOG_TROUBLE = re.compile(r"\berror\b|fatal|timestep too small|singular matrix|ab
                          r"is not a valid .* line, ignored|undefined parameter|unable to open|"
                          r"too (few|many) parameters for subcircuit", re.IGNORECASE)
 
-# drive: the net that stays with the amplifier; gate: the net whose gates move to the load
-# side; channel: a net that a moved device's drain or source must touch (None: any).
-# At VSHIFT only the pass device's gate (channel on REP_B) moves. MSP and MSM stay on the
-# driven side, so their gate load (the dominant pole) is inside the measured loop gain.
+# The break moves gates off the drive net onto a new load net, found by net names alone
+# because the extracted core is flat and renamed. At VSHIFT only the pass device moves.
 BREAKS = {
+    # MSP and MSM keep their gates on the driven side, so their load is inside the loop gain
     "vshift": {"drive": "VSHIFT", "gate": "VSHIFT", "channel": "REP_B"},
     "rep_b": {"drive": "REP_B", "gate": "REP_B", "channel": None},
 }
@@ -47,7 +37,7 @@ class ReplicaError(Exception):
 
 
 def common_mode_points(supply):
-    """Dense near 0.1 V, where the margin is lowest, and near both ends, coarse in between."""
+    # dense near 0.1 V, where the margin is lowest
     low = [0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.7]
     middle = [supply / 2 - 0.5, supply / 2, supply / 2 + 0.5]
     high = [supply - 0.7, supply - 0.5, supply - 0.3, supply - 0.1]
@@ -104,11 +94,7 @@ def find_cell(lines, cell):
 
 
 def split_loop(text, rule, cell=CELL):
-    """Break the loop in cell: the edited netlist, moved and kept devices, and the two nets.
-
-    Every MOS whose gate is on rule["gate"] (and whose channel touches rule["channel"]) has
-    its gate moved to a new net, the load side. A zero volt source from the load side to the
-    drive side and a zero amp source into the load side are the two probes."""
+    """Netlist with the loop broken at rule's drive net, with the moved and kept devices."""
     drive = rule["drive"]
     load = f"{drive}_LOOP"
     lines = join_continuations(text)
@@ -156,7 +142,7 @@ def split_loop(text, rule, cell=CELL):
         tokens[2] = load
         edited[index] = " ".join(tokens)
 
-    # probe: voltage source from the load side to the drive side, current into the load side
+    # probes
     edited[end:end] = [
         f"{VOLTAGE_PROBE} {load} {drive} dc 0 ac 0",
         f"{CURRENT_PROBE} 0 {load} dc 0 ac 0",
@@ -234,7 +220,7 @@ def write_deck(folder, header, cells, drive, load, points):
 def read_table(path, columns):
     try:
         with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
+            rows = [line.split() for line in handle if line.strip() and line[0] != "#"]
     except OSError as error:
         raise ReplicaError(f"cannot read {path}: {error.strerror}")
     if not rows or rows[0][0] != "frequency":
@@ -274,12 +260,10 @@ def read_point(folder, index):
 # margin arithmetic
 
 def loop_gain(drive, load, branch):
-    """Tian's loop gain from the voltage run (both sides) and the current run (probe current).
+    """Tian's loop gain, positive at low frequency for negative feedback.
 
-    Voltage run: tv = -v(drive) / v(load). Current run: the probe source's branch current,
-    which flows from the load side through the source to the drive side, gives
-    ti = i / (1 - i). Then T = (tv ti - 1) / (tv + ti + 2), positive at low frequency
-    for negative feedback."""
+    The probe's branch current flows from the load side through the source to the drive
+    side, as in the loop bench."""
     gain = []
     for voltage_drive, voltage_load, current in zip(drive, load, branch):
         if voltage_load == 0 or current == 1:
@@ -328,7 +312,6 @@ def phase_margin(frequency, gain):
 
 
 def worst_point(folder, points):
-    """Margin, crossover, low-frequency gain and Vcm at each point, and the worst of them."""
     if not points:
         raise ReplicaError("no common-mode points")
     results = []

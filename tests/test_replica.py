@@ -1,4 +1,4 @@
-"""The replica loop bench's measurement code: Tian's loop gain, the worst point, the split."""
+"""Measurement code of the replica loop bench."""
 import importlib.util
 import math
 import os

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""Writes the synthetic probe data of tests/test_replica.py (python3 tests/cases/make_replica_cases.py).
+"""Synthetic probe data for tests/test_replica.py, on the replica bench's sweep.
 
-A known loop stands in for the circuit: the drive side is a source -A(s) v(load) behind
-R_O, the load side is R_L to ground, and A(s) = A0 / ((1 + s/p1) (1 + s/p2)). Its loop gain
-is T = A R_L / (R_L + R_O), a two-pole loop whose margin has a closed form (see the test),
-while the two runs alone read tv = A + R_O/R_L and ti = (1 + A) R_L / R_O. The files have
-the layout of ngspice's wrdata with wr_singlescale and wr_vecnames, on the bench's sweep.
+The drive side is a source -A(s) v(load) behind R_O and the load side is R_L to ground, with
+A(s) = A0 / ((1 + s/p1) (1 + s/p2)). The loop gain is then T = A R_L / (R_L + R_O), a
+two-pole loop with a closed-form margin, while the voltage run alone reads A + R_O/R_L.
 """
 import math
 from pathlib import Path
@@ -45,8 +43,11 @@ def number(value):
     return f"{value: .10e}"
 
 
+STAMP = "# written by make_replica_cases.py in this folder"
+
+
 def write(path, names, rows):
-    lines = [" frequency " + " ".join(f"{name} {name}" for name in names)]
+    lines = [STAMP, " frequency " + " ".join(f"{name} {name}" for name in names)]
     for frequency, *values in rows:
         fields = [number(frequency)]
         for value in values:
@@ -64,7 +65,7 @@ def main():
     # damaged copies of the low case
     voltage, current = runs(*CASES["low"])
     rows = [" ".join(number(v) for v in (f, c.real, c.imag)) for f, c in current]
-    head = " frequency " + f"{BRANCH} {BRANCH}"
+    head = STAMP + "\n frequency " + f"{BRANCH} {BRANCH}"
     nan = list(rows)
     nan[200] = nan[200].split()[0] + " nan " + nan[200].split()[2]
     (HERE / "replica_nan_current.dat").write_text("\n".join([head] + nan) + "\n")
@@ -72,7 +73,7 @@ def main():
     garbled = list(rows)
     garbled[150] = garbled[150].replace("e", "x", 1)
     (HERE / "replica_garbled_current.dat").write_text("\n".join([head] + garbled) + "\n")
-    (HERE / "replica_headless_current.dat").write_text("\n".join(rows) + "\n")
+    (HERE / "replica_headless_current.dat").write_text("\n".join([STAMP] + rows) + "\n")
     shifted = [" ".join([number(f * 1.01), number(c.real), number(c.imag)]) for f, c in current]
     (HERE / "replica_shifted_current.dat").write_text("\n".join([head] + shifted) + "\n")
 
