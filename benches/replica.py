@@ -38,7 +38,7 @@ class ReplicaError(Exception):
 
 def common_mode_points(supply):
     # dense near 0.1 V, where the margin is lowest
-    low = [0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.7]
+    low = [0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0]
     middle = [supply / 2 - 0.5, supply / 2, supply / 2 + 0.5]
     high = [supply - 0.7, supply - 0.5, supply - 0.3, supply - 0.1]
     return low + middle + high
