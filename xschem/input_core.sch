@@ -180,18 +180,18 @@ C {lab_pin.sym} 940 800 0 0 {name=l103 lab=REP_N}
 C {lab_pin.sym} 980 830 0 0 {name=l104 lab=VSS}
 C {lab_pin.sym} 980 800 0 0 {name=l105 lab=REP_F}
 T {one MFP finger} 1000 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MA1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MA1 w=1u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l106 lab=OTA_D}
 C {lab_pin.sym} 1180 800 0 0 {name=l107 lab=REP_B}
 C {lab_pin.sym} 1220 830 0 0 {name=l108 lab=OTA_T}
 C {lab_pin.sym} 1220 800 0 0 {name=l109 lab=VSS}
-T {buffer pair, long} 1240 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MA2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {buffer pair, low gm and small gate for the loop margin} 1240 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MA2 w=1u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l110 lab=VSHIFT}
 C {lab_pin.sym} -20 1000 0 0 {name=l111 lab=REP_P}
 C {lab_pin.sym} 20 1030 0 0 {name=l112 lab=OTA_T}
 C {lab_pin.sym} 20 1000 0 0 {name=l113 lab=VSS}
-T {buffer pair, long} 40 1040 0 0 0.2 0.2 {}
+T {buffer pair, low gm and small gate for the loop margin} 40 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 1000 0 0 {name=MA3 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 970 0 0 {name=l114 lab=VDD}
 C {lab_pin.sym} 220 1000 0 0 {name=l115 lab=OTA_D}
