@@ -1,15 +1,35 @@
 #!/usr/bin/env python3
-"""Flatness of the input-stage gm(Vcm) curve that benches/gm.sp writes."""
+"""Flatness of the input-stage gm(Vcm) curves that benches/gm.sp writes."""
 import math
 import os
 import sys
 
 DATA_FILE = "gm.dat"
-STEP = 0.025
+COLUMNS = ("Vin", "V(IN)", "V(SENSE)", "gm at 1 kHz", "|gm| at 5 MHz")
+
+# the ends of the sweep must put the pins' common mode this close to the rails
+RAIL_TOLERANCE = 0.005
 
 
 class CurveError(Exception):
     pass
+
+
+class Point:
+    def __init__(self, setting, pin_in, pin_sense, gm_low, gm_high):
+        self.setting = setting
+        self.pin_in = pin_in
+        self.pin_sense = pin_sense
+        self.gm_low = gm_low
+        self.gm_high = gm_high
+
+    @property
+    def common_mode(self):
+        return (self.pin_in + self.pin_sense) / 2
+
+    @property
+    def pin_error(self):
+        return self.pin_in - self.pin_sense
 
 
 def read_curve(path):
@@ -23,53 +43,59 @@ def read_curve(path):
 
     curve = []
     for number, fields in enumerate(lines, 1):
-        if len(fields) != 2:
-            raise CurveError(f"{path} line {number}: expected Vcm and gm, got {len(fields)} fields")
+        if len(fields) != len(COLUMNS):
+            raise CurveError(f"{path} line {number}: expected {len(COLUMNS)} fields "
+                             f"({', '.join(COLUMNS)}), got {len(fields)}")
         try:
-            vcm, gm = float(fields[0]), float(fields[1])
+            values = [float(field) for field in fields]
         except ValueError:
             raise CurveError(f"{path} line {number}: not a number")
-        if not (math.isfinite(vcm) and math.isfinite(gm)):
+        if not all(math.isfinite(value) for value in values):
             raise CurveError(f"{path} line {number}: not finite")
-        curve.append((vcm, gm))
+        curve.append(Point(*values))
 
-    if any(later[0] <= earlier[0] for earlier, later in zip(curve, curve[1:])):
-        raise CurveError(f"{path}: Vcm does not rise steadily")
+    if any(later.setting <= earlier.setting for earlier, later in zip(curve, curve[1:])):
+        raise CurveError(f"{path}: Vin does not rise steadily")
     return curve
 
 
 def check_span(curve, supply):
-    # an aborted sweep leaves a short file, so the ends must reach both rails
-    low, high = curve[0][0], curve[-1][0]
-    if abs(low) > STEP / 2 or abs(high - supply) > STEP / 2:
-        raise CurveError(f"sweep covers {low:g} V to {high:g} V, not 0 V to {supply:g} V")
+    # An aborted sweep leaves a short file, and an output that stops short of a rail
+    # leaves the pins apart there, so the pins' common mode must reach both rails.
+    low, high = curve[0].common_mode, curve[-1].common_mode
+    if abs(low) > RAIL_TOLERANCE or abs(high - supply) > RAIL_TOLERANCE:
+        raise CurveError(f"pin common mode covers {low:g} V to {high:g} V, "
+                         f"not 0 V to {supply:g} V")
 
 
-def flatness(curve):
-    values = [gm for _, gm in curve]
+def flatness(values, label):
     mean = sum(values) / len(values)
     if mean <= 0:
-        raise CurveError(f"mean gm {mean:g} uS is not positive")
-    deviation = max(abs(gm - mean) for gm in values) / mean * 100
+        raise CurveError(f"mean {label} {mean:g} uS is not positive")
+    deviation = max(abs(value - mean) for value in values) / mean * 100
     return deviation, mean
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        curve = read_curve(os.path.join(folder, DATA_FILE))
         supply = os.environ.get("SIGNOFF_VDD")
-        if supply:
-            check_span(curve, float(supply))
-        else:
-            print("gm.py: SIGNOFF_VDD is not set, so the sweep's span was not checked",
-                  file=sys.stderr)
-        deviation, mean = flatness(curve)
+        if not supply:
+            raise CurveError("SIGNOFF_VDD is not set, so the span cannot be checked")
+        curve = read_curve(os.path.join(folder, DATA_FILE))
+        check_span(curve, float(supply))
+        deviation, mean = flatness([point.gm_low for point in curve], "gm at 1 kHz")
+        deviation_5mhz, mean_5mhz = flatness([point.gm_high for point in curve],
+                                             "|gm| at 5 MHz")
+        pin_error = max(abs(point.pin_error) for point in curve) * 1e3
     except (CurveError, ValueError) as error:
         print(f"gm.py: {error}", file=sys.stderr)
         return 1
     print(f"deviation_pct = {deviation:.4f}")
     print(f"gm_mean_us = {mean:.4f}")
+    print(f"deviation_5mhz_pct = {deviation_5mhz:.4f}")
+    print(f"gm_5mhz_mean_us = {mean_5mhz:.4f}")
+    print(f"pin_error_mv = {pin_error:.4f}")
     return 0
 
 
