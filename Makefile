@@ -9,17 +9,11 @@ CELLS := control reference input_core summing output_stage
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlist test follower signoff sim crossings check clean
+.PHONY: all netlist test follower signoff sim crossings check clean
 
 all: netlist
 
-schematics: $(CELLS:%=xschem/%.sch)
-
 netlist: $(NETLISTS)
-
-# the schematics are typed out from their device tables
-xschem/%.sch: xschem/tables/%.txt xschem/generate.py
-	$(PYTHON) xschem/generate.py $< $@
 
 # xschem exits without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

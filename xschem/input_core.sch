@@ -4,216 +4,324 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -400 0 0 {name=p0 lab=IN}
-C {ipin.sym} -600 -380 0 0 {name=p1 lab=SENSE}
-C {iopin.sym} -600 -360 0 0 {name=p2 lab=DN_P}
-C {iopin.sym} -600 -340 0 0 {name=p3 lab=DN_M}
-C {iopin.sym} -600 -320 0 0 {name=p4 lab=DP_P}
-C {iopin.sym} -600 -300 0 0 {name=p5 lab=DP_M}
-C {iopin.sym} -600 -280 0 0 {name=p6 lab=IBN}
-C {iopin.sym} -600 -260 0 0 {name=p7 lab=IBP}
-C {ipin.sym} -600 -240 0 0 {name=p8 lab=ACTIVE}
-C {ipin.sym} -600 -220 0 0 {name=p9 lab=ACTIVE_B}
-C {iopin.sym} -600 -200 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -600 -180 0 0 {name=p11 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MSWN w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l0 lab=IBN}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ACTIVE}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VBN}
-C {lab_pin.sym} 20 0 0 0 {name=l3 lab=VSS}
-T {series switch, low Ron} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 0 0 0 {name=MBN w=16u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 0 {name=l4 lab=VBN}
-C {lab_pin.sym} 220 0 0 0 {name=l5 lab=VBN}
-C {lab_pin.sym} 260 30 0 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 260 0 0 0 {name=l7 lab=VSS}
-T {4 units, 10 uA in} 280 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=MCN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l8 lab=VBN}
-C {lab_pin.sym} 460 0 0 0 {name=l9 lab=ACTIVE_B}
-C {lab_pin.sym} 500 30 0 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 500 0 0 0 {name=l11 lab=VSS}
-T {off clamp, minimum} 520 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MSWP w=4u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 0 {name=l12 lab=VBP}
-C {lab_pin.sym} 700 0 0 0 {name=l13 lab=ACTIVE_B}
-C {lab_pin.sym} 740 30 0 0 {name=l14 lab=IBP}
-C {lab_pin.sym} 740 0 0 0 {name=l15 lab=VDD}
-T {series switch, low Ron} 760 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=MBP w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 0 {name=l16 lab=VDD}
-C {lab_pin.sym} 940 0 0 0 {name=l17 lab=VBP}
-C {lab_pin.sym} 980 30 0 0 {name=l18 lab=VBP}
-C {lab_pin.sym} 980 0 0 0 {name=l19 lab=VDD}
-T {4 units, 10 uA out} 1000 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MCP w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l20 lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l21 lab=ACTIVE}
-C {lab_pin.sym} 1220 30 0 0 {name=l22 lab=VBP}
-C {lab_pin.sym} 1220 0 0 0 {name=l23 lab=VDD}
-T {off clamp, minimum} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MTN w=40u l=2u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l24 lab=TAIL_N}
-C {lab_pin.sym} -20 200 0 0 {name=l25 lab=VBN}
-C {lab_pin.sym} 20 230 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 20 200 0 0 {name=l27 lab=VSS}
-T {10 units, 25 uA} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 200 0 0 {name=MTP w=80u l=2u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 170 0 0 {name=l28 lab=VDD}
-C {lab_pin.sym} 220 200 0 0 {name=l29 lab=VBP}
-C {lab_pin.sym} 260 230 0 0 {name=l30 lab=TAIL_P}
-C {lab_pin.sym} 260 200 0 0 {name=l31 lab=VDD}
-T {10 units, 25 uA} 280 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 200 0 0 {name=MNP w=20u l=2u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 170 0 0 {name=l32 lab=DN_P}
-C {lab_pin.sym} 460 200 0 0 {name=l33 lab=IN}
-C {lab_pin.sym} 500 230 0 0 {name=l34 lab=TAIL_N}
-C {lab_pin.sym} 500 200 0 0 {name=l35 lab=VSS}
-T {gm/Id 10, long for matching} 520 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=MNM w=20u l=2u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 170 0 0 {name=l36 lab=DN_M}
-C {lab_pin.sym} 700 200 0 0 {name=l37 lab=SENSE}
-C {lab_pin.sym} 740 230 0 0 {name=l38 lab=TAIL_N}
-C {lab_pin.sym} 740 200 0 0 {name=l39 lab=VSS}
-T {gm/Id 10, long for matching} 760 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 0 {name=MPP w=42u l=1.4u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 170 0 0 {name=l40 lab=TAIL_P}
-C {lab_pin.sym} 940 200 0 0 {name=l41 lab=SHIFT_P}
-C {lab_pin.sym} 980 230 0 0 {name=l42 lab=DP_P}
-C {lab_pin.sym} 980 200 0 0 {name=l43 lab=VDD}
-T {gm/Id 10, area for offset} 1000 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MPM w=42u l=1.4u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l44 lab=TAIL_P}
-C {lab_pin.sym} 1180 200 0 0 {name=l45 lab=SHIFT_M}
-C {lab_pin.sym} 1220 230 0 0 {name=l46 lab=DP_M}
-C {lab_pin.sym} 1220 200 0 0 {name=l47 lab=VDD}
-T {gm/Id 10, area for offset} 1240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MFP w=32u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l48 lab=FOLLOW_P}
-C {lab_pin.sym} -20 400 0 0 {name=l49 lab=IN}
-C {lab_pin.sym} 20 430 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 20 400 0 0 {name=l51 lab=FOLLOW_P}
-T {8 fingers of MRF} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 400 0 0 {name=MFM w=32u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 370 0 0 {name=l52 lab=FOLLOW_M}
-C {lab_pin.sym} 220 400 0 0 {name=l53 lab=SENSE}
-C {lab_pin.sym} 260 430 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} 260 400 0 0 {name=l55 lab=FOLLOW_M}
-T {8 fingers of MRF} 280 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 480 400 0 0 {name=RSP w=3e-6 l=355e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 480 370 0 0 {name=l56 lab=SHIFT_P}
-C {lab_pin.sym} 480 430 0 0 {name=l57 lab=FOLLOW_P}
-T {R_R / 8, wide for matching} 520 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 400 0 0 {name=RSM w=3e-6 l=355e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 720 370 0 0 {name=l58 lab=SHIFT_M}
-C {lab_pin.sym} 720 430 0 0 {name=l59 lab=FOLLOW_M}
-T {R_R / 8, wide for matching} 760 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 400 0 0 {name=CSP w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 960 370 0 0 {name=l60 lab=SHIFT_P}
-C {lab_pin.sym} 960 430 0 0 {name=l61 lab=FOLLOW_P}
-T {bypass, shifter pole} 1000 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CSM w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=l62 lab=SHIFT_M}
-C {lab_pin.sym} 1200 430 0 0 {name=l63 lab=FOLLOW_M}
-T {bypass, shifter pole} 1240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MSP w=64u l=6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l64 lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l65 lab=VSHIFT}
-C {lab_pin.sym} 20 630 0 0 {name=l66 lab=SHIFT_P}
-C {lab_pin.sym} 20 600 0 0 {name=l67 lab=VDD}
-T {8 x MPASS, long for matching} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=MSM w=64u l=6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 570 0 0 {name=l68 lab=VDD}
-C {lab_pin.sym} 220 600 0 0 {name=l69 lab=VSHIFT}
-C {lab_pin.sym} 260 630 0 0 {name=l70 lab=SHIFT_M}
-C {lab_pin.sym} 260 600 0 0 {name=l71 lab=VDD}
-T {8 x MPASS, long for matching} 280 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 600 0 0 {name=MRNS w=6u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=l72 lab=VDD}
-C {lab_pin.sym} 460 600 0 0 {name=l73 lab=VBP}
-C {lab_pin.sym} 500 630 0 0 {name=l74 lab=REP_N}
-C {lab_pin.sym} 500 600 0 0 {name=l75 lab=VDD}
-T {1.9 uA, sets crossing} 520 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MRN w=8u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 570 0 0 {name=l76 lab=REP_N}
-C {lab_pin.sym} 700 600 0 0 {name=l77 lab=REP_N}
-C {lab_pin.sym} 740 630 0 0 {name=l78 lab=REP_NT}
-C {lab_pin.sym} 740 600 0 0 {name=l79 lab=VSS}
-T {2 fingers of MNP} 760 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 600 0 0 {name=MRNT w=8u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 570 0 0 {name=l80 lab=REP_NT}
-C {lab_pin.sym} 940 600 0 0 {name=l81 lab=VBN}
-C {lab_pin.sym} 980 630 0 0 {name=l82 lab=VSS}
-C {lab_pin.sym} 980 600 0 0 {name=l83 lab=VSS}
-T {2 units of MTN} 1000 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MRPT w=16u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l84 lab=VDD}
-C {lab_pin.sym} 1180 600 0 0 {name=l85 lab=VBP}
-C {lab_pin.sym} 1220 630 0 0 {name=l86 lab=REP_PT}
-C {lab_pin.sym} 1220 600 0 0 {name=l87 lab=VDD}
-T {2 units of MTP} 1240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MRP w=16.8u l=1.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l88 lab=REP_PT}
-C {lab_pin.sym} -20 800 0 0 {name=l89 lab=REP_P}
-C {lab_pin.sym} 20 830 0 0 {name=l90 lab=REP_P}
-C {lab_pin.sym} 20 800 0 0 {name=l91 lab=VDD}
-T {2 fingers of MPP} 40 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 800 0 0 {name=MRPS w=3u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 770 0 0 {name=l92 lab=REP_P}
-C {lab_pin.sym} 220 800 0 0 {name=l93 lab=VBN}
-C {lab_pin.sym} 260 830 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 260 800 0 0 {name=l95 lab=VSS}
-T {1.9 uA, sets crossing} 280 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 800 0 0 {name=MPASS w=8u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 770 0 0 {name=l96 lab=VDD}
-C {lab_pin.sym} 460 800 0 0 {name=l97 lab=VSHIFT}
-C {lab_pin.sym} 500 830 0 0 {name=l98 lab=REP_B}
-C {lab_pin.sym} 500 800 0 0 {name=l99 lab=VDD}
-T {one MSP finger} 520 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 800 0 0 {name=RR w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 720 770 0 0 {name=l100 lab=REP_B}
-C {lab_pin.sym} 720 830 0 0 {name=l101 lab=REP_F}
-T {8 x R_S, ratio from sweep} 760 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=MRF w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 770 0 0 {name=l102 lab=REP_F}
-C {lab_pin.sym} 940 800 0 0 {name=l103 lab=REP_N}
-C {lab_pin.sym} 980 830 0 0 {name=l104 lab=VSS}
-C {lab_pin.sym} 980 800 0 0 {name=l105 lab=REP_F}
-T {one MFP finger} 1000 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MA1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 0 {name=l106 lab=OTA_D}
-C {lab_pin.sym} 1180 800 0 0 {name=l107 lab=REP_B}
-C {lab_pin.sym} 1220 830 0 0 {name=l108 lab=OTA_T}
-C {lab_pin.sym} 1220 800 0 0 {name=l109 lab=VSS}
-T {buffer pair, long} 1240 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MA2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l110 lab=VSHIFT}
-C {lab_pin.sym} -20 1000 0 0 {name=l111 lab=REP_P}
-C {lab_pin.sym} 20 1030 0 0 {name=l112 lab=OTA_T}
-C {lab_pin.sym} 20 1000 0 0 {name=l113 lab=VSS}
-T {buffer pair, long} 40 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 1000 0 0 {name=MA3 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 970 0 0 {name=l114 lab=VDD}
-C {lab_pin.sym} 220 1000 0 0 {name=l115 lab=OTA_D}
-C {lab_pin.sym} 260 1030 0 0 {name=l116 lab=OTA_D}
-C {lab_pin.sym} 260 1000 0 0 {name=l117 lab=VDD}
-T {mirror load} 280 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 1000 0 0 {name=MA4 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 970 0 0 {name=l118 lab=VDD}
-C {lab_pin.sym} 460 1000 0 0 {name=l119 lab=OTA_D}
-C {lab_pin.sym} 500 1030 0 0 {name=l120 lab=VSHIFT}
-C {lab_pin.sym} 500 1000 0 0 {name=l121 lab=VDD}
-T {mirror load} 520 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MAT w=12u l=2u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 970 0 0 {name=l122 lab=OTA_T}
-C {lab_pin.sym} 700 1000 0 0 {name=l123 lab=VBN}
-C {lab_pin.sym} 740 1030 0 0 {name=l124 lab=VSS}
-C {lab_pin.sym} 740 1000 0 0 {name=l125 lab=VSS}
-T {3 units, 7.5 uA for slew} 760 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1000 0 0 {name=MCS w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 970 0 0 {name=l126 lab=VDD}
-C {lab_pin.sym} 940 1000 0 0 {name=l127 lab=ACTIVE}
-C {lab_pin.sym} 980 1030 0 0 {name=l128 lab=VSHIFT}
-C {lab_pin.sym} 980 1000 0 0 {name=l129 lab=VDD}
-T {off clamp, minimum} 1000 1040 0 0 0.2 0.2 {}
-T {generated by xschem/generate.py from xschem/tables/input_core.txt} -600 -500 0 0 0.3 0.3 {}
+T {8 x MPASS, long for matching} 240 -558 0 0 0.2 0.2 {}
+T {bypass, shifter pole} 365 -434 0 0 0.2 0.2 {}
+T {R_R / 8, wide for matching} 365 -334 0 0 0.2 0.2 {}
+T {8 fingers of MRF} 280 642 0 0 0.2 0.2 {}
+T {8 x MPASS, long for matching} 1040 -558 0 0 0.2 0.2 {}
+T {bypass, shifter pole} 1165 -434 0 0 0.2 0.2 {}
+T {R_R / 8, wide for matching} 1165 -334 0 0 0.2 0.2 {}
+T {8 fingers of MRF} 1080 642 0 0 0.2 0.2 {}
+T {10 units, 25 uA} 2080 -558 0 0 0.2 0.2 {}
+T {gm/Id 10, area for offset} 1940 -378 0 0 0.2 0.2 {}
+T {gm/Id 10, area for offset} 2250 -378 0 0 0.2 0.2 {}
+T {10 units, 25 uA} 2080 642 0 0 0.2 0.2 {}
+T {gm/Id 10, long for matching} 1940 462 0 0 0.2 0.2 {}
+T {gm/Id 10, long for matching} 2250 462 0 0 0.2 0.2 {}
+T {4 units, 10 uA out} 40 1242 0 0 0.2 0.2 {}
+T {series switch, low Ron} 40 1362 0 0 0.2 0.2 {}
+T {off clamp, minimum} 260 1242 0 0 0.2 0.2 {}
+T {4 units, 10 uA in} 40 1662 0 0 0.2 0.2 {}
+T {series switch, low Ron} 40 1542 0 0 0.2 0.2 {}
+T {off clamp, minimum} 260 1662 0 0 0.2 0.2 {}
+T {1.9 uA, sets crossing} 560 1242 0 0 0.2 0.2 {}
+T {2 fingers of MNP} 560 1462 0 0 0.2 0.2 {}
+T {2 units of MTN} 560 1662 0 0 0.2 0.2 {}
+T {2 units of MTP} 900 1242 0 0 0.2 0.2 {}
+T {2 fingers of MPP} 900 1362 0 0 0.2 0.2 {}
+T {1.9 uA, sets crossing} 900 1662 0 0 0.2 0.2 {}
+T {off clamp, minimum} 1160 1242 0 0 0.2 0.2 {}
+T {mirror load} 1400 1242 0 1 0.2 0.2 {}
+T {mirror load} 1720 1242 0 0 0.2 0.2 {}
+T {buffer pair, long} 1440 1462 0 0 0.2 0.2 {}
+T {buffer pair, long} 1750 1462 0 0 0.2 0.2 {}
+T {3 units, 7.5 uA for slew} 1540 1662 0 0 0.2 0.2 {}
+T {one MSP finger} 2040 1242 0 0 0.2 0.2 {}
+T {8 x R_S, ratio from sweep} 2035 1386 0 0 0.2 0.2 {}
+T {one MFP finger} 2040 1662 0 0 0.2 0.2 {}
+T {input_core: complementary input pairs, the p-pair's gates shifted up by two PMOS followers with R_S;
+a replica stack and buffer set the shifter current so that the shift follows X} -100 -960 0 0 0.4 0.4 {}
+T {level shifter P: MSP sources 8 x I_R into R_S and the follower MFP} 120 -820 0 0 0.25 0.25 {}
+T {level shifter M: MSM, R_S and the follower MFM} 920 -820 0 0 0.25 0.25 {}
+T {input pairs and their tails} 1800 -820 0 0 0.25 0.25 {}
+T {bias, replica stack and buffer (sets VSHIFT, and so the shifter current)} -100 900 0 0 0.35 0.35 {}
+T {bias inputs} -80 1000 0 0 0.25 0.25 {}
+T {replica n: copy of an n-pair device as a diode,
+on its own copy of the tail} 460 1000 0 0 0.25 0.25 {}
+T {replica p: copy of a p-pair device as a diode,
+on its own copy of the tail} 800 1000 0 0 0.25 0.25 {}
+T {buffer: puts the voltage between
+the replica diodes across R_R} 1360 1000 0 0 0.25 0.25 {}
+T {follower copy: MPASS, R_R, MRF} 1940 1000 0 0 0.25 0.25 {}
+N -100 -700 220 -700 {lab=VDD}
+N -100 700 260 700 {lab=VSS}
+N -100 1100 20 1100 {lab=VDD}
+N -100 1720 20 1720 {lab=VSS}
+N -40 1200 -40 1250 {lab=VBP}
+N -40 1200 -20 1200 {lab=VBP}
+N -40 1250 20 1250 {lab=VBP}
+N -40 1570 -40 1620 {lab=VBN}
+N -40 1570 20 1570 {lab=VBN}
+N -40 1620 -20 1620 {lab=VBN}
+N 0 600 220 600 {lab=IN}
+N 20 1100 20 1170 {lab=VDD}
+N 20 1100 240 1100 {lab=VDD}
+N 20 1170 20 1200 {lab=VDD}
+N 20 1230 20 1250 {lab=VBP}
+N 20 1250 20 1270 {lab=VBP}
+N 20 1270 20 1280 {lab=VBP}
+N 20 1280 20 1290 {lab=VBP}
+N 20 1280 240 1280 {lab=VBP}
+N 20 1320 60 1320 {lab=VDD}
+N 20 1350 20 1390 {lab=IBP}
+N 20 1440 20 1470 {lab=IBN}
+N 20 1500 60 1500 {lab=VSS}
+N 20 1530 20 1545 {lab=VBN}
+N 20 1545 20 1555 {lab=VBN}
+N 20 1555 20 1570 {lab=VBN}
+N 20 1555 240 1555 {lab=VBN}
+N 20 1570 20 1590 {lab=VBN}
+N 20 1620 20 1650 {lab=VSS}
+N 20 1650 20 1720 {lab=VSS}
+N 20 1720 240 1720 {lab=VSS}
+N 220 -700 220 -630 {lab=VDD}
+N 220 -700 1020 -700 {lab=VDD}
+N 220 -630 220 -600 {lab=VDD}
+N 220 -570 220 -540 {lab=SHIFT_P}
+N 220 -540 220 -510 {lab=SHIFT_P}
+N 220 -510 220 -410 {lab=SHIFT_P}
+N 220 -510 350 -510 {lab=SHIFT_P}
+N 220 -410 350 -410 {lab=SHIFT_P}
+N 240 1100 240 1170 {lab=VDD}
+N 240 1100 540 1100 {lab=VDD}
+N 240 1170 240 1200 {lab=VDD}
+N 240 1230 240 1280 {lab=VBP}
+N 240 1555 240 1590 {lab=VBN}
+N 240 1620 240 1650 {lab=VSS}
+N 240 1650 240 1720 {lab=VSS}
+N 240 1720 540 1720 {lab=VSS}
+N 260 -450 260 -350 {lab=FOLLOW_P}
+N 260 -450 350 -450 {lab=FOLLOW_P}
+N 260 -350 260 480 {lab=FOLLOW_P}
+N 260 -350 350 -350 {lab=FOLLOW_P}
+N 260 480 260 570 {lab=FOLLOW_P}
+N 260 570 260 600 {lab=FOLLOW_P}
+N 260 630 260 700 {lab=VSS}
+N 260 700 1060 700 {lab=VSS}
+N 480 1370 480 1420 {lab=REP_N}
+N 480 1370 540 1370 {lab=REP_N}
+N 480 1420 500 1420 {lab=REP_N}
+N 540 1100 540 1170 {lab=VDD}
+N 540 1100 880 1100 {lab=VDD}
+N 540 1170 540 1200 {lab=VDD}
+N 540 1230 540 1300 {lab=REP_N}
+N 540 1300 540 1370 {lab=REP_N}
+N 540 1370 540 1390 {lab=REP_N}
+N 540 1420 580 1420 {lab=VSS}
+N 540 1450 540 1520 {lab=REP_NT}
+N 540 1520 540 1590 {lab=REP_NT}
+N 540 1620 540 1650 {lab=VSS}
+N 540 1650 540 1720 {lab=VSS}
+N 540 1720 880 1720 {lab=VSS}
+N 820 1320 820 1370 {lab=REP_P}
+N 820 1320 840 1320 {lab=REP_P}
+N 820 1370 880 1370 {lab=REP_P}
+N 880 1100 880 1170 {lab=VDD}
+N 880 1100 1140 1100 {lab=VDD}
+N 880 1170 880 1200 {lab=VDD}
+N 880 1230 880 1265 {lab=REP_PT}
+N 880 1265 880 1290 {lab=REP_PT}
+N 880 1320 920 1320 {lab=VDD}
+N 880 1350 880 1370 {lab=REP_P}
+N 880 1370 880 1420 {lab=REP_P}
+N 880 1420 880 1460 {lab=REP_P}
+N 880 1420 1380 1420 {lab=REP_P}
+N 880 1460 880 1590 {lab=REP_P}
+N 880 1620 880 1650 {lab=VSS}
+N 880 1650 880 1720 {lab=VSS}
+N 880 1720 1520 1720 {lab=VSS}
+N 1020 -700 1020 -630 {lab=VDD}
+N 1020 -700 2060 -700 {lab=VDD}
+N 1020 -630 1020 -600 {lab=VDD}
+N 1020 -570 1020 -540 {lab=SHIFT_M}
+N 1020 -540 1020 -510 {lab=SHIFT_M}
+N 1020 -510 1020 -410 {lab=SHIFT_M}
+N 1020 -510 1150 -510 {lab=SHIFT_M}
+N 1020 -410 1150 -410 {lab=SHIFT_M}
+N 1060 -450 1060 -350 {lab=FOLLOW_M}
+N 1060 -450 1150 -450 {lab=FOLLOW_M}
+N 1060 -350 1060 480 {lab=FOLLOW_M}
+N 1060 -350 1150 -350 {lab=FOLLOW_M}
+N 1060 480 1060 570 {lab=FOLLOW_M}
+N 1060 570 1060 600 {lab=FOLLOW_M}
+N 1060 630 1060 700 {lab=VSS}
+N 1060 700 2060 700 {lab=VSS}
+N 1140 1100 1140 1170 {lab=VDD}
+N 1140 1100 1420 1100 {lab=VDD}
+N 1140 1170 1140 1200 {lab=VDD}
+N 1140 1230 1140 1310 {lab=VSHIFT}
+N 1140 1310 1420 1310 {lab=VSHIFT}
+N 1420 1100 1420 1170 {lab=VDD}
+N 1420 1100 1700 1100 {lab=VDD}
+N 1420 1170 1420 1200 {lab=VDD}
+N 1420 1230 1420 1310 {lab=VSHIFT}
+N 1420 1310 1420 1350 {lab=VSHIFT}
+N 1420 1350 1420 1390 {lab=VSHIFT}
+N 1420 1420 1460 1420 {lab=VSS}
+N 1420 1450 1420 1520 {lab=OTA_T}
+N 1420 1520 1520 1520 {lab=OTA_T}
+N 1460 1200 1520 1200 {lab=OTA_D}
+N 1520 1200 1520 1270 {lab=OTA_D}
+N 1520 1200 1660 1200 {lab=OTA_D}
+N 1520 1270 1700 1270 {lab=OTA_D}
+N 1520 1520 1520 1590 {lab=OTA_T}
+N 1520 1520 1600 1520 {lab=OTA_T}
+N 1520 1620 1520 1650 {lab=VSS}
+N 1520 1650 1520 1720 {lab=VSS}
+N 1520 1720 2020 1720 {lab=VSS}
+N 1600 1520 1700 1520 {lab=OTA_T}
+N 1660 1420 1700 1420 {lab=VSS}
+N 1700 1100 1700 1170 {lab=VDD}
+N 1700 1100 2020 1100 {lab=VDD}
+N 1700 1170 1700 1200 {lab=VDD}
+N 1700 1230 1700 1270 {lab=OTA_D}
+N 1700 1270 1700 1330 {lab=OTA_D}
+N 1700 1330 1700 1390 {lab=OTA_D}
+N 1700 1450 1700 1520 {lab=OTA_T}
+N 1740 1420 1940 1420 {lab=REP_B}
+N 1920 -500 1920 -450 {lab=TAIL_P}
+N 1920 -500 2060 -500 {lab=TAIL_P}
+N 1920 -420 1960 -420 {lab=VDD}
+N 1920 -390 1920 -270 {lab=DP_P}
+N 1920 -270 2460 -270 {lab=DP_P}
+N 1920 270 1920 390 {lab=DN_P}
+N 1920 270 2460 270 {lab=DN_P}
+N 1920 420 1960 420 {lab=VSS}
+N 1920 450 1920 500 {lab=TAIL_N}
+N 1920 500 2060 500 {lab=TAIL_N}
+N 1940 1270 1940 1340 {lab=REP_B}
+N 1940 1270 2020 1270 {lab=REP_B}
+N 1940 1340 1940 1420 {lab=REP_B}
+N 2020 1100 2020 1170 {lab=VDD}
+N 2020 1170 2020 1200 {lab=VDD}
+N 2020 1230 2020 1270 {lab=REP_B}
+N 2020 1270 2020 1310 {lab=REP_B}
+N 2020 1370 2020 1480 {lab=REP_F}
+N 2020 1480 2020 1590 {lab=REP_F}
+N 2020 1590 2020 1620 {lab=REP_F}
+N 2020 1650 2020 1720 {lab=VSS}
+N 2060 -700 2060 -630 {lab=VDD}
+N 2060 -630 2060 -600 {lab=VDD}
+N 2060 -570 2060 -500 {lab=TAIL_P}
+N 2060 -500 2130 -500 {lab=TAIL_P}
+N 2060 500 2060 570 {lab=TAIL_N}
+N 2060 500 2130 500 {lab=TAIL_N}
+N 2060 600 2060 630 {lab=VSS}
+N 2060 630 2060 700 {lab=VSS}
+N 2130 -500 2200 -500 {lab=TAIL_P}
+N 2130 500 2200 500 {lab=TAIL_N}
+N 2160 -420 2200 -420 {lab=VDD}
+N 2160 420 2200 420 {lab=VSS}
+N 2200 -500 2200 -450 {lab=TAIL_P}
+N 2200 -390 2200 -330 {lab=DP_M}
+N 2200 -330 2460 -330 {lab=DP_M}
+N 2200 330 2200 390 {lab=DN_M}
+N 2200 330 2460 330 {lab=DN_M}
+N 2200 450 2200 500 {lab=TAIL_N}
+C {ipin.sym} 0 600 0 0 {name=p0 lab=IN}
+C {ipin.sym} 0 660 0 0 {name=p1 lab=SENSE}
+C {iopin.sym} 2460 270 0 0 {name=p2 lab=DN_P}
+C {iopin.sym} 2460 330 0 0 {name=p3 lab=DN_M}
+C {iopin.sym} 2460 -270 0 0 {name=p4 lab=DP_P}
+C {iopin.sym} 2460 -330 0 0 {name=p5 lab=DP_M}
+C {iopin.sym} 20 1440 0 0 {name=p6 lab=IBN}
+C {iopin.sym} 20 1390 0 0 {name=p7 lab=IBP}
+C {ipin.sym} -100 1000 0 0 {name=p8 lab=ACTIVE}
+C {ipin.sym} -100 1040 0 0 {name=p9 lab=ACTIVE_B}
+C {iopin.sym} -100 -700 0 1 {name=p10 lab=VDD}
+C {iopin.sym} -100 700 0 1 {name=p11 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=MSP w=64u l=6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 350 -480 0 0 {name=CSP w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 350 -380 0 0 {name=RSP w=3e-6 l=355e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=MFP w=32u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MSM w=64u l=6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1150 -480 0 0 {name=CSM w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1150 -380 0 0 {name=RSM w=3e-6 l=355e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MFM w=32u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -600 0 0 {name=MTP w=80u l=2u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -420 0 0 {name=MPP w=42u l=1.4u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2220 -420 0 1 {name=MPM w=42u l=1.4u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 600 0 0 {name=MTN w=40u l=2u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 420 0 0 {name=MNP w=20u l=2u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2220 420 0 1 {name=MNM w=20u l=2u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MBP w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1320 0 0 {name=MSWP w=4u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 1200 0 0 {name=MCP w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1620 0 0 {name=MBN w=16u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MSWN w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 1620 0 0 {name=MCN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1200 0 0 {name=MRNS w=6u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1420 0 0 {name=MRN w=8u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1620 0 0 {name=MRNT w=8u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 1200 0 0 {name=MRPT w=16u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 1320 0 0 {name=MRP w=16.8u l=1.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 1620 0 0 {name=MRPS w=3u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 1200 0 0 {name=MCS w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1200 0 1 {name=MA4 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MA3 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1420 0 0 {name=MA2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1420 0 1 {name=MA1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1620 0 0 {name=MAT w=12u l=2u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MPASS w=8u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2020 1340 0 0 {name=RR w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1620 0 0 {name=MRF w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -600 0 0 {name=l0 lab=VSHIFT}
+C {lab_pin.sym} 220 -540 0 0 {name=l1 lab=SHIFT_P}
+C {lab_pin.sym} 260 480 0 1 {name=l2 lab=FOLLOW_P}
+C {lab_pin.sym} 980 -600 0 0 {name=l3 lab=VSHIFT}
+C {lab_pin.sym} 1020 -540 0 0 {name=l4 lab=SHIFT_M}
+C {lab_pin.sym} 1060 480 0 1 {name=l5 lab=FOLLOW_M}
+C {lab_pin.sym} 1020 600 0 0 {name=l6 lab=SENSE}
+C {lab_pin.sym} 2020 -600 0 0 {name=l7 lab=VBP}
+C {lab_pin.sym} 2130 -500 0 1 {name=l8 lab=TAIL_P}
+C {lab_pin.sym} 1880 -420 0 0 {name=l9 lab=SHIFT_P}
+C {lab_pin.sym} 2240 -420 0 1 {name=l10 lab=SHIFT_M}
+C {lab_pin.sym} 1960 -420 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 2160 -420 0 0 {name=l12 lab=VDD}
+C {lab_pin.sym} 2020 600 0 0 {name=l13 lab=VBN}
+C {lab_pin.sym} 2130 500 0 1 {name=l14 lab=TAIL_N}
+C {lab_pin.sym} 1880 420 0 0 {name=l15 lab=IN}
+C {lab_pin.sym} 2240 420 0 1 {name=l16 lab=SENSE}
+C {lab_pin.sym} 1960 420 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 2160 420 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 20 1270 0 0 {name=l19 lab=VBP}
+C {lab_pin.sym} -20 1320 0 0 {name=l20 lab=ACTIVE_B}
+C {lab_pin.sym} 60 1320 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 200 1200 0 0 {name=l22 lab=ACTIVE}
+C {lab_pin.sym} 20 1545 0 0 {name=l23 lab=VBN}
+C {lab_pin.sym} -20 1500 0 0 {name=l24 lab=ACTIVE}
+C {lab_pin.sym} 60 1500 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 200 1620 0 0 {name=l26 lab=ACTIVE_B}
+C {lab_pin.sym} 500 1200 0 0 {name=l27 lab=VBP}
+C {lab_pin.sym} 500 1620 0 0 {name=l28 lab=VBN}
+C {lab_pin.sym} 580 1420 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 540 1300 0 1 {name=l30 lab=REP_N}
+C {lab_pin.sym} 540 1520 0 1 {name=l31 lab=REP_NT}
+C {lab_pin.sym} 840 1200 0 0 {name=l32 lab=VBP}
+C {lab_pin.sym} 840 1620 0 0 {name=l33 lab=VBN}
+C {lab_pin.sym} 920 1320 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 880 1265 0 0 {name=l35 lab=REP_PT}
+C {lab_pin.sym} 1100 1200 0 0 {name=l36 lab=ACTIVE}
+C {lab_pin.sym} 1700 1330 0 1 {name=l37 lab=OTA_D}
+C {lab_pin.sym} 1420 1350 0 0 {name=l38 lab=VSHIFT}
+C {lab_pin.sym} 880 1460 0 1 {name=l39 lab=REP_P}
+C {lab_pin.sym} 1480 1620 0 0 {name=l40 lab=VBN}
+C {lab_pin.sym} 1600 1520 0 1 {name=l41 lab=OTA_T}
+C {lab_pin.sym} 1460 1420 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 1660 1420 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 1980 1200 0 0 {name=l44 lab=VSHIFT}
+C {lab_pin.sym} 1980 1620 0 0 {name=l45 lab=REP_N}
+C {lab_pin.sym} 1940 1340 0 0 {name=l46 lab=REP_B}
+C {lab_pin.sym} 2020 1480 0 1 {name=l47 lab=REP_F}
+C {lab_pin.sym} -100 1100 0 0 {name=l48 lab=VDD}
+C {lab_pin.sym} -100 1720 0 0 {name=l49 lab=VSS}

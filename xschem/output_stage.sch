@@ -4,117 +4,172 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -400 0 0 {name=p0 lab=GP}
-C {iopin.sym} -600 -380 0 0 {name=p1 lab=GN}
-C {iopin.sym} -600 -360 0 0 {name=p2 lab=OUT}
-C {iopin.sym} -600 -340 0 0 {name=p3 lab=CASC_P}
-C {iopin.sym} -600 -320 0 0 {name=p4 lab=CASC_N}
-C {iopin.sym} -600 -300 0 0 {name=p5 lab=IB_AB}
-C {ipin.sym} -600 -280 0 0 {name=p6 lab=ACTIVE}
-C {ipin.sym} -600 -260 0 0 {name=p7 lab=ACTIVE_B}
-C {iopin.sym} -600 -240 0 0 {name=p8 lab=VDD}
-C {iopin.sym} -600 -220 0 0 {name=p9 lab=VSS}
-T {class-AB bias stacks} -20 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l0 lab=IB_AB}
-C {lab_pin.sym} -20 400 0 0 {name=l1 lab=ACTIVE}
-C {lab_pin.sym} 20 430 0 0 {name=l2 lab=VABN}
-C {lab_pin.sym} 20 400 0 0 {name=l3 lab=VSS}
-T {switch, low drop} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNAD2 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l4 lab=VABN}
-C {lab_pin.sym} -20 600 0 0 {name=l5 lab=VABN}
-C {lab_pin.sym} 20 630 0 0 {name=l6 lab=XA}
-C {lab_pin.sym} 20 600 0 0 {name=l7 lab=VSS}
-T {1.25x MNAB, trims Iq} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNAD1 l=0.45u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l8 lab=XA}
-C {lab_pin.sym} -20 800 0 0 {name=l9 lab=XA}
-C {lab_pin.sym} 20 830 0 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 20 800 0 0 {name=l11 lab=VSS}
-T {MN fingers, sets Iq} 40 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 800 0 0 {name=MNAM l=0.45u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 770 0 0 {name=l12 lab=VABP}
-C {lab_pin.sym} 230 800 0 0 {name=l13 lab=XA}
-C {lab_pin.sym} 270 830 0 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 270 800 0 0 {name=l15 lab=VSS}
-T {copies IB_AB} 290 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 0 0 0 {name=MPAD1 l=0.4u w=270u ng=27 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 -30 0 0 {name=l16 lab=VDD}
-C {lab_pin.sym} 230 0 0 0 {name=l17 lab=XB}
-C {lab_pin.sym} 270 30 0 0 {name=l18 lab=XB}
-C {lab_pin.sym} 270 0 0 0 {name=l19 lab=VDD}
-T {MP fingers, sets Iq} 290 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 200 0 0 {name=MPAD2 l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 170 0 0 {name=l20 lab=XB}
-C {lab_pin.sym} 230 200 0 0 {name=l21 lab=VABP}
-C {lab_pin.sym} 270 230 0 0 {name=l22 lab=VABP}
-C {lab_pin.sym} 270 200 0 0 {name=l23 lab=VDD}
-T {1.25x MPAB, trims Iq} 290 240 0 0 0.2 0.2 {}
-T {floating class-AB pair} 480 330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 400 0 0 {name=MPAB l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 370 0 0 {name=l24 lab=GP}
-C {lab_pin.sym} 480 400 0 0 {name=l25 lab=VABP}
-C {lab_pin.sym} 520 430 0 0 {name=l26 lab=GN}
-C {lab_pin.sym} 520 400 0 0 {name=l27 lab=VDD}
-T {half the drive branch} 540 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 400 0 0 {name=MNAB l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 370 0 0 {name=l28 lab=GP}
-C {lab_pin.sym} 730 400 0 0 {name=l29 lab=VABN}
-C {lab_pin.sym} 770 430 0 0 {name=l30 lab=GN}
-C {lab_pin.sym} 770 400 0 0 {name=l31 lab=VSS}
-T {half the drive branch} 790 440 0 0 0.2 0.2 {}
-T {output devices} 980 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MP l=0.4u w=960u ng=96 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l32 lab=VDD}
-C {lab_pin.sym} 980 0 0 0 {name=l33 lab=GP}
-C {lab_pin.sym} 1020 30 0 0 {name=l34 lab=OUT}
-C {lab_pin.sym} 1020 0 0 0 {name=l35 lab=VDD}
-T {weak inversion at full load} 1040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 800 0 0 {name=MN l=0.45u w=320u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 770 0 0 {name=l36 lab=OUT}
-C {lab_pin.sym} 980 800 0 0 {name=l37 lab=GN}
-C {lab_pin.sym} 1020 830 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 1020 800 0 0 {name=l39 lab=VSS}
-T {weak inversion at full load} 1040 840 0 0 0.2 0.2 {}
-T {cascoded Miller} 1230 110 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 200 0 0 {name=CCP w=28.3e-6 l=28.3e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1250 170 0 0 {name=l40 lab=CASC_P}
-C {lab_pin.sym} 1250 230 0 0 {name=l41 lab=OUT}
-T {1.2 pF, half of Cc} 1290 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 600 0 0 {name=CCN w=28.3e-6 l=28.3e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1250 570 0 0 {name=l42 lab=CASC_N}
-C {lab_pin.sym} 1250 630 0 0 {name=l43 lab=OUT}
-T {1.2 pF, half of Cc} 1290 640 0 0 0.2 0.2 {}
-T {off-state clamps} 1480 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MCLGP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l44 lab=VDD}
-C {lab_pin.sym} 1480 0 0 0 {name=l45 lab=ACTIVE}
-C {lab_pin.sym} 1520 30 0 0 {name=l46 lab=GP}
-C {lab_pin.sym} 1520 0 0 0 {name=l47 lab=VDD}
-T {holds MP off} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1750 0 0 0 {name=MCLVP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 -30 0 0 {name=l48 lab=VDD}
-C {lab_pin.sym} 1730 0 0 0 {name=l49 lab=ACTIVE}
-C {lab_pin.sym} 1770 30 0 0 {name=l50 lab=VABP}
-C {lab_pin.sym} 1770 0 0 0 {name=l51 lab=VDD}
-T {minimum} 1790 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 800 0 0 {name=MCLGN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 770 0 0 {name=l52 lab=GN}
-C {lab_pin.sym} 1480 800 0 0 {name=l53 lab=ACTIVE_B}
-C {lab_pin.sym} 1520 830 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} 1520 800 0 0 {name=l55 lab=VSS}
-T {holds MN off} 1540 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1750 800 0 0 {name=MCLVN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1770 770 0 0 {name=l56 lab=VABN}
-C {lab_pin.sym} 1730 800 0 0 {name=l57 lab=ACTIVE_B}
-C {lab_pin.sym} 1770 830 0 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 1770 800 0 0 {name=l59 lab=VSS}
-T {minimum} 1790 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 800 0 0 {name=MCLXA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 770 0 0 {name=l60 lab=XA}
-C {lab_pin.sym} 1980 800 0 0 {name=l61 lab=ACTIVE_B}
-C {lab_pin.sym} 2020 830 0 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 2020 800 0 0 {name=l63 lab=VSS}
-T {minimum} 2040 840 0 0 0.2 0.2 {}
-T {generated by xschem/generate.py from xschem/tables/output_stage.txt} -600 -500 0 0 0.3 0.3 {}
+T {switch, low drop} 40 -128 0 0 0.2 0.2 {}
+T {1.25x MNAB, trims Iq} 40 132 0 0 0.2 0.2 {}
+T {MN fingers, sets Iq} 40 372 0 0 0.2 0.2 {}
+T {copies IB_AB} 280 372 0 0 0.2 0.2 {}
+T {MP fingers, sets Iq} 280 -288 0 0 0.2 0.2 {}
+T {1.25x MPAB, trims Iq} 280 -168 0 0 0.2 0.2 {}
+T {minimum} -290 192 0 0 0.2 0.2 {}
+T {minimum} -160 372 0 0 0.2 0.2 {}
+T {minimum} 480 -288 0 0 0.2 0.2 {}
+T {half the drive branch} 560 42 0 0 0.2 0.2 {}
+T {half the drive branch} 780 42 0 0 0.2 0.2 {}
+T {weak inversion at full load} 1020 -158 0 0 0.2 0.2 {}
+T {weak inversion at full load} 1020 242 0 0 0.2 0.2 {}
+T {holds MP off} 860 -288 0 0 0.2 0.2 {}
+T {holds MN off} 860 372 0 0 0.2 0.2 {}
+T {1.2 pF, half of Cc} 1175 -54 0 0 0.2 0.2 {}
+T {1.2 pF, half of Cc} 1375 -54 0 0 0.2 0.2 {}
+T {output_stage: class-AB output with floating control and cascoded Miller caps} -420 -620 0 0 0.4 0.4 {}
+T {class-AB bias: IB_AB through the n diode stack (MNAD2, MNAD1),
+mirrored by MNAM into the p diode stack (MPAD1, MPAD2)} -360 -520 0 0 0.25 0.25 {}
+T {floating class-AB pair: VABP and VABN
+hold GP and GN for the quiescent current} 480 -520 0 0 0.25 0.25 {}
+T {output devices MP and MN, clamps
+that hold them off when not active} 900 -520 0 0 0.25 0.25 {}
+T {cascoded Miller: Cc from OUT
+to the fold's cascode nodes} 1120 -300 0 0 0.25 0.25 {}
+N -420 -420 260 -420 {lab=VDD}
+N -420 420 -310 420 {lab=VSS}
+N -310 40 -310 120 {lab=VABN}
+N -310 40 -40 40 {lab=VABN}
+N -310 150 -310 180 {lab=VSS}
+N -310 180 -310 420 {lab=VSS}
+N -310 420 -180 420 {lab=VSS}
+N -180 280 -180 300 {lab=XA}
+N -180 280 -40 280 {lab=XA}
+N -180 330 -180 360 {lab=VSS}
+N -180 360 -180 420 {lab=VSS}
+N -180 420 20 420 {lab=VSS}
+N -40 40 -40 90 {lab=VABN}
+N -40 40 20 40 {lab=VABN}
+N -40 90 -20 90 {lab=VABN}
+N -40 280 -40 330 {lab=XA}
+N -40 280 20 280 {lab=XA}
+N -40 330 -20 330 {lab=XA}
+N 20 -260 20 -200 {lab=IB_AB}
+N 20 -170 60 -170 {lab=VSS}
+N 20 -140 20 -60 {lab=VABN}
+N 20 -60 20 40 {lab=VABN}
+N 20 40 20 60 {lab=VABN}
+N 20 90 60 90 {lab=VSS}
+N 20 120 20 200 {lab=XA}
+N 20 200 20 240 {lab=XA}
+N 20 200 200 200 {lab=XA}
+N 20 240 20 280 {lab=XA}
+N 20 280 20 300 {lab=XA}
+N 20 330 20 360 {lab=VSS}
+N 20 360 20 420 {lab=VSS}
+N 20 420 260 420 {lab=VSS}
+N 200 -330 200 -280 {lab=XB}
+N 200 -330 220 -330 {lab=XB}
+N 200 -280 260 -280 {lab=XB}
+N 200 -210 200 -160 {lab=VABP}
+N 200 -210 220 -210 {lab=VABP}
+N 200 -160 260 -160 {lab=VABP}
+N 200 200 200 330 {lab=XA}
+N 200 330 220 330 {lab=XA}
+N 260 -420 260 -360 {lab=VDD}
+N 260 -420 460 -420 {lab=VDD}
+N 260 -360 260 -330 {lab=VDD}
+N 260 -300 260 -280 {lab=XB}
+N 260 -280 260 -260 {lab=XB}
+N 260 -260 260 -240 {lab=XB}
+N 260 -210 300 -210 {lab=VDD}
+N 260 -180 260 -160 {lab=VABP}
+N 260 -160 260 -130 {lab=VABP}
+N 260 -130 260 0 {lab=VABP}
+N 260 -130 460 -130 {lab=VABP}
+N 260 0 260 100 {lab=VABP}
+N 260 0 500 0 {lab=VABP}
+N 260 100 260 300 {lab=VABP}
+N 260 330 260 360 {lab=VSS}
+N 260 360 260 420 {lab=VSS}
+N 260 420 840 420 {lab=VSS}
+N 460 -420 460 -360 {lab=VDD}
+N 460 -420 840 -420 {lab=VDD}
+N 460 -360 460 -330 {lab=VDD}
+N 460 -300 460 -130 {lab=VABP}
+N 460 -60 540 -60 {lab=GP}
+N 460 60 540 60 {lab=GN}
+N 540 -60 540 -30 {lab=GP}
+N 540 -60 760 -60 {lab=GP}
+N 540 0 570 0 {lab=VDD}
+N 540 30 540 60 {lab=GN}
+N 540 60 760 60 {lab=GN}
+N 760 -60 760 -30 {lab=GP}
+N 760 -60 840 -60 {lab=GP}
+N 760 0 790 0 {lab=VSS}
+N 760 30 760 60 {lab=GN}
+N 760 60 840 60 {lab=GN}
+N 840 -420 840 -360 {lab=VDD}
+N 840 -420 1000 -420 {lab=VDD}
+N 840 -360 840 -330 {lab=VDD}
+N 840 -300 840 -60 {lab=GP}
+N 840 -60 920 -60 {lab=GP}
+N 840 60 840 300 {lab=GN}
+N 840 60 920 60 {lab=GN}
+N 840 330 840 360 {lab=VSS}
+N 840 360 840 420 {lab=VSS}
+N 840 420 1000 420 {lab=VSS}
+N 920 -200 920 -60 {lab=GP}
+N 920 -200 960 -200 {lab=GP}
+N 920 60 920 200 {lab=GN}
+N 920 200 960 200 {lab=GN}
+N 1000 -420 1000 -230 {lab=VDD}
+N 1000 -230 1000 -200 {lab=VDD}
+N 1000 -170 1000 0 {lab=OUT}
+N 1000 0 1000 170 {lab=OUT}
+N 1000 0 1160 0 {lab=OUT}
+N 1000 200 1000 230 {lab=VSS}
+N 1000 230 1000 420 {lab=VSS}
+N 1160 -200 1160 -130 {lab=CASC_P}
+N 1160 -70 1160 0 {lab=OUT}
+N 1160 0 1360 0 {lab=OUT}
+N 1360 -200 1360 -130 {lab=CASC_N}
+N 1360 -70 1360 0 {lab=OUT}
+N 1360 0 1520 0 {lab=OUT}
+C {iopin.sym} 460 -60 0 1 {name=p0 lab=GP}
+C {iopin.sym} 460 60 0 1 {name=p1 lab=GN}
+C {iopin.sym} 1520 0 0 0 {name=p2 lab=OUT}
+C {iopin.sym} 1160 -200 0 0 {name=p3 lab=CASC_P}
+C {iopin.sym} 1360 -200 0 0 {name=p4 lab=CASC_N}
+C {iopin.sym} 20 -260 0 0 {name=p5 lab=IB_AB}
+C {ipin.sym} -420 -300 0 0 {name=p6 lab=ACTIVE}
+C {ipin.sym} -420 -240 0 0 {name=p7 lab=ACTIVE_B}
+C {iopin.sym} -420 -420 0 1 {name=p8 lab=VDD}
+C {iopin.sym} -420 420 0 1 {name=p9 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -170 0 0 {name=MSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 90 0 0 {name=MNAD2 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 330 0 0 {name=MNAD1 l=0.45u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 330 0 0 {name=MNAM l=0.45u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -330 0 0 {name=MPAD1 l=0.4u w=270u ng=27 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -210 0 0 {name=MPAD2 l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -330 150 0 0 {name=MCLVN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 330 0 0 {name=MCLXA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -330 0 0 {name=MCLVP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MPAB l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 0 0 0 {name=MNAB l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -200 0 0 {name=MP l=0.4u w=960u ng=96 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 200 0 0 {name=MN l=0.45u w=320u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -330 0 0 {name=MCLGP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 330 0 0 {name=MCLGN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1160 -100 0 0 {name=CCP w=28.3e-6 l=28.3e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 -100 0 0 {name=CCN w=28.3e-6 l=28.3e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -20 -170 0 0 {name=l0 lab=ACTIVE}
+C {lab_pin.sym} 20 -60 0 1 {name=l1 lab=VABN}
+C {lab_pin.sym} 20 240 0 1 {name=l2 lab=XA}
+C {lab_pin.sym} 60 -170 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 60 90 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 260 -260 0 1 {name=l5 lab=XB}
+C {lab_pin.sym} 260 100 0 0 {name=l6 lab=VABP}
+C {lab_pin.sym} 300 -210 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} -350 150 0 0 {name=l8 lab=ACTIVE_B}
+C {lab_pin.sym} -220 330 0 0 {name=l9 lab=ACTIVE_B}
+C {lab_pin.sym} 420 -330 0 0 {name=l10 lab=ACTIVE}
+C {lab_pin.sym} 720 0 0 0 {name=l11 lab=VABN}
+C {lab_pin.sym} 570 0 0 1 {name=l12 lab=VDD}
+C {lab_pin.sym} 790 0 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 800 -330 0 0 {name=l14 lab=ACTIVE}
+C {lab_pin.sym} 800 330 0 0 {name=l15 lab=ACTIVE_B}

@@ -4,210 +4,300 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -400 0 0 {name=p0 lab=DN_P}
-C {iopin.sym} -600 -380 0 0 {name=p1 lab=DN_M}
-C {iopin.sym} -600 -360 0 0 {name=p2 lab=DP_P}
-C {iopin.sym} -600 -340 0 0 {name=p3 lab=DP_M}
-C {iopin.sym} -600 -320 0 0 {name=p4 lab=GP}
-C {iopin.sym} -600 -300 0 0 {name=p5 lab=GN}
-C {iopin.sym} -600 -280 0 0 {name=p6 lab=IBN}
-C {iopin.sym} -600 -260 0 0 {name=p7 lab=IBP}
-C {ipin.sym} -600 -240 0 0 {name=p8 lab=ACTIVE}
-C {ipin.sym} -600 -220 0 0 {name=p9 lab=ACTIVE_B}
-C {iopin.sym} -600 -200 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -600 -180 0 0 {name=p11 lab=VSS}
-T {bias inputs} -20 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=2u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l0 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=PB}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=PB}
-C {lab_pin.sym} 20 0 0 0 {name=l3 lab=VDD}
-T {IBP diode, 10 uA} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MSWP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l4 lab=PB}
-C {lab_pin.sym} -20 200 0 0 {name=l5 lab=ACTIVE_B}
-C {lab_pin.sym} 20 230 0 0 {name=l6 lab=IBP}
-C {lab_pin.sym} 20 200 0 0 {name=l7 lab=VDD}
-T {switch, low drop} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MSWN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l8 lab=IBN}
-C {lab_pin.sym} -20 600 0 0 {name=l9 lab=ACTIVE}
-C {lab_pin.sym} 20 630 0 0 {name=l10 lab=NB}
-C {lab_pin.sym} 20 600 0 0 {name=l11 lab=VSS}
-T {switch, low drop} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNB l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l12 lab=NB}
-C {lab_pin.sym} -20 800 0 0 {name=l13 lab=NB}
-C {lab_pin.sym} 20 830 0 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 20 800 0 0 {name=l15 lab=VSS}
-T {IBN diode, 10 uA} 40 840 0 0 0.2 0.2 {}
-T {folding sources} 480 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=MP1 l=4u w=280u ng=56 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 0 {name=l16 lab=VDD}
-C {lab_pin.sym} 480 0 0 0 {name=l17 lab=PB}
-C {lab_pin.sym} 520 30 0 0 {name=l18 lab=DN_M}
-C {lab_pin.sym} 520 0 0 0 {name=l19 lab=VDD}
-T {3.5x MPB current; L=4u halves its share of the offset} 540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 750 0 0 0 {name=MP2 l=4u w=280u ng=56 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 -30 0 0 {name=l20 lab=VDD}
-C {lab_pin.sym} 730 0 0 0 {name=l21 lab=PB}
-C {lab_pin.sym} 770 30 0 0 {name=l22 lab=DN_P}
-C {lab_pin.sym} 770 0 0 0 {name=l23 lab=VDD}
-T {matches MP1} 790 40 0 0 0.2 0.2 {}
-T {output cascodes} 480 110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 200 0 0 {name=MPC1 l=1u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 170 0 0 {name=l24 lab=DN_M}
-C {lab_pin.sym} 480 200 0 0 {name=l25 lab=VCP}
-C {lab_pin.sym} 520 230 0 0 {name=l26 lab=MA}
-C {lab_pin.sym} 520 200 0 0 {name=l27 lab=VDD}
-T {wide, small Vsd} 540 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 750 200 0 0 {name=MPC2 l=1u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 170 0 0 {name=l28 lab=DN_P}
-C {lab_pin.sym} 730 200 0 0 {name=l29 lab=VCP}
-C {lab_pin.sym} 770 230 0 0 {name=l30 lab=GP}
-C {lab_pin.sym} 770 200 0 0 {name=l31 lab=VDD}
-T {matches MPC1} 790 240 0 0 0.2 0.2 {}
-T {floating source} 380 330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=MPF l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 0 {name=l32 lab=MA}
-C {lab_pin.sym} 380 400 0 0 {name=l33 lab=VFP}
-C {lab_pin.sym} 420 430 0 0 {name=l34 lab=MB}
-C {lab_pin.sym} 420 400 0 0 {name=l35 lab=VDD}
-T {2x MPFD2} 440 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 650 400 0 0 {name=MNF l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 670 370 0 0 {name=l36 lab=MA}
-C {lab_pin.sym} 630 400 0 0 {name=l37 lab=VFN}
-C {lab_pin.sym} 670 430 0 0 {name=l38 lab=MB}
-C {lab_pin.sym} 670 400 0 0 {name=l39 lab=VSS}
-T {2x MNFD2} 690 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MNC1 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 570 0 0 {name=l40 lab=MB}
-C {lab_pin.sym} 480 600 0 0 {name=l41 lab=VCN}
-C {lab_pin.sym} 520 630 0 0 {name=l42 lab=DP_M}
-C {lab_pin.sym} 520 600 0 0 {name=l43 lab=VSS}
-T {wide, small Vds} 540 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 600 0 0 {name=MNC2 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 570 0 0 {name=l44 lab=GN}
-C {lab_pin.sym} 730 600 0 0 {name=l45 lab=VCN}
-C {lab_pin.sym} 770 630 0 0 {name=l46 lab=DP_P}
-C {lab_pin.sym} 770 600 0 0 {name=l47 lab=VSS}
-T {matches MNC1} 790 640 0 0 0.2 0.2 {}
-T {folding mirror} 480 710 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 800 0 0 {name=MN1 l=4u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 770 0 0 {name=l48 lab=DP_M}
-C {lab_pin.sym} 480 800 0 0 {name=l49 lab=MB}
-C {lab_pin.sym} 520 830 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 520 800 0 0 {name=l51 lab=VSS}
-T {up to 50 uA; long for offset, W/L 40 to stay out of triode at 0.25 V, ff_hot} 540 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 800 0 0 {name=MN2 l=4u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 770 0 0 {name=l52 lab=DP_P}
-C {lab_pin.sym} 730 800 0 0 {name=l53 lab=MB}
-C {lab_pin.sym} 770 830 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} 770 800 0 0 {name=l55 lab=VSS}
-T {matches MN1} 790 840 0 0 0.2 0.2 {}
-T {cascode bias} 1480 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MPCB l=1.5u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l56 lab=VDD}
-C {lab_pin.sym} 1480 0 0 0 {name=l57 lab=VCP}
-C {lab_pin.sym} 1520 30 0 0 {name=l58 lab=VCP}
-C {lab_pin.sym} 1520 0 0 0 {name=l59 lab=VDD}
-T {Holds about 0.2 V across MP1 and MP2. GP sits only 0.4 V below VDD at ff_hot, so a larger fold drop pushes MPC2 into triode.} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 800 0 0 {name=MNCP l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 770 0 0 {name=l60 lab=VCP}
-C {lab_pin.sym} 1480 800 0 0 {name=l61 lab=NB}
-C {lab_pin.sym} 1520 830 0 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 1520 800 0 0 {name=l63 lab=VSS}
-T {5 uA, half MNB} 1540 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1250 0 0 0 {name=MPCN l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1270 -30 0 0 {name=l64 lab=VDD}
-C {lab_pin.sym} 1230 0 0 0 {name=l65 lab=PB}
-C {lab_pin.sym} 1270 30 0 0 {name=l66 lab=VCN}
-C {lab_pin.sym} 1270 0 0 0 {name=l67 lab=VDD}
-T {5 uA, half MPB} 1290 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1250 800 0 0 {name=MNCB l=2u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 770 0 0 {name=l68 lab=VCN}
-C {lab_pin.sym} 1230 800 0 0 {name=l69 lab=VCN}
-C {lab_pin.sym} 1270 830 0 0 {name=l70 lab=VSS}
-C {lab_pin.sym} 1270 800 0 0 {name=l71 lab=VSS}
-T {weak, sets fold Vds} 1290 840 0 0 0.2 0.2 {}
-T {floating source bias} 1980 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1750 0 0 0 {name=MPFN l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 -30 0 0 {name=l72 lab=VDD}
-C {lab_pin.sym} 1730 0 0 0 {name=l73 lab=PB}
-C {lab_pin.sym} 1770 30 0 0 {name=l74 lab=VFN}
-C {lab_pin.sym} 1770 0 0 0 {name=l75 lab=VDD}
-T {5 uA, half MPB} 1790 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1750 600 0 0 {name=MNFD2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1770 570 0 0 {name=l76 lab=VFN}
-C {lab_pin.sym} 1730 600 0 0 {name=l77 lab=VFN}
-C {lab_pin.sym} 1770 630 0 0 {name=l78 lab=XN}
-C {lab_pin.sym} 1770 600 0 0 {name=l79 lab=VSS}
-T {half MNF} 1790 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1750 800 0 0 {name=MNFD1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1770 770 0 0 {name=l80 lab=XN}
-C {lab_pin.sym} 1730 800 0 0 {name=l81 lab=XN}
-C {lab_pin.sym} 1770 830 0 0 {name=l82 lab=VSS}
-C {lab_pin.sym} 1770 800 0 0 {name=l83 lab=VSS}
-T {MN1 density} 1790 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MPFD1 l=0.4u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l84 lab=VDD}
-C {lab_pin.sym} 1980 0 0 0 {name=l85 lab=XP}
-C {lab_pin.sym} 2020 30 0 0 {name=l86 lab=XP}
-C {lab_pin.sym} 2020 0 0 0 {name=l87 lab=VDD}
-T {MP density at 5 uA} 2040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=MPFD2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 0 {name=l88 lab=XP}
-C {lab_pin.sym} 1980 200 0 0 {name=l89 lab=VFP}
-C {lab_pin.sym} 2020 230 0 0 {name=l90 lab=VFP}
-C {lab_pin.sym} 2020 200 0 0 {name=l91 lab=VDD}
-T {half MPF} 2040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 800 0 0 {name=MNFP l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 770 0 0 {name=l92 lab=VFP}
-C {lab_pin.sym} 1980 800 0 0 {name=l93 lab=NB}
-C {lab_pin.sym} 2020 830 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 2020 800 0 0 {name=l95 lab=VSS}
-T {5 uA, half MNB} 2040 840 0 0 0.2 0.2 {}
-T {off-state clamps} 2480 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 0 0 0 {name=MCLP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 -30 0 0 {name=l96 lab=VDD}
-C {lab_pin.sym} 2480 0 0 0 {name=l97 lab=ACTIVE}
-C {lab_pin.sym} 2520 30 0 0 {name=l98 lab=PB}
-C {lab_pin.sym} 2520 0 0 0 {name=l99 lab=VDD}
-T {minimum, low leakage} 2540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2750 0 0 0 {name=MCLCP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2770 -30 0 0 {name=l100 lab=VDD}
-C {lab_pin.sym} 2730 0 0 0 {name=l101 lab=ACTIVE}
-C {lab_pin.sym} 2770 30 0 0 {name=l102 lab=VCP}
-C {lab_pin.sym} 2770 0 0 0 {name=l103 lab=VDD}
-T {minimum} 2790 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=MCLFP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 0 {name=l104 lab=VDD}
-C {lab_pin.sym} 2980 0 0 0 {name=l105 lab=ACTIVE}
-C {lab_pin.sym} 3020 30 0 0 {name=l106 lab=VFP}
-C {lab_pin.sym} 3020 0 0 0 {name=l107 lab=VDD}
-T {minimum} 3040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 800 0 0 {name=MCLN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 770 0 0 {name=l108 lab=NB}
-C {lab_pin.sym} 2480 800 0 0 {name=l109 lab=ACTIVE_B}
-C {lab_pin.sym} 2520 830 0 0 {name=l110 lab=VSS}
-C {lab_pin.sym} 2520 800 0 0 {name=l111 lab=VSS}
-T {minimum, low leakage} 2540 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2750 800 0 0 {name=MCLMB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2770 770 0 0 {name=l112 lab=MB}
-C {lab_pin.sym} 2730 800 0 0 {name=l113 lab=ACTIVE_B}
-C {lab_pin.sym} 2770 830 0 0 {name=l114 lab=VSS}
-C {lab_pin.sym} 2770 800 0 0 {name=l115 lab=VSS}
-T {minimum} 2790 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 800 0 0 {name=MCLCN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 770 0 0 {name=l116 lab=VCN}
-C {lab_pin.sym} 2980 800 0 0 {name=l117 lab=ACTIVE_B}
-C {lab_pin.sym} 3020 830 0 0 {name=l118 lab=VSS}
-C {lab_pin.sym} 3020 800 0 0 {name=l119 lab=VSS}
-T {minimum} 3040 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3250 800 0 0 {name=MCLFN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3270 770 0 0 {name=l120 lab=VFN}
-C {lab_pin.sym} 3230 800 0 0 {name=l121 lab=ACTIVE_B}
-C {lab_pin.sym} 3270 830 0 0 {name=l122 lab=VSS}
-C {lab_pin.sym} 3270 800 0 0 {name=l123 lab=VSS}
-T {minimum} 3290 840 0 0 0.2 0.2 {}
-T {generated by xschem/generate.py from xschem/tables/summing.txt} -600 -500 0 0 0.3 0.3 {}
+T {IBP diode, 10 uA} 40 -348 0 0 0.2 0.2 {}
+T {switch, low drop} 40 -188 0 0 0.2 0.2 {}
+T {minimum, low leakage} 260 -348 0 0 0.2 0.2 {}
+T {IBN diode, 10 uA} 40 372 0 0 0.2 0.2 {}
+T {switch, low drop} 40 212 0 0 0.2 0.2 {}
+T {minimum, low leakage} 260 372 0 0 0.2 0.2 {}
+T {Holds about 0.2 V across MP1 and
+MP2. GP sits only 0.4 V below VDD
+at ff_hot, so a larger fold drop
+pushes MPC2 into triode.} 520 -348 0 0 0.2 0.2 {}
+T {5 uA, half MNB} 520 372 0 0 0.2 0.2 {}
+T {minimum} 740 -348 0 0 0.2 0.2 {}
+T {5 uA, half MPB} 1000 -348 0 0 0.2 0.2 {}
+T {weak, sets fold Vds} 1000 372 0 0 0.2 0.2 {}
+T {minimum} 1220 372 0 0 0.2 0.2 {}
+T {5 uA, half MPB} 1480 -348 0 0 0.2 0.2 {}
+T {half MNF} 1480 252 0 0 0.2 0.2 {}
+T {MN1 density} 1480 372 0 0 0.2 0.2 {}
+T {minimum} 1700 372 0 0 0.2 0.2 {}
+T {MP density at 5 uA} 1960 -348 0 0 0.2 0.2 {}
+T {half MPF} 1960 -228 0 0 0.2 0.2 {}
+T {5 uA, half MNB} 1960 372 0 0 0.2 0.2 {}
+T {minimum} 2180 -348 0 0 0.2 0.2 {}
+T {minimum} 2220 372 0 0 0.2 0.2 {}
+T {3.5x MPB current; L=4u halves its
+share of the offset} 2700 -348 0 1 0.2 0.2 {}
+T {wide, small Vsd} 2700 -228 0 1 0.2 0.2 {}
+T {2x MPFD2} 2700 -48 0 1 0.2 0.2 {}
+T {wide, small Vds} 2700 132 0 1 0.2 0.2 {}
+T {up to 50 uA; long for offset, W/L
+40 to stay out of triode at 0.25
+V, ff_hot} 2700 372 0 1 0.2 0.2 {}
+T {matches MP1} 3140 -348 0 0 0.2 0.2 {}
+T {matches MPC1} 3140 -228 0 0 0.2 0.2 {}
+T {matches MNC1} 3140 132 0 0 0.2 0.2 {}
+T {matches MN1} 3140 372 0 0 0.2 0.2 {}
+T {2x MNFD2} 2460 -48 0 1 0.2 0.2 {}
+T {summing: folded cascode that adds both pairs' drain currents and drives GP and GN} -200 -660 0 0 0.4 0.4 {}
+T {bias inputs: IBP and IBN
+switched onto the PB and NB diodes} -120 -560 0 0 0.25 0.25 {}
+T {cascode bias VCP and VCN} 420 -560 0 0 0.25 0.25 {}
+T {floating source bias VFN and VFP} 1380 -560 0 0 0.25 0.25 {}
+T {folding sources MP1, MP2; output cascodes MPC1, MPC2;
+floating source MPF, MNF; cascodes MNC1, MNC2;
+folding mirror MN1, MN2} 2500 -580 0 0 0.25 0.25 {}
+T {GP and GN hold the floating
+class-AB pair of output_stage
+between them} 3200 -120 0 0 0.2 0.2 {}
+N -200 -420 20 -420 {lab=VDD}
+N -200 420 20 420 {lab=VSS}
+N -40 -390 -40 -340 {lab=PB}
+N -40 -390 -20 -390 {lab=PB}
+N -40 -340 20 -340 {lab=PB}
+N -40 280 -40 330 {lab=NB}
+N -40 280 20 280 {lab=NB}
+N -40 330 -20 330 {lab=NB}
+N 20 -420 20 -390 {lab=VDD}
+N 20 -420 240 -420 {lab=VDD}
+N 20 -360 20 -340 {lab=PB}
+N 20 -340 20 -320 {lab=PB}
+N 20 -320 20 -290 {lab=PB}
+N 20 -320 240 -320 {lab=PB}
+N 20 -290 20 -260 {lab=PB}
+N 20 -230 60 -230 {lab=VDD}
+N 20 -200 20 -130 {lab=IBP}
+N 20 70 20 140 {lab=IBN}
+N 20 170 60 170 {lab=VSS}
+N 20 200 20 230 {lab=NB}
+N 20 230 20 250 {lab=NB}
+N 20 250 20 280 {lab=NB}
+N 20 250 240 250 {lab=NB}
+N 20 280 20 300 {lab=NB}
+N 20 330 20 360 {lab=VSS}
+N 20 360 20 420 {lab=VSS}
+N 20 420 240 420 {lab=VSS}
+N 240 -420 240 -390 {lab=VDD}
+N 240 -420 500 -420 {lab=VDD}
+N 240 -360 240 -320 {lab=PB}
+N 240 250 240 300 {lab=NB}
+N 240 330 240 360 {lab=VSS}
+N 240 360 240 420 {lab=VSS}
+N 240 420 500 420 {lab=VSS}
+N 440 -390 440 -340 {lab=VCP}
+N 440 -390 460 -390 {lab=VCP}
+N 440 -340 500 -340 {lab=VCP}
+N 500 -420 500 -390 {lab=VDD}
+N 500 -420 720 -420 {lab=VDD}
+N 500 -360 500 -340 {lab=VCP}
+N 500 -340 500 -250 {lab=VCP}
+N 500 -250 500 0 {lab=VCP}
+N 500 -250 720 -250 {lab=VCP}
+N 500 0 500 300 {lab=VCP}
+N 500 330 500 360 {lab=VSS}
+N 500 360 500 420 {lab=VSS}
+N 500 420 980 420 {lab=VSS}
+N 720 -420 720 -390 {lab=VDD}
+N 720 -420 980 -420 {lab=VDD}
+N 720 -360 720 -250 {lab=VCP}
+N 920 280 920 330 {lab=VCN}
+N 920 280 980 280 {lab=VCN}
+N 920 330 940 330 {lab=VCN}
+N 980 -420 980 -390 {lab=VDD}
+N 980 -420 1460 -420 {lab=VDD}
+N 980 -360 980 0 {lab=VCN}
+N 980 0 980 240 {lab=VCN}
+N 980 240 980 280 {lab=VCN}
+N 980 240 1200 240 {lab=VCN}
+N 980 280 980 300 {lab=VCN}
+N 980 330 980 360 {lab=VSS}
+N 980 360 980 420 {lab=VSS}
+N 980 420 1200 420 {lab=VSS}
+N 1200 240 1200 300 {lab=VCN}
+N 1200 330 1200 360 {lab=VSS}
+N 1200 360 1200 420 {lab=VSS}
+N 1200 420 1460 420 {lab=VSS}
+N 1400 160 1400 210 {lab=VFN}
+N 1400 160 1460 160 {lab=VFN}
+N 1400 210 1420 210 {lab=VFN}
+N 1400 280 1400 330 {lab=XN}
+N 1400 280 1460 280 {lab=XN}
+N 1400 330 1420 330 {lab=XN}
+N 1460 -420 1460 -390 {lab=VDD}
+N 1460 -420 1940 -420 {lab=VDD}
+N 1460 -360 1460 0 {lab=VFN}
+N 1460 0 1460 120 {lab=VFN}
+N 1460 120 1460 160 {lab=VFN}
+N 1460 120 1680 120 {lab=VFN}
+N 1460 160 1460 180 {lab=VFN}
+N 1460 210 1500 210 {lab=VSS}
+N 1460 240 1460 260 {lab=XN}
+N 1460 260 1460 280 {lab=XN}
+N 1460 280 1460 300 {lab=XN}
+N 1460 330 1460 360 {lab=VSS}
+N 1460 360 1460 420 {lab=VSS}
+N 1460 420 1680 420 {lab=VSS}
+N 1680 120 1680 300 {lab=VFN}
+N 1680 330 1680 360 {lab=VSS}
+N 1680 360 1680 420 {lab=VSS}
+N 1680 420 1940 420 {lab=VSS}
+N 1880 -390 1880 -340 {lab=XP}
+N 1880 -390 1900 -390 {lab=XP}
+N 1880 -340 1940 -340 {lab=XP}
+N 1880 -270 1880 -220 {lab=VFP}
+N 1880 -270 1900 -270 {lab=VFP}
+N 1880 -220 1940 -220 {lab=VFP}
+N 1940 -420 1940 -390 {lab=VDD}
+N 1940 -420 2160 -420 {lab=VDD}
+N 1940 -360 1940 -340 {lab=XP}
+N 1940 -340 1940 -310 {lab=XP}
+N 1940 -310 1940 -300 {lab=XP}
+N 1940 -270 1980 -270 {lab=VDD}
+N 1940 -240 1940 -220 {lab=VFP}
+N 1940 -220 1940 -180 {lab=VFP}
+N 1940 -180 1940 0 {lab=VFP}
+N 1940 -180 2160 -180 {lab=VFP}
+N 1940 0 1940 300 {lab=VFP}
+N 1940 330 1940 360 {lab=VSS}
+N 1940 360 1940 420 {lab=VSS}
+N 1940 420 2200 420 {lab=VSS}
+N 2160 -420 2160 -390 {lab=VDD}
+N 2160 -420 2720 -420 {lab=VDD}
+N 2160 -360 2160 -180 {lab=VFP}
+N 2200 260 2200 300 {lab=MB}
+N 2200 330 2200 360 {lab=VSS}
+N 2200 360 2200 420 {lab=VSS}
+N 2200 420 2720 420 {lab=VSS}
+N 2400 -310 2720 -310 {lab=DN_M}
+N 2400 210 2720 210 {lab=DP_M}
+N 2430 -90 2480 -90 {lab=VSS}
+N 2480 -180 2480 -150 {lab=MA}
+N 2480 -180 2720 -180 {lab=MA}
+N 2480 -150 2480 -120 {lab=MA}
+N 2480 -60 2480 -30 {lab=MB}
+N 2480 -30 2480 0 {lab=MB}
+N 2480 0 2720 0 {lab=MB}
+N 2670 -270 2720 -270 {lab=VDD}
+N 2670 -90 2720 -90 {lab=VDD}
+N 2670 90 2720 90 {lab=VSS}
+N 2720 -420 2720 -390 {lab=VDD}
+N 2720 -420 3120 -420 {lab=VDD}
+N 2720 -360 2720 -310 {lab=DN_M}
+N 2720 -310 2720 -300 {lab=DN_M}
+N 2720 -240 2720 -180 {lab=MA}
+N 2720 -180 2720 -120 {lab=MA}
+N 2720 -60 2720 0 {lab=MB}
+N 2720 0 2720 60 {lab=MB}
+N 2720 120 2720 210 {lab=DP_M}
+N 2720 210 2720 300 {lab=DP_M}
+N 2720 330 2720 360 {lab=VSS}
+N 2720 360 2720 420 {lab=VSS}
+N 2720 420 3120 420 {lab=VSS}
+N 2760 -390 2920 -390 {lab=PB}
+N 2760 -270 2920 -270 {lab=VCP}
+N 2760 90 2920 90 {lab=VCN}
+N 2760 330 2920 330 {lab=MB}
+N 2920 -390 3080 -390 {lab=PB}
+N 2920 -270 3080 -270 {lab=VCP}
+N 2920 90 3080 90 {lab=VCN}
+N 2920 330 3080 330 {lab=MB}
+N 3120 -420 3120 -390 {lab=VDD}
+N 3120 -360 3120 -330 {lab=DN_P}
+N 3120 -330 3120 -300 {lab=DN_P}
+N 3120 -270 3160 -270 {lab=VDD}
+N 3120 -240 3120 -180 {lab=GP}
+N 3120 -180 3400 -180 {lab=GP}
+N 3120 0 3120 60 {lab=GN}
+N 3120 0 3400 0 {lab=GN}
+N 3120 90 3160 90 {lab=VSS}
+N 3120 120 3120 210 {lab=DP_P}
+N 3120 210 3120 300 {lab=DP_P}
+N 3120 330 3120 360 {lab=VSS}
+N 3120 360 3120 420 {lab=VSS}
+C {iopin.sym} 2400 -250 0 1 {name=p0 lab=DN_P}
+C {iopin.sym} 2400 -310 0 1 {name=p1 lab=DN_M}
+C {iopin.sym} 2400 270 0 1 {name=p2 lab=DP_P}
+C {iopin.sym} 2400 210 0 1 {name=p3 lab=DP_M}
+C {iopin.sym} 3400 -180 0 0 {name=p4 lab=GP}
+C {iopin.sym} 3400 0 0 0 {name=p5 lab=GN}
+C {iopin.sym} 20 70 0 0 {name=p6 lab=IBN}
+C {iopin.sym} 20 -130 0 0 {name=p7 lab=IBP}
+C {ipin.sym} -200 -40 0 0 {name=p8 lab=ACTIVE}
+C {ipin.sym} -200 20 0 0 {name=p9 lab=ACTIVE_B}
+C {iopin.sym} -200 -420 0 1 {name=p10 lab=VDD}
+C {iopin.sym} -200 420 0 1 {name=p11 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -390 0 0 {name=MPB l=2u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -230 0 0 {name=MSWP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -390 0 0 {name=MCLP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 330 0 0 {name=MNB l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 170 0 0 {name=MSWN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 330 0 0 {name=MCLN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 -390 0 0 {name=MPCB l=1.5u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 330 0 0 {name=MNCP l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -390 0 0 {name=MCLCP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -390 0 0 {name=MPCN l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 330 0 0 {name=MNCB l=2u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 330 0 0 {name=MCLCN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -390 0 0 {name=MPFN l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 210 0 0 {name=MNFD2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 330 0 0 {name=MNFD1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 330 0 0 {name=MCLFN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -390 0 0 {name=MPFD1 l=0.4u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -270 0 0 {name=MPFD2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 330 0 0 {name=MNFP l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2140 -390 0 0 {name=MCLFP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 330 0 0 {name=MCLMB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -390 0 1 {name=MP1 l=4u w=280u ng=56 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -270 0 1 {name=MPC1 l=1u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -90 0 1 {name=MPF l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2740 90 0 1 {name=MNC1 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2740 330 0 1 {name=MN1 l=4u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -390 0 0 {name=MP2 l=4u w=280u ng=56 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -270 0 0 {name=MPC2 l=1u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 90 0 0 {name=MNC2 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 330 0 0 {name=MN2 l=4u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -90 0 1 {name=MNF l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -290 0 0 {name=l0 lab=PB}
+C {lab_pin.sym} -20 -230 0 0 {name=l1 lab=ACTIVE_B}
+C {lab_pin.sym} 60 -230 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 200 -390 0 0 {name=l3 lab=ACTIVE}
+C {lab_pin.sym} -20 170 0 0 {name=l4 lab=ACTIVE}
+C {lab_pin.sym} 60 170 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 20 230 0 0 {name=l6 lab=NB}
+C {lab_pin.sym} 200 330 0 0 {name=l7 lab=ACTIVE_B}
+C {lab_pin.sym} 460 330 0 0 {name=l8 lab=NB}
+C {lab_pin.sym} 500 0 0 0 {name=l9 lab=VCP}
+C {lab_pin.sym} 680 -390 0 0 {name=l10 lab=ACTIVE}
+C {lab_pin.sym} 940 -390 0 0 {name=l11 lab=PB}
+C {lab_pin.sym} 980 0 0 0 {name=l12 lab=VCN}
+C {lab_pin.sym} 1160 330 0 0 {name=l13 lab=ACTIVE_B}
+C {lab_pin.sym} 1420 -390 0 0 {name=l14 lab=PB}
+C {lab_pin.sym} 1500 210 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 1460 0 0 0 {name=l16 lab=VFN}
+C {lab_pin.sym} 1460 260 0 0 {name=l17 lab=XN}
+C {lab_pin.sym} 1640 330 0 0 {name=l18 lab=ACTIVE_B}
+C {lab_pin.sym} 1980 -270 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 1900 330 0 0 {name=l20 lab=NB}
+C {lab_pin.sym} 1940 -310 0 1 {name=l21 lab=XP}
+C {lab_pin.sym} 1940 0 0 0 {name=l22 lab=VFP}
+C {lab_pin.sym} 2120 -390 0 0 {name=l23 lab=ACTIVE}
+C {lab_pin.sym} 2160 330 0 0 {name=l24 lab=ACTIVE_B}
+C {lab_pin.sym} 2200 260 0 0 {name=l25 lab=MB}
+C {lab_pin.sym} 2480 -150 0 0 {name=l26 lab=MA}
+C {lab_pin.sym} 2480 -30 0 0 {name=l27 lab=MB}
+C {lab_pin.sym} 2920 -390 0 0 {name=l28 lab=PB}
+C {lab_pin.sym} 2920 -270 0 0 {name=l29 lab=VCP}
+C {lab_pin.sym} 2920 90 0 0 {name=l30 lab=VCN}
+C {lab_pin.sym} 2920 330 0 0 {name=l31 lab=MB}
+C {lab_pin.sym} 2760 -90 0 1 {name=l32 lab=VFP}
+C {lab_pin.sym} 2520 -90 0 1 {name=l33 lab=VFN}
+C {lab_pin.sym} 3120 -330 0 0 {name=l34 lab=DN_P}
+C {lab_pin.sym} 3120 210 0 0 {name=l35 lab=DP_P}
+C {lab_pin.sym} 2670 -270 0 0 {name=l36 lab=VDD}
+C {lab_pin.sym} 3160 -270 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 2670 90 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 3160 90 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 2670 -90 0 0 {name=l40 lab=VDD}
+C {lab_pin.sym} 2430 -90 0 0 {name=l41 lab=VSS}

@@ -38,9 +38,11 @@ Letters), carried over to MOS devices.
                                          IN     SENSE <---------------- tied to OUT ---------------+
 ```
 
-The five blocks are xschem schematics in xschem/ (typed out from the device tables in
-xschem/tables/ by xschem/generate.py), and the top level spice/clutchbuffer.spice is
-written by hand with the estimated wire loads between the blocks.
+The five blocks are xschem schematics in xschem/, edited in xschem itself. Each is drawn
+by function, with the supplies at the top and bottom and the reason for every size written
+beside its device. `make netlist` writes their netlists to build/xschem/. The top level
+spice/clutchbuffer.spice is written by hand with the estimated wire loads between the
+blocks.
 
 ## Pins and modes
 
@@ -132,7 +134,7 @@ is on the pending list, which is the state of this first cut.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells, their device tables and the generator |
+| xschem/ | leaf cells as xschem schematics |
 | spice/ | hand-written top level |
 | benches/ | ngspice testbenches and the gm extraction script |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
