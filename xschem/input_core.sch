@@ -6,18 +6,32 @@ S {}
 E {}
 T {8 x MPASS, long for matching} 240 -558 0 0 0.2 0.2 {}
 T {bypass, shifter pole} 365 -434 0 0 0.2 0.2 {}
-T {R_R / 8, wide for matching} 365 -334 0 0 0.2 0.2 {}
 T {8 fingers of MRF} 280 642 0 0 0.2 0.2 {}
+T {RSP1 to RSP8: R_S as eight units of R_R in parallel.
+The ratio of eight tracks with width bias,
+because every resistor is the same unit.} 365 380 0 0 0.2 0.2 {}
 T {8 x MPASS, long for matching} 1040 -558 0 0 0.2 0.2 {}
 T {bypass, shifter pole} 1165 -434 0 0 0.2 0.2 {}
-T {R_R / 8, wide for matching} 1165 -334 0 0 0.2 0.2 {}
 T {8 fingers of MRF} 1080 642 0 0 0.2 0.2 {}
-T {10 units, 25 uA} 2080 -558 0 0 0.2 0.2 {}
-T {gm/Id 10, area for offset} 1940 -378 0 0 0.2 0.2 {}
-T {gm/Id 10, area for offset} 2250 -378 0 0 0.2 0.2 {}
-T {10 units, 25 uA} 2080 642 0 0 0.2 0.2 {}
-T {gm/Id 10, long for matching} 1940 462 0 0 0.2 0.2 {}
-T {gm/Id 10, long for matching} 2250 462 0 0 0.2 0.2 {}
+T {RSM1 to RSM8: R_S as eight units of R_R in parallel.
+The ratio of eight tracks with width bias,
+because every resistor is the same unit.} 1165 380 0 0 0.2 0.2 {}
+T {8 units of 10 um, 25 uA; even
+count for the common centroid} 2080 -558 0 0 0.2 0.2 {}
+T {gm/Id 10, area for offset; 4
+fingers of 10.5 um, even for the
+common centroid} 1940 -378 0 0 0.2 0.2 {}
+T {gm/Id 10, area for offset; 4
+fingers of 10.5 um, even for the
+common centroid} 2250 -378 0 0 0.2 0.2 {}
+T {8 units of 5 um, 25 uA; even count
+for the common centroid} 2080 642 0 0 0.2 0.2 {}
+T {gm/Id 10, long for matching; 4
+fingers of 5 um, even for the
+common centroid} 1940 462 0 0 0.2 0.2 {}
+T {gm/Id 10, long for matching; 4
+fingers of 5 um, even for the
+common centroid} 2250 462 0 0 0.2 0.2 {}
 T {4 units, 10 uA out} 40 1242 0 0 0.2 0.2 {}
 T {series switch, low Ron} 40 1362 0 0 0.2 0.2 {}
 T {off clamp, minimum} 260 1242 0 0 0.2 0.2 {}
@@ -25,10 +39,14 @@ T {4 units, 10 uA in} 40 1662 0 0 0.2 0.2 {}
 T {series switch, low Ron} 40 1542 0 0 0.2 0.2 {}
 T {off clamp, minimum} 260 1662 0 0 0.2 0.2 {}
 T {1.9 uA, sets crossing} 560 1242 0 0 0.2 0.2 {}
-T {2 fingers of MNP} 560 1462 0 0 0.2 0.2 {}
-T {2 units of MTN} 560 1662 0 0 0.2 0.2 {}
-T {2 units of MTP} 900 1242 0 0 0.2 0.2 {}
-T {2 fingers of MPP} 900 1362 0 0 0.2 0.2 {}
+T {2 fingers at MNP's L; 4 um each,
+MNP's are now 5 um} 560 1462 0 0 0.2 0.2 {}
+T {2 units of 4 um at MTN's L; MTN's
+are now 5 um} 560 1662 0 0 0.2 0.2 {}
+T {2 units of 8 um at MTP's L; MTP's
+are now 10 um} 900 1242 0 0 0.2 0.2 {}
+T {2 fingers at MPP's L; 8.4 um each,
+MPP's are now 10.5 um} 900 1362 0 0 0.2 0.2 {}
 T {1.9 uA, sets crossing} 900 1662 0 0 0.2 0.2 {}
 T {off clamp, minimum} 1160 1242 0 0 0.2 0.2 {}
 T {mirror load} 1400 1242 0 1 0.2 0.2 {}
@@ -37,7 +55,10 @@ T {buffer pair, long} 1440 1462 0 0 0.2 0.2 {}
 T {buffer pair, long} 1750 1462 0 0 0.2 0.2 {}
 T {3 units, 7.5 uA for slew} 1540 1662 0 0 0.2 0.2 {}
 T {one MSP finger} 2040 1242 0 0 0.2 0.2 {}
-T {8 x R_S, ratio from sweep} 2035 1386 0 0 0.2 0.2 {}
+T {one unit, 0.5 um x 474 um; each
+R_S is eight of it in parallel, so
+the ratio of eight tracks with
+width bias} 2035 1386 0 0 0.2 0.2 {}
 T {one MFP finger} 2040 1662 0 0 0.2 0.2 {}
 T {input_core: complementary input pairs, the p-pair's gates shifted up by two PMOS followers with R_S;
 a replica stack and buffer set the shifter current so that the shift follows X} -100 -960 0 0 0.4 0.4 {}
@@ -91,7 +112,21 @@ N 220 -570 220 -540 {lab=SHIFT_P}
 N 220 -540 220 -510 {lab=SHIFT_P}
 N 220 -510 220 -410 {lab=SHIFT_P}
 N 220 -510 350 -510 {lab=SHIFT_P}
+N 220 -410 220 -310 {lab=SHIFT_P}
 N 220 -410 350 -410 {lab=SHIFT_P}
+N 220 -310 220 -210 {lab=SHIFT_P}
+N 220 -310 350 -310 {lab=SHIFT_P}
+N 220 -210 220 -110 {lab=SHIFT_P}
+N 220 -210 350 -210 {lab=SHIFT_P}
+N 220 -110 220 -10 {lab=SHIFT_P}
+N 220 -110 350 -110 {lab=SHIFT_P}
+N 220 -10 220 90 {lab=SHIFT_P}
+N 220 -10 350 -10 {lab=SHIFT_P}
+N 220 90 220 190 {lab=SHIFT_P}
+N 220 90 350 90 {lab=SHIFT_P}
+N 220 190 220 290 {lab=SHIFT_P}
+N 220 190 350 190 {lab=SHIFT_P}
+N 220 290 350 290 {lab=SHIFT_P}
 N 240 1100 240 1170 {lab=VDD}
 N 240 1100 540 1100 {lab=VDD}
 N 240 1170 240 1200 {lab=VDD}
@@ -102,8 +137,22 @@ N 240 1650 240 1720 {lab=VSS}
 N 240 1720 540 1720 {lab=VSS}
 N 260 -450 260 -350 {lab=FOLLOW_P}
 N 260 -450 350 -450 {lab=FOLLOW_P}
-N 260 -350 260 480 {lab=FOLLOW_P}
+N 260 -350 260 -250 {lab=FOLLOW_P}
 N 260 -350 350 -350 {lab=FOLLOW_P}
+N 260 -250 260 -150 {lab=FOLLOW_P}
+N 260 -250 350 -250 {lab=FOLLOW_P}
+N 260 -150 260 -50 {lab=FOLLOW_P}
+N 260 -150 350 -150 {lab=FOLLOW_P}
+N 260 -50 260 50 {lab=FOLLOW_P}
+N 260 -50 350 -50 {lab=FOLLOW_P}
+N 260 50 260 150 {lab=FOLLOW_P}
+N 260 50 350 50 {lab=FOLLOW_P}
+N 260 150 260 250 {lab=FOLLOW_P}
+N 260 150 350 150 {lab=FOLLOW_P}
+N 260 250 260 350 {lab=FOLLOW_P}
+N 260 250 350 250 {lab=FOLLOW_P}
+N 260 350 260 480 {lab=FOLLOW_P}
+N 260 350 350 350 {lab=FOLLOW_P}
 N 260 480 260 570 {lab=FOLLOW_P}
 N 260 570 260 600 {lab=FOLLOW_P}
 N 260 630 260 700 {lab=VSS}
@@ -147,11 +196,39 @@ N 1020 -570 1020 -540 {lab=SHIFT_M}
 N 1020 -540 1020 -510 {lab=SHIFT_M}
 N 1020 -510 1020 -410 {lab=SHIFT_M}
 N 1020 -510 1150 -510 {lab=SHIFT_M}
+N 1020 -410 1020 -310 {lab=SHIFT_M}
 N 1020 -410 1150 -410 {lab=SHIFT_M}
+N 1020 -310 1020 -210 {lab=SHIFT_M}
+N 1020 -310 1150 -310 {lab=SHIFT_M}
+N 1020 -210 1020 -110 {lab=SHIFT_M}
+N 1020 -210 1150 -210 {lab=SHIFT_M}
+N 1020 -110 1020 -10 {lab=SHIFT_M}
+N 1020 -110 1150 -110 {lab=SHIFT_M}
+N 1020 -10 1020 90 {lab=SHIFT_M}
+N 1020 -10 1150 -10 {lab=SHIFT_M}
+N 1020 90 1020 190 {lab=SHIFT_M}
+N 1020 90 1150 90 {lab=SHIFT_M}
+N 1020 190 1020 290 {lab=SHIFT_M}
+N 1020 190 1150 190 {lab=SHIFT_M}
+N 1020 290 1150 290 {lab=SHIFT_M}
 N 1060 -450 1060 -350 {lab=FOLLOW_M}
 N 1060 -450 1150 -450 {lab=FOLLOW_M}
-N 1060 -350 1060 480 {lab=FOLLOW_M}
+N 1060 -350 1060 -250 {lab=FOLLOW_M}
 N 1060 -350 1150 -350 {lab=FOLLOW_M}
+N 1060 -250 1060 -150 {lab=FOLLOW_M}
+N 1060 -250 1150 -250 {lab=FOLLOW_M}
+N 1060 -150 1060 -50 {lab=FOLLOW_M}
+N 1060 -150 1150 -150 {lab=FOLLOW_M}
+N 1060 -50 1060 50 {lab=FOLLOW_M}
+N 1060 -50 1150 -50 {lab=FOLLOW_M}
+N 1060 50 1060 150 {lab=FOLLOW_M}
+N 1060 50 1150 50 {lab=FOLLOW_M}
+N 1060 150 1060 250 {lab=FOLLOW_M}
+N 1060 150 1150 150 {lab=FOLLOW_M}
+N 1060 250 1060 350 {lab=FOLLOW_M}
+N 1060 250 1150 250 {lab=FOLLOW_M}
+N 1060 350 1060 480 {lab=FOLLOW_M}
+N 1060 350 1150 350 {lab=FOLLOW_M}
 N 1060 480 1060 570 {lab=FOLLOW_M}
 N 1060 570 1060 600 {lab=FOLLOW_M}
 N 1060 630 1060 700 {lab=VSS}
@@ -242,18 +319,32 @@ C {iopin.sym} -100 -700 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -100 700 0 1 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=MSP w=64u l=6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 350 -480 0 0 {name=CSP w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 350 -380 0 0 {name=RSP w=3e-6 l=355e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 350 -380 0 0 {name=RSP1 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 350 -280 0 0 {name=RSP2 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 350 -180 0 0 {name=RSP3 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 350 -80 0 0 {name=RSP4 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 350 20 0 0 {name=RSP5 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 350 120 0 0 {name=RSP6 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 350 220 0 0 {name=RSP7 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 350 320 0 0 {name=RSP8 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=MFP w=32u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MSM w=64u l=6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1150 -480 0 0 {name=CSM w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1150 -380 0 0 {name=RSM w=3e-6 l=355e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1150 -380 0 0 {name=RSM1 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1150 -280 0 0 {name=RSM2 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1150 -180 0 0 {name=RSM3 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1150 -80 0 0 {name=RSM4 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1150 20 0 0 {name=RSM5 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1150 120 0 0 {name=RSM6 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1150 220 0 0 {name=RSM7 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1150 320 0 0 {name=RSM8 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MFM w=32u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -600 0 0 {name=MTP w=80u l=2u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -420 0 0 {name=MPP w=42u l=1.4u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2220 -420 0 1 {name=MPM w=42u l=1.4u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 600 0 0 {name=MTN w=40u l=2u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 420 0 0 {name=MNP w=20u l=2u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2220 420 0 1 {name=MNM w=20u l=2u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -600 0 0 {name=MTP w=80u l=2u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -420 0 0 {name=MPP w=42u l=1.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2220 -420 0 1 {name=MPM w=42u l=1.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 600 0 0 {name=MTN w=40u l=2u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 420 0 0 {name=MNP w=20u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2220 420 0 1 {name=MNM w=20u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MBP w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1320 0 0 {name=MSWP w=4u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 1200 0 0 {name=MCP w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
