@@ -316,7 +316,7 @@ set p_rows [list \
 lassign [pair_slots p 8 6 VDD SHIFT_P VSHIFT] shift_plus_l shift_plus_r
 lassign [pair_slots p 8 6 VDD SHIFT_M VSHIFT] shift_minus_l shift_minus_r
 set mirror_dummy [p 8 6 VDD VDD VDD]
-set pass [p 8 6 VDD REP_B VSHIFT]
+set pass [p 7.85 6 VDD REP_B VSHIFT]
 set mirror_rows [list \
     [list $mirror_dummy $shift_plus_l $shift_minus_l $shift_plus_l $shift_minus_l $pass \
          $shift_minus_r $shift_plus_r $shift_minus_r $shift_plus_r $mirror_dummy] \
@@ -379,7 +379,7 @@ set x0 0.0
 set y 0.0
 set channel_lanes {}
 
-# Bypass capacitors, top plate on the shifter node. Their terminals drop on Metal4
+# Bypass capacitors, two per side, top plate on the shifter node. Their terminals drop on Metal4
 # across the resistor array onto its channel.
 box 0um 0um 0um 0um
 magic::gencell sg13g2::cap_cmim scratch w 30 l 30 doports 0
@@ -387,7 +387,7 @@ select cell scratch
 set cap_cell [instance list celldef scratch]
 delete
 set cap_drops {}
-foreach {centre_x top bottom} {15.6 SHIFT_P FOLLOW_P 50.6 SHIFT_M FOLLOW_M} {
+foreach {centre_x top bottom} {15.6 SHIFT_P FOLLOW_P 48.8 SHIFT_M FOLLOW_M 82.0 SHIFT_M FOLLOW_M 115.2 SHIFT_P FOLLOW_P} {
     set centre_y [expr {$y - 15.6}]
     place_cell $cap_cell $centre_x $centre_y
     set tab_y [expr {$centre_y - 17.6}]

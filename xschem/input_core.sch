@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {8 x MPASS, long for matching} 240 -558 0 0 0.2 0.2 {}
-T {bypass, shifter pole} 365 -434 0 0 0.2 0.2 {}
+T {bypass, two 30 um squares in parallel} 365 -434 0 0 0.2 0.2 {}
 T {8 fingers of MRF} 280 642 0 0 0.2 0.2 {}
 T {RSP1 to RSP8: R_S as eight units of R_R in parallel.
 The ratio of eight tracks with width bias,
 because every resistor is the same unit.} 365 380 0 0 0.2 0.2 {}
 T {8 x MPASS, long for matching} 1040 -558 0 0 0.2 0.2 {}
-T {bypass, shifter pole} 1165 -434 0 0 0.2 0.2 {}
+T {bypass, two 30 um squares in parallel} 1165 -434 0 0 0.2 0.2 {}
 T {8 fingers of MRF} 1080 642 0 0 0.2 0.2 {}
 T {RSM1 to RSM8: R_S as eight units of R_R in parallel.
 The ratio of eight tracks with width bias,
@@ -54,7 +54,7 @@ T {mirror load} 1720 1242 0 0 0.2 0.2 {}
 T {buffer pair, low gm, small gate on REP_B} 1440 1462 0 0 0.2 0.2 {}
 T {buffer pair, low gm, small gate on REP_B} 1750 1462 0 0 0.2 0.2 {}
 T {3 units, 7.5 uA for slew} 1540 1662 0 0 0.2 0.2 {}
-T {one MSP finger} 2040 1242 0 0 0.2 0.2 {}
+T {one MSP finger, 2 % narrower: k = 8.15 from the ratio sweep} 2040 1242 0 0 0.2 0.2 {}
 T {one unit, 0.5 um x 474 um; each
 R_S is eight of it in parallel, so
 the ratio of eight tracks with
@@ -318,7 +318,7 @@ C {ipin.sym} -100 1040 0 0 {name=p9 lab=ACTIVE_B}
 C {iopin.sym} -100 -700 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -100 700 0 1 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=MSP w=64u l=6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 350 -480 0 0 {name=CSP w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 350 -480 0 0 {name=CSP1 w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 350 -380 0 0 {name=RSP1 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 350 -280 0 0 {name=RSP2 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 350 -180 0 0 {name=RSP3 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
@@ -329,7 +329,7 @@ C {sg13g2_pr/rppd.sym} 350 220 0 0 {name=RSP7 w=0.5e-6 l=474e-6 b=0 m=1 model=rp
 C {sg13g2_pr/rppd.sym} 350 320 0 0 {name=RSP8 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=MFP w=32u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MSM w=64u l=6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1150 -480 0 0 {name=CSM w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1150 -480 0 0 {name=CSM1 w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1150 -380 0 0 {name=RSM1 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1150 -280 0 0 {name=RSM2 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1150 -180 0 0 {name=RSM3 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
@@ -363,7 +363,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MA3 w=4u l=2u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1420 0 0 {name=MA2 w=1u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1420 0 1 {name=MA1 w=1u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1620 0 0 {name=MAT w=12u l=2u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MPASS w=8u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MPASS w=7.85u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2020 1340 0 0 {name=RR w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1620 0 0 {name=MRF w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -600 0 0 {name=l0 lab=VSHIFT}
@@ -416,3 +416,9 @@ C {lab_pin.sym} 1940 1340 0 0 {name=l46 lab=REP_B}
 C {lab_pin.sym} 2020 1480 0 1 {name=l47 lab=REP_F}
 C {lab_pin.sym} -100 1100 0 0 {name=l48 lab=VDD}
 C {lab_pin.sym} -100 1720 0 0 {name=l49 lab=VSS}
+N 350 -510 500 -510 {lab=SHIFT_P}
+N 350 -450 500 -450 {lab=FOLLOW_P}
+N 1150 -510 1300 -510 {lab=SHIFT_M}
+N 1150 -450 1300 -450 {lab=FOLLOW_M}
+C {sg13g2_pr/cap_cmim.sym} 500 -480 0 0 {name=CSP2 w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -480 0 0 {name=CSM2 w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}

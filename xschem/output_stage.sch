@@ -155,8 +155,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 980 -200 0 0 {name=MP l=0.4u w=960u ng=96 m=1 mod
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 200 0 0 {name=MN l=0.45u w=320u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 -330 0 0 {name=MCLGP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 330 0 0 {name=MCLGN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1160 -100 0 0 {name=CCP w=28.3e-6 l=28.3e-6 m=1 model=cap_cmim spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1360 -100 0 0 {name=CCN w=28.3e-6 l=28.3e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1160 -100 0 0 {name=CCP w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 -100 0 0 {name=CCN w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -20 -170 0 0 {name=l0 lab=ACTIVE}
 C {lab_pin.sym} 20 -60 0 1 {name=l1 lab=VABN}
 C {lab_pin.sym} 20 240 0 1 {name=l2 lab=XA}
