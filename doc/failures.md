@@ -47,6 +47,64 @@ ran (see the results table), so the budget line is left over.
 **Shifter settling.** The shifter settles in 0.41 to 0.45 us against its 0.3 us
 wake-up budget. The wake-up row (2 us) is met, so the budget line is left over.
 
+**Identical resistor units moved the gm optimum.** With R_R and every R_S unit now the
+same 0.5 um x 474 um rppd, k R_S/R_R is exactly 1. The former 3 um wide R_S had given
+1.019 through the model's 12 nm width bias, and that had been the sweep's optimum. gm
+deviation at tt rose from 6.87 % to 10.03 % and at ss_cold from 10.85 % to 12.77 % (gm
+bench, schematic), so the 10 % stretch row was missed at tt. Two tries on the schematic at
+tt: R_S units at 478 um (8.58 %), and MPASS at 7.85 um instead of 8 um, which makes k 8.15
+and the ratio 1.019 again (5.66 %). The second keeps one resistor unit and was taken.
+
+**Narrow R_S units cost phase margin.** Sixteen narrow units carry about three times the
+body capacitance of the former two wide R_S, which lowers the shifter pole. On the
+schematic the phase margin at tt fell from 63.7 to 61.4 deg and at ss, -40 C, 3.0 V with
+bcs passives from 57.8 to 55.1 deg (loop bench). The attempts at that crossing are listed
+below under the follower-well capacitance.
+
+**The replica buffer rang.** The replica buffer (MA1 to MA4 and MAT driving MPASS) is a
+feedback loop whose second pole sits at REP_B. With MA1 and MA2 at 4u/2u its phase margin
+was 41.7 deg at tt, 43.1 at ss_cold and 41.9 at ff_hot (replica bench, schematic). Tries,
+each the worst margin over Vcm: 1u/2u gave 64.2 deg at tt, 2u/8u 60.3 deg (the larger gate
+on REP_B costs margin even at the same W/L), and 1u/4u 69.3 to 71.0 deg at the five
+corners, which was taken. MAT keeps its slew current, and wake-up did not move (0.700 us
+at tt, 0.855 us at ss_cold). About 0.26 deg is lost per fF on REP_B.
+
+## Input core layout
+
+**Shifter tracks coupled to each other.** In the first extraction every channel track ran
+to Metal4 trunks at the right edge, and SHIFT_P and SHIFT_M ran side by side. Each shifter
+node carried 187 fF of wiring, 65 fF of it to the other shifter, and the loop at tt read
+58.9 deg and 5.04 MHz against 61.4 deg and 5.63 MHz on the schematic (loop bench,
+extracted core). The trunks moved to the left edge, each track now ends at its last via,
+and each shifter track sits at a channel edge next to its own follower net. That gave
+87 fF per shifter node, 3.7 fF between them, and 60.8 deg and 5.40 MHz.
+
+**REP_B on the shared trunks.** REP_B joined R_R, MPASS and MA1 through the left trunks and
+carried 43 fF, which would cost about 11 deg of replica margin. The buffer pair now sits
+right under R_R and MPASS on a short trunk of its own, and REP_B carries 10 fF. The replica
+margin on the extracted core is 67.6 deg at tt (replica bench).
+
+**DRC of the first draw.** Short-gate fingers (0.4 and 0.45 um) have a gate contact as wide
+as their strips, so their Metal2 came 0.105 um from the strips (M2.b). Their via to Metal2
+is now lifted on a Metal1 finger. The wide n-well at VDD left P+ areas more than 20 um from
+a tie (LU.a), so tie bars now run between its rows, and the n-well's enclosure of its tie
+ring went from 0.6 to 0.8 um (NW.e1).
+
+## Follower-well capacitance at ss, -40 C, 3.0 V, bcs passives
+
+Each follower's own n-well adds about 60 fF at its source that the extraction leaves out.
+The loop bench ran on the extracted core with 60 fF added at FOLLOW_P and FOLLOW_M
+(`signoff sim benches/crossings.toml loop --corner ss_cold_bcs --at well_cap=60f`), where
+the phase margin row asks for 55 deg.
+
+1. As first drawn: 52.36 deg at Vcm = 0.6 V, 6.25 MHz. At ss_cold the same run gave
+   58.47 deg and 4.71 MHz.
+2. A second 30 um x 30 um bypass capacitor on each shifter (C_S doubled), with MPASS at
+   7.85 um: 53.55 deg at 0.7 V, 6.57 MHz. The shifter was not the main loss.
+3. Miller capacitors CCP and CCN from 28.3 um to 30 um squares (about 12 % more Cc):
+   55.76 deg, 6.08 MHz. At ss_cold the same run gave 61.46 deg and 4.56 MHz, so the GBW row
+   keeps 14 % of room. This was taken.
+
 ## Summing stage and output stage
 
 **Output-stage gain at 0.1 V from a rail.** A stage gain of at least 10 under 170 uA at
