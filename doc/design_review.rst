@@ -151,3 +151,61 @@ reading only. Each held for the plan as it then stood.
      - SENSE must be tied directly to OUT, as the README's pin table says. Every bench ties
        it so.
      - loop bench, with SENSE tied to OUT.
+
+Third review
+------------
+
+A third reading covered the replica as built, the layout plan and the analog
+configuration, again by hand calculation. A short transient then confirmed T2: a 10 ns kick
+into VSHIFT rang at about 11 MHz, each half cycle about a quarter of the one before, at tt,
+ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - R_S (3 um x 355 um) and R_R (0.5 um x 474 um) differed in width, so their ratio
+       moved with the width bias of rppd, which no corner varies. 10 nm of extra width
+       moved k R_S/R_R by 1.6 %, about 26 mV of shift at ff_hot.
+     - medium
+     - R_R is one 0.5 um x 474 um unit and each R_S is eight such units in parallel,
+       interleaved around R_R in the layout with a dummy unit at each end. Identical units
+       made the ratio exactly 1, which moved gm off its optimum, so MPASS went to 7.85 um
+       (k = 8.15) to bring the ratio back to 1.019.
+     - gm bench at every corner; LVS of the drawn units in both configurations.
+   * - T2
+     - The replica buffer (MA1 to MA4 and MAT driving MPASS) is a feedback loop whose
+       second pole at REP_B lay near its crossover, with about 40 deg of margin, so every
+       enabling edge and supply step rang the shift.
+     - high
+     - MA1 and MA2 went from 4u/2u to 1u/4u, which lowers their gm and their gate on REP_B
+       while MAT keeps its slew current. In the layout the buffer pair sits under R_R and
+       MPASS, and REP_B carries 10 fF.
+     - replica bench (phase_margin_deg, Tian's double injection at the gate of MPASS) at
+       every corner on the extracted core, row replica_phase_margin.
+   * - T3
+     - Each follower's own n-well adds about 60 fF at FOLLOW_P and FOLLOW_M, which neither
+       the schematic nor the extraction carries. At ss, -40 C, 3.0 V with bcs passives the
+       margin was expected near 55 deg.
+     - medium
+     - One well per follower. The loop bench ran on the extracted core with 60 fF added
+       (well_cap) at ss_cold and at ss, -40 C, 3.0 V, bcs, and read 58.5 and 52.4 deg. The
+       Miller capacitors grew by about 12 % and the bypass capacitors doubled, after which
+       the two runs read 61.5 and 55.8 deg.
+     - one run outside CI, recorded in doc/crossings.md, with its attempts in
+       doc/failures.md.
+   * - T4
+     - A DC gm sweep on the extracted core reads the schematic's figure by construction,
+       and the gm bench held GP and GN with ideal sources in place of the output stage.
+     - medium
+     - The gm bench runs all five blocks with the follower loop closed at DC and measures
+       gm small-signal at low frequency on the core's side. It also prints the deviation
+       of abs(gm) at 5 MHz. The README says that the gm rows are low-frequency figures,
+       and that the layout shows in the loop rows and the 5 MHz figure.
+     - gm bench in both configurations; loop bench on the extracted core.
