@@ -5,7 +5,8 @@ import os
 import sys
 
 DATA_FILE = "gm.dat"
-COLUMNS = ("Vin", "V(IN)", "V(SENSE)", "gm at 1 kHz", "|gm| at 5 MHz")
+COLUMNS = ("Vin", "V(IN)", "V(SENSE)", "Idiff pushed", "Idiff pulled",
+           "Vdiff pushed", "Vdiff pulled", "|gm| at 5 MHz")
 
 # the ends of the sweep must put the pins' common mode this close to the rails
 RAIL_TOLERANCE = 0.005
@@ -16,12 +17,20 @@ class CurveError(Exception):
 
 
 class Point:
-    def __init__(self, setting, pin_in, pin_sense, gm_low, gm_high):
+    def __init__(self, setting, pin_in, pin_sense, idiff_up, idiff_down, vdiff_up,
+                 vdiff_down, gm_high):
         self.setting = setting
         self.pin_in = pin_in
         self.pin_sense = pin_sense
-        self.gm_low = gm_low
+        self.idiff_up = idiff_up
+        self.idiff_down = idiff_down
+        self.vdiff_up = vdiff_up
+        self.vdiff_down = vdiff_down
         self.gm_high = gm_high
+
+    @property
+    def gm_low(self):
+        return (self.idiff_up - self.idiff_down) / (self.vdiff_up - self.vdiff_down) * 1e6
 
     @property
     def common_mode(self):
@@ -35,14 +44,15 @@ class Point:
 def read_curve(path):
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            lines = [(number, line.split()) for number, line in enumerate(handle, 1)
+                     if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise CurveError(f"cannot read {path}: {error.strerror}")
     if len(lines) < 2:
         raise CurveError(f"{path} holds {len(lines)} points")
 
     curve = []
-    for number, fields in enumerate(lines, 1):
+    for number, fields in lines:
         if len(fields) != len(COLUMNS):
             raise CurveError(f"{path} line {number}: expected {len(COLUMNS)} fields "
                              f"({', '.join(COLUMNS)}), got {len(fields)}")
@@ -52,7 +62,11 @@ def read_curve(path):
             raise CurveError(f"{path} line {number}: not a number")
         if not all(math.isfinite(value) for value in values):
             raise CurveError(f"{path} line {number}: not finite")
-        curve.append(Point(*values))
+        point = Point(*values)
+        if point.vdiff_up == point.vdiff_down:
+            raise CurveError(f"{path} line {number}: the current step left the pins' "
+                             f"difference unchanged")
+        curve.append(point)
 
     if any(later.setting <= earlier.setting for earlier, later in zip(curve, curve[1:])):
         raise CurveError(f"{path}: Vin does not rise steadily")
@@ -84,7 +98,7 @@ def main():
             raise CurveError("SIGNOFF_VDD is not set, so the span cannot be checked")
         curve = read_curve(os.path.join(folder, DATA_FILE))
         check_span(curve, float(supply))
-        deviation, mean = flatness([point.gm_low for point in curve], "gm at 1 kHz")
+        deviation, mean = flatness([point.gm_low for point in curve], "gm at DC")
         deviation_5mhz, mean_5mhz = flatness([point.gm_high for point in curve],
                                              "|gm| at 5 MHz")
         pin_error = max(abs(point.pin_error) for point in curve) * 1e3

@@ -37,21 +37,26 @@ vpd pd_src 0 0
 rpd pd_src pd 1k
 
 * source and load
-* The 10 kohm returns to the input's own level at every point, so it draws no DC
-* current and OUT, and SENSE with it, follows IN onto both rails. Returned to VDD/2
-* it would leave the output stage in triode at the ends and the pins apart there.
-vin in_src 0 dc 0 ac 0.5
+* The 10 kohm returns to the input's own DC level, so it draws no DC current and
+* OUT, and SENSE with it, follows IN onto both rails. Returned to VDD/2 it would
+* leave the output stage in triode at the ends and the pins apart there. The AC
+* drive sits above that node, so the load's return is quiet at AC.
+vin in_dc 0 dc 0
+vin_ac in_src in_dc dc 0 ac 0.5
 rin in_src in 1k
 cload out 0 5p
-rload out load_return 10k
-vload load_return 0 0
+rload out in_dc 10k
 
-* The inductor closes the follower loop at DC and opens it from 1 kHz up, where the
+* The inductor closes the follower loop at DC and opens it at 5 MHz, where the
 * capacitor drives SENSE in antiphase to IN, so the pins see a pure differential signal.
 lclose out sense_src 1g
 cdrive drive sense_src 1
 vdrive drive 0 dc 0 ac 0.5 180
 rsense sense_src sense 1k
+
+* The loop cancels a current pushed into a fold node with a core input difference
+* of about step/gm, which gives gm at DC. It is off in the AC runs.
+istep 0 fold_dn_m dc 0
 
 .save v(in) v(sense) i(vam_dn_p) i(vam_dn_m) i(vam_dp_p) i(vam_dp_m)
 .csparam supply = {vdd}
@@ -59,46 +64,71 @@ rsense sense_src sense 1k
 .control
 set num_threads=1
 set wr_singlescale
-option numdgt=8
+* Sparse 1.3 stalls in gmin stepping on the extracted core, seconds for each
+* operating point and some never converge. KLU finds the same points at once.
+option numdgt=8 klu
 
 * Results are made before the first analysis, so they live in the const plot.
 * The points come from an integer count so that VDD is always the last one.
 let step = 0.025
 let total = floor(supply / step + 1e-6) + 1
+let last = (total - 1) * step
 let setting = vector(total) * step
-let pin_in = vector(total)
-let pin_sense = vector(total)
-let gm_low = vector(total)
+let current_step = 0.25e-6
 let gm_high = vector(total)
+
+* DC points by continuation along the sweep, so only the first one starts cold
+dc vin 0 $&last $&step
+set sweep_run = $curplot
+setplot const
+let pin_in = {$sweep_run}.v(in)
+let pin_sense = {$sweep_run}.v(sense)
+destroy $sweep_run
+let swept = length(pin_in)
+if swept <> total
+  echo gm.sp: the sweep has $&swept points, not $&total
+  quit 1
+end
+
+* gm at DC from one sweep with the current pushed in and one with it pulled out
+alter istep dc = $&current_step
+dc vin 0 $&last $&step
+set sweep_run = $curplot
+let idiff = i(vam_dn_p) - i(vam_dn_m) + i(vam_dp_m) - i(vam_dp_p)
+let vdiff = v(in) - v(sense)
+setplot const
+let idiff_up = {$sweep_run}.idiff
+let vdiff_up = {$sweep_run}.vdiff
+destroy $sweep_run
+
+let pulled = -current_step
+alter istep dc = $&pulled
+dc vin 0 $&last $&step
+set sweep_run = $curplot
+let idiff = i(vam_dn_p) - i(vam_dn_m) + i(vam_dp_m) - i(vam_dp_p)
+let vdiff = v(in) - v(sense)
+setplot const
+let idiff_down = {$sweep_run}.idiff
+let vdiff_down = {$sweep_run}.vdiff
+destroy $sweep_run
+alter istep dc = 0
+
+* |gm| near the unity-gain frequency. Each AC run solves its own operating point
+* from cold, about a second each on the extracted core.
 let point = 0
 while point < total
   let vcm = setting[point]
   alter vin dc = $&vcm
-  alter vload dc = $&vcm
-
-  op
-  set op_run = $curplot
-  setplot const
-  let pin_in[$&point] = {$op_run}.v(in)
-  let pin_sense[$&point] = {$op_run}.v(sense)
-  destroy $op_run
-
-  * ngspice gives a single point for lin 2, so the middle one of three goes unused
-  ac lin 3 1k 5meg
+  ac lin 1 5meg 5meg
   set ac_run = $curplot
-  let idiff = i(vam_dn_p) - i(vam_dn_m) + i(vam_dp_m) - i(vam_dp_p)
-  let gm = idiff / (v(in) - v(sense)) * 1e6
-  let low = real(gm[0])
-  let high = mag(gm[2])
+  let high = mag((i(vam_dn_p) - i(vam_dn_m) + i(vam_dp_m) - i(vam_dp_p)) / (v(in) - v(sense)))
   setplot const
-  let gm_low[$&point] = {$ac_run}.low
-  let gm_high[$&point] = {$ac_run}.high
+  let gm_high[$&point] = {$ac_run}.high * 1e6
   destroy $ac_run
-
   let point = point + 1
 end
 
 setscale setting
-wrdata gm.dat pin_in pin_sense gm_low gm_high
+wrdata gm.dat pin_in pin_sense idiff_up idiff_down vdiff_up vdiff_down gm_high
 .endc
 .end

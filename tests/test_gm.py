@@ -27,8 +27,19 @@ def run_post(tmp_path, case=None, supply=None):
     return result.returncode, figures, result.stderr
 
 
-# 1 kHz: one 130 uS point on a 100 uS floor, mean 103 uS, deviation 27/103
+def test_cases_match_their_generator(tmp_path):
+    generator = tmp_path / "make_gm_cases.py"
+    shutil.copy(CASES / "make_gm_cases.py", generator)
+    subprocess.run([sys.executable, str(generator)], check=True)
+    made = sorted(path.name for path in tmp_path.glob("gm_*.dat"))
+    assert made == sorted(path.name for path in CASES.glob("gm_*.dat"))
+    for name in made:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
+# DC: one 130 uS point on a 100 uS floor, mean 103 uS, deviation 27/103
 # 5 MHz: one 50 uS point, mean 95 uS, deviation 45/95; SENSE 2 mV above IN once
+# The sweeps' offset current makes a one-sweep reading 79 uS, not 100 uS.
 def test_known_bump(tmp_path):
     code, figures, _ = run_post(tmp_path, "gm_bump.dat", supply=0.225)
     assert code == 0
@@ -72,9 +83,10 @@ def test_short_sweep_passes_at_its_own_supply(tmp_path):
     (None, 3.3, "cannot read"),
     ("gm_span.dat", None, "SIGNOFF_VDD"),
     ("gm_empty.dat", 3.3, "holds 0 points"),
-    ("gm_garbled.dat", 0.05, "line 2: not a number"),
-    ("gm_four_columns.dat", 0.05, "line 2: expected 5 fields"),
+    ("gm_garbled.dat", 0.05, "line 3: not a number"),
+    ("gm_seven_columns.dat", 0.05, "line 3: expected 8 fields"),
     ("gm_nan.dat", 0.05, "not finite"),
+    ("gm_unmoved.dat", 0.05, "line 3: the current step left"),
     ("gm_negative.dat", 0.05, "not positive"),
     ("gm_repeat.dat", 0.05, "does not rise"),
     ("gm_short.dat", 3.3, "common mode"),
