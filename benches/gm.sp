@@ -55,7 +55,9 @@ vdrive drive 0 dc 0 ac 0.5 180
 rsense sense_src sense 1k
 
 * The loop cancels a current pushed into a fold node with a core input difference
-* of about step/gm, which gives gm at DC. It is off in the AC runs.
+* of about step/gm, which gives gm at DC. At the rails the loop has little room one
+* way, so the two steps move the pins unequally, and gm is the slope between them.
+* The source is off in the AC runs.
 istep 0 fold_dn_m dc 0
 
 .save v(in) v(sense) i(vam_dn_p) i(vam_dn_m) i(vam_dp_p) i(vam_dp_m)
@@ -64,8 +66,8 @@ istep 0 fold_dn_m dc 0
 .control
 set num_threads=1
 set wr_singlescale
-* Sparse 1.3 stalls in gmin stepping on the extracted core, seconds for each
-* operating point and some never converge. KLU finds the same points at once.
+* Sparse 1.3 stalls in gmin stepping on the extracted core, several seconds for
+* each operating point and some never converge. KLU converges in about a second.
 option numdgt=8 klu
 
 * Results are made before the first analysis, so they live in the const plot.
