@@ -53,7 +53,7 @@ sim: netlist
 CROSSINGS := ss_hot_low ss_hot_high ff_cold_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := follower gm startup wakeup loop offset
 
-crossings: netlist
+crossings: netlist gds
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
