@@ -66,6 +66,41 @@ at the far end of an ADC's input resistor) adds to 1/gm_out inside the loop and 
 output pole down, and no bench covers that connection. With 1 kohm and 5 pF the phase
 margin would fall below the 55 deg of the specification.
 
+## Input core layout
+
+The input core is the only drawn block. layout/input_core.tcl places single fingers from
+the kit's Magic generators and wires them, and `make gds` writes build/gds/input_core.gds
+from it (layout/extblock.py then adds the EXTBlock marker that Magic leaves off rppd).
+The picture below is drawn from that GDS by layout/render.py
+(`make doc/input_core_layout.png`).
+
+![input core layout, Magic GDS](doc/input_core_layout.png)
+
+From top to bottom the core holds:
+
+- the four bypass capacitors (two per shifter, top plate on SHIFT_P or SHIFT_M),
+- the resistor array: 19 rppd units of 0.5 um x 474 um, each four 118.5 um strips in
+  series, with R_R in the middle, the eight units of each R_S interleaved around it and a
+  dummy unit at each end,
+- the replica buffer pair and its tail, right under R_R and MPASS so that REP_B stays short,
+- one n-well at VDD with the shifter mirror (MSP, MSM and MPASS in two crossed rows), the
+  p-pair with its tail in two crossed rows (replica MRP and MRPT at the row ends), and the
+  bias and buffer loads,
+- the two followers and MRF, each in its own n-well tied to its source, with a dummy at
+  each end,
+- the n-pair with its tail in two crossed rows (replica MRN and MRNT at the row ends), and
+  the bias and switch row, each in a substrate tie ring.
+
+Every row has its gates on one channel and its sources and drains on another, each channel
+a set of Metal3 tracks, one per net. Metal4 trunks on the left join the tracks, and the
+ports are labelled on them. The shifter nodes sit at the channel edges beside their own
+follower net, since 65 fF between SHIFT_P and SHIFT_M in the first extraction cost 10 % of the
+GBW.
+
+The common-centroid pairs and tails use 5, 10.5, 5 and 10 um fingers (MNP/MNM, MPP/MPM,
+MTN, MTP), while the replica devices that copy them keep 4, 8.4, 4 and 8 um fingers. The
+small systematic error that this adds is part of every gm figure below.
+
 ## Results
 
 Every figure below comes from the schematic (all five cells as transistors) in ngspice,
@@ -111,32 +146,45 @@ doc/design_review.rst.
 
 ## Running
 
-The tools are ngspice, xschem, Python 3 with pytest, and `signoff`, the project's
-sign-off command, which must be installed. The PDK is read from PDK_ROOT (default
-/opt/pdk).
+The tools are ngspice, xschem, Magic, Netgen, a Python with the klayout module
+(PYTHON_EXE, for the layout scripts and the rule script), Python 3 with pytest, and
+`signoff`, the project's sign-off command, which must be installed. The PDK is read from
+PDK_ROOT (default /opt/pdk).
 
 | command | what it does |
 |---|---|
 | `make follower` | netlists the cells and runs the follower, the main job, at tt |
-| `make check` | the test command: pytest tests, the open items, and `signoff run signoff/clutchbuffer.toml` whole |
+| `make gds` | draws the input core into build/gds/input_core.gds |
+| `make check` | the test command: pytest tests, the open items, and `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner |
+| `make crossings` | the corner crossings outside CI, recorded in doc/crossings.md |
 
-Two planted circuit faults in tests/faults/ are deliberate test bugs: one cuts the
-reference's start-up branch, and one shortens R_S so that k R_S no longer equals R_R.
-`signoff run` applies each to a copy, and each must fail its row (reference_start_up and
-gm_deviation_tt).
+There are two configurations. signoff/clutchbuffer.toml holds every row of the buffer and
+simulates the drawn input core from its extraction (wiring capacitance, parasitics "c")
+with the other four blocks from their schematics. signoff/input_core.toml signs off the
+drawn core alone: DRC, LVS, the gm row on the extracted core at every corner, and the own
+rule script (benches/rules.py), which counts LU.b and wide-metal spacing violations on the
+GDS. Every simulation uses the KLU solver, because the extracted core made the default
+solver about twelve times slower.
+
+Three planted faults in tests/faults/ are deliberate test bugs. One cuts the reference's
+start-up branch (reference_start_up must fail). One leaves two of the eight p-side R_S
+units out of both the schematic and the layout, so the shift overshoots (gm_deviation_tt
+must fail). One wires the gate of one p-pair finger to the other shifter in the layout
+script (LVS of the core must fail). `signoff run` applies each to a copy.
 
 .ci/run installs what CI needs and calls `make check`. Only the last line of
 `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item
-is on the pending list, which is the state of this first cut.
+is on the pending list.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
+| layout/ | the input core's Magic script, the EXTBlock post-step and the picture script |
 | spice/ | hand-written top level |
-| benches/ | ngspice testbenches and the gm extraction script |
+| benches/ | ngspice testbenches, the gm and replica scripts, and the own rule script |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table and design failures |
+| doc/ | design review, design failures, corner crossings and the layout picture |
