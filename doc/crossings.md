@@ -43,3 +43,22 @@ ss_cold_bcs.
 
 The supply and powerdown benches do not run at the crossings. The gm rows and the
 gain-bandwidth are specified on the extracted core, which is not drawn yet.
+
+## Follower-well capacitance
+
+Each follower sits in its own n-well, tied to its source, and that well's capacitance to
+the substrate (about 60 fF per follower) loads FOLLOW_P and FOLLOW_M. Neither the
+schematic nor Magic's extraction carries it. The loop bench takes it as the parameter
+well_cap, which CI leaves at 0, and it ran once on the extracted core with 60 fF:
+
+    signoff sim signoff/clutchbuffer.toml loop --corner ss_cold --at well_cap=60f
+    signoff sim benches/crossings.toml loop --corner ss_cold_bcs --at well_cap=60f
+
+| corner | phase margin | worst Vcm | GBW |
+|---|---|---|---|
+| ss_cold (ss, 3.0 V, -40 C, wcs) | 61.46 deg | 0.7 V | 4.56 MHz |
+| ss_cold_bcs (ss, 3.0 V, -40 C, bcs) | 55.76 deg | 0.7 V | 6.08 MHz |
+
+Both meet the 55 deg of the phase margin row. The first drawn core read 58.47 and
+52.36 deg there, and the bypass capacitors and the Miller capacitors were enlarged until
+the second crossing held (doc/failures.md, follower-well capacitance).
