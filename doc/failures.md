@@ -90,6 +90,16 @@ is now lifted on a Metal1 finger. The wide n-well at VDD left P+ areas more than
 a tie (LU.a), so tie bars now run between its rows, and the n-well's enclosure of its tie
 ring went from 0.6 to 0.8 um (NW.e1).
 
+**The gm bench did not converge on the extracted core.** Each of the 133 points ran an
+operating point from cold, and with the extracted core and ngspice's default solver one
+corner took about 20 minutes, and at tt one point failed outright (gmin and source stepping,
+then the transient operating point). The KLU solver alone brought the old bench to about
+5 minutes with every point converged. The bench now takes its operating points from DC
+sweeps that carry on from point to point, and gm from two such sweeps with a 0.25 uA step
+into a fold node, which agrees with the former AC figure within 0.34 % at 129 of 133
+points at tt on the schematic (and within 3.3 % at the top rail, where the former 1 kHz
+figure had not settled). One corner now takes about 2.5 to 3 minutes.
+
 ## Follower-well capacitance at ss, -40 C, 3.0 V, bcs passives
 
 Each follower's own n-well adds about 60 fF at its source that the extraction leaves out.
