@@ -1,8 +1,9 @@
 # Corner crossings
 
 These are the corners that CI does not run. Each block's shortest bench ran once at each,
-on the schematic, with `make crossings` (benches/crossings.toml, one `signoff sim` per bench
-and corner). The figures below are from that run. Passives follow the process (wcs with ss,
+with the input core extracted from its layout and the other four blocks as schematics,
+with `make crossings` (benches/crossings.toml, one `signoff sim` per bench and corner, 50
+minutes in all). The figures below are from that run. Passives follow the process (wcs with ss,
 bcs with ff) except in the last two crossings.
 
 | corner | process | VDD | temp | passives |
@@ -21,28 +22,27 @@ Offsets are 3 sigma of 100 seeds, signed as the tool reports the worse side.
 
 | corner | follower error | gm deviation | phase margin | GBW | wake-up | start-up current | offset low / mid / high |
 |---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.29 mV | 6.58 % | 65.7 deg | 4.76 MHz | 0.71 us | 11.0 uA | +7.90 / -6.21 / -5.87 mV |
-| ss_hot_high | 0.06 mV | 7.18 % | 67.0 deg | 4.86 MHz | 0.68 us | 11.3 uA | -8.66 / -6.16 / -5.78 mV |
-| ff_cold_low | 0.25 mV | 10.72 % | 58.8 deg | 7.47 MHz | 0.67 us | 9.9 uA | -7.99 / -6.07 / -5.79 mV |
-| ff_cold_high | 0.20 mV | 10.49 % | 60.6 deg | 7.71 MHz | 0.69 us | 10.1 uA | -9.03 / -6.05 / -5.76 mV |
-| ff_hot_low | 2.83 mV | 7.59 % | 59.2 deg | 6.70 MHz | 0.53 us | 14.6 uA | **+12.45** / +6.23 / -6.02 mV |
-| ss_cold_bcs | 0.17 mV | 12.15 % | 57.8 deg | 7.31 MHz | 0.67 us | 10.3 uA | -7.39 / -6.12 / -5.84 mV |
-| ff_hot_wcs | 0.35 mV | 8.49 % | 67.0 deg | 4.88 MHz | 0.73 us | 10.7 uA | -9.53 / +6.09 / -5.69 mV |
+| ss_hot_low | 0.30 mV | 7.30 % | 64.6 deg | 4.10 MHz | 0.72 us | 11.0 uA | +7.72 / +5.36 / +6.24 mV |
+| ss_hot_high | 0.06 mV | 8.08 % | 66.7 deg | 4.25 MHz | 0.72 us | 11.3 uA | +8.22 / +5.41 / +6.35 mV |
+| ff_cold_low | 0.25 mV | 9.58 % | 58.9 deg | 6.46 MHz | 0.69 us | 9.9 uA | -7.44 / -5.31 / +6.08 mV |
+| ff_cold_high | 0.20 mV | 8.91 % | 61.0 deg | 6.78 MHz | 0.71 us | 10.1 uA | +8.38 / -5.30 / +6.12 mV |
+| ff_hot_low | 2.84 mV | 8.38 % | 59.2 deg | 5.76 MHz | 0.55 us | 14.6 uA | **+12.06** / +5.55 / +6.04 mV |
+| ss_cold_bcs | 0.17 mV | 11.35 % | 56.5 deg | 6.14 MHz | 0.68 us | 10.3 uA | +6.82 / -5.35 / +6.17 mV |
+| ff_hot_wcs | 0.35 mV | 9.56 % | 67.3 deg | 4.30 MHz | 0.73 us | 10.7 uA | +8.98 / +5.40 / +6.28 mV |
 
 Against the rows that apply at every corner (follower_error, gm_deviation, phase_margin,
 gain_bandwidth, wake_up, reference_start_up and the three offsets), every figure is met
-but one. offset_low at ff_hot_low is +12.45 mV against 10 mV. It stays open in
+but one. offset_low at ff_hot_low is +12.06 mV against 10 mV. It stays open in
 signoff/pending as crossing_offset_ff_hot_low, and its cause and three tries are in
-doc/failures.md (offset at ff, 125 C, 3.0 V). The follower error of 2.83 mV at that corner
+doc/failures.md (offset at ff, 125 C, 3.0 V). The follower error of 2.84 mV at that corner
 comes from the same cause.
 
 The tool also judges the rows that the specification sets at tt alone. Those judgements
 do not apply here, and they are left out of the verdict above. For the record,
-gm_deviation_stretch (10 % at tt) would read as missed at ff_cold_low, ff_cold_high and
-ss_cold_bcs.
+gm_deviation_stretch (10 % at tt) would read as missed at ss_cold_bcs (11.35 %). The
+gain-bandwidth at ss_hot_low (4.10 MHz) is the closest of these figures to its row.
 
-The supply and powerdown benches do not run at the crossings. The gm rows and the
-gain-bandwidth are specified on the extracted core, which is not drawn yet.
+The supply and powerdown benches do not run at the crossings.
 
 ## Follower-well capacitance
 
