@@ -18,7 +18,9 @@ CURRENT_PROBE = "ireplica_probe"
 SWEEP = "dec 40 10 1g"
 SWEEP_POINTS = 321
 MOS_MODEL = re.compile(r"^sg13\w*_[hl]v_[np]mos$", re.IGNORECASE)
-LOG_TROUBLE = re.compile(r"\berror\b|fatal|timestep too small|singular matrix|aborted|"
+# KLU warns of a singular matrix on the first Newton try of an operating point that gmin
+# stepping then finds; an operating point that fails for good still prints an error.
+LOG_TROUBLE = re.compile(r"\berror\b|fatal|timestep too small|aborted|"
                          r"no convergence|not converge|no such (command|vector)|"
                          r"is not a valid .* line, ignored|undefined parameter|unable to open|"
                          r"too (few|many) parameters for subcircuit", re.IGNORECASE)
