@@ -25,7 +25,7 @@ First review
      - high
      - A diode-connected copy of the follower sits in the replica stack, so
        I_R R_R = X - Vsg_f, and k R_S = R_R gives dV = X.
-     - gm bench at every corner in CI, and the planted R_S slip (k R_S about 0.75 R_R),
+     - gm bench at every corner in CI, and the planted R_S slip (k R_S = 8/9 R_R, in the schematic and the layout),
        which the gm row at tt must catch. The ratio sweep at 3.0 V and 3.6 V belongs to the
        design note (not written yet).
    * - R2

@@ -168,9 +168,9 @@ GDS. Every simulation uses the KLU solver, because the extracted core made the d
 solver about twelve times slower.
 
 Three planted faults in tests/faults/ are deliberate test bugs. One cuts the reference's
-start-up branch (reference_start_up must fail). One leaves two of the eight p-side R_S
-units out of both the schematic and the layout, so the shift overshoots (gm_deviation_tt
-must fail). One wires the gate of one p-pair finger to the other shifter in the layout
+start-up branch (reference_start_up must fail). One wires the two dummy resistor units in
+as a ninth R_S unit on each side, in the schematic and the layout alike, so that k R_S is
+8/9 of R_R (gm_deviation_tt must fail). One wires the gate of one p-pair finger to the other shifter in the layout
 script (LVS of the core must fail). `signoff run` applies each to a copy.
 
 .ci/run installs what CI needs and calls `make check`. Only the last line of
