@@ -103,41 +103,51 @@ small systematic error that this adds is part of every gm figure below.
 
 ## Results
 
-Every figure below comes from the schematic (all five cells as transistors) in ngspice,
-made by CI's `signoff run signoff/clutchbuffer.toml` (the test command) on the netlists
-built from source, each bench at every corner its row names. Corners are those of the specification: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
--40 C, wcs passives), ff_hot (ff, 3.6 V, 125 C, bcs passives), sf and fs (3.3 V, 27 C).
-The gm and gain-bandwidth rows are specified on the extracted core, which is not drawn
-yet, so their figures here are schematic only.
+Every figure below comes from one CI run (`make check` on a clean clone, which runs
+`signoff run` on both configurations), each bench at every corner its row names. Corners
+are those of the specification: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs
+passives), ff_hot (ff, 3.6 V, 125 C, bcs passives), sf and fs (3.3 V, 27 C). In
+signoff/clutchbuffer.toml the input core is its extracted layout (wiring capacitance) and
+the other four blocks are schematics, which the view column calls "extracted core".
+
+The gm rows are low-frequency figures (the incremental DC gm with the follower loop closed),
+and extraction adds only capacitance, so they read the same on the schematic and on the
+extracted core. The layout shows in the loop rows and in the gm deviation at 5 MHz.
 
 | row | figure | limit | value at the worst corner | corner | view | run |
 |---|---|---|---|---|---|---|
-| follower_error_tt | follower error | at most 5 mV at tt | 0.19 mV, met | tt | schematic | follower bench |
-| follower_error | follower error | at most 10 mV | 0.79 mV, met | ff_hot | schematic | follower bench |
-| gm_deviation | input gm deviation, 0 V to VDD | at most 20 % | 10.85 %, met | ss_cold | schematic | gm bench |
-| gm_deviation_tt | input gm deviation at tt | at most 15 % | 6.87 %, met | tt | schematic | gm bench |
-| gm_deviation_stretch | input gm deviation at tt (stretch) | at most 10 % | 6.87 %, met | tt | schematic | gm bench |
-| phase_margin | follower loop phase margin | at least 55 deg | 61.3 deg, met | ff_hot | schematic | loop bench |
-| gain_bandwidth | loop gain-bandwidth | at least 4 MHz | 5.35 MHz, met | ss_cold | schematic | loop bench |
-| wake_up | settling to 1 mV after EN or PD | at most 2 us | 0.85 us, met | ss_cold | schematic | wakeup bench |
-| supply_current | enabled quiescent current | at most 400 uA at tt | 344 uA, met | tt | schematic | supply bench |
-| power_down_current | supply current in power-down | at most 1 uA | 0.17 uA, met | ff_hot | schematic | powerdown bench |
-| output_off_leakage (own row) | current into OUT, power-down and standby | at most 1 uA | 0.14 uA, met | ff_hot | schematic | powerdown bench |
-| reference_start_up | reference current after a slow supply ramp | at least 1 uA | 7.5 uA, met | ss_cold | schematic | startup bench |
-| offset_low | offset at 0.1 V, mean and 3 sigma, 100 seeds, at tt | within 10 mV | -8.36 mV, met | tt | schematic | offset bench |
-| offset_mid | offset at VDD/2, at tt | within 10 mV | -6.10 mV, met | tt | schematic | offset bench |
-| offset_high | offset at VDD-0.1 V, at tt | within 10 mV | -5.80 mV, met | tt | schematic | offset bench |
+| follower_error_tt | follower error | at most 5 mV at tt | 0.19 mV, met | tt | extracted core | follower bench |
+| follower_error | follower error | at most 10 mV | 0.78 mV, met | ff_hot | extracted core | follower bench |
+| gm_deviation | input gm deviation, 0 V to VDD | at most 20 % | 9.94 %, met | ss_cold | extracted core | gm bench |
+| gm_deviation_tt | input gm deviation at tt | at most 15 % | 5.59 %, met | tt | extracted core | gm bench |
+| gm_deviation_stretch | input gm deviation at tt (stretch) | at most 10 % | 5.59 %, met | tt | extracted core | gm bench |
+| core_gm_deviation | gm deviation of the drawn core with the other blocks as schematics | at most 20 % | 9.94 %, met | ss_cold | extracted core (signoff/input_core.toml) | gm bench |
+| (figure) | abs(gm) deviation at 5 MHz | no row | 21.98 % | ff_hot | extracted core | gm bench |
+| phase_margin | follower loop phase margin | at least 55 deg | 61.46 deg, met | ff_hot | extracted core | loop bench |
+| gain_bandwidth | loop gain-bandwidth | at least 4 MHz | 4.59 MHz, met | ss_cold | extracted core | loop bench |
+| replica_phase_margin | replica buffer loop phase margin | at least 55 deg | 67.18 deg, met | fs | extracted core | replica bench |
+| wake_up | settling to 1 mV after EN or PD | at most 2 us | 0.90 us, met | ss_cold | extracted core | wakeup bench |
+| supply_current | enabled quiescent current | at most 400 uA at tt | 344 uA, met | tt | extracted core | supply bench |
+| power_down_current | supply current in power-down | at most 1 uA | 0.17 uA, met | ff_hot | extracted core | powerdown bench |
+| output_off_leakage (own row) | current into OUT, power-down and standby | at most 1 uA | 0.14 uA, met | ff_hot | extracted core | powerdown bench |
+| reference_start_up | reference current after a slow supply ramp | at least 1 uA | 7.53 uA, met | ss_cold | extracted core | startup bench |
+| offset_low | offset at 0.1 V, mean and 3 sigma, 100 seeds, at tt | within 10 mV | +7.74 mV, met | tt | extracted core | offset bench |
+| offset_mid | offset at VDD/2, at tt | within 10 mV | -5.30 mV, met | tt | extracted core | offset bench |
+| offset_high | offset at VDD-0.1 V, at tt | within 10 mV | +6.15 mV, met | tt | extracted core | offset bench |
+| latch_up_ties (own row) | N+ areas farther than 20 um from a substrate tie | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
+| wide_metal_spacing (own row) | spaces below the wide-metal rules | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
+| DRC and LVS of the input core | kit's KLayout deck, Magic and Netgen | clean, match | clean, 51 devices and 12 ports match | layout | drawn GDS (signoff/input_core.toml) | drc, lvs |
 | model_ugf_agreement | model against transistors, UGF | at most 10 % | not built | - | model | - |
 | follower_thd | THD at 10 kHz, 2.8 Vpp (stretch) | at most -70 dB at tt | not built | - | model | - |
 
-The offset rows are specified at typical with mismatch, and CI runs them at tt. Run
-beyond that at ff_hot (`make sim BENCH=offset CORNER=ff_hot`, schematic), they read
--9.77, +6.22 and -5.82 mV.
+The offset rows are specified at typical with mismatch, and CI runs them at tt.
 
 At the corner crossings that CI does not run (`make crossings`, results in
-doc/crossings.md) six benches ran on the schematic, and every row that applies there is
-met but one: offset_low at ff, 125 C, 3.0 V reads +12.45 mV. It is listed open in
-signoff/pending.
+doc/crossings.md) six benches ran on the extracted core, and every row that applies there
+is met but one: offset_low at ff, 125 C, 3.0 V reads +12.06 mV. It is listed open in
+signoff/pending. With the follower wells' estimated 60 fF added, the phase margin reads
+61.5 deg at ss_cold and 55.8 deg at ss, -40 C, 3.0 V with bcs passives (one run outside
+CI, also in doc/crossings.md).
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending
 with their reasons. Design failures and the attempts at missed limits are in
@@ -173,9 +183,11 @@ as a ninth R_S unit on each side, in the schematic and the layout alike, so that
 8/9 of R_R (gm_deviation_tt must fail). One wires the gate of one p-pair finger to the other shifter in the layout
 script (LVS of the core must fail). `signoff run` applies each to a copy.
 
-.ci/run installs what CI needs and calls `make check`. Only the last line of
+.ci/run installs what CI needs and calls `make check`. On 8 cores the whole of it took
+12.5 minutes (the run whose figures are in the results table). Only the last line of
 `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item
-is on the pending list.
+is on the pending list. In that run signoff/input_core.toml ended in SIGNOFF PASS, and
+signoff/clutchbuffer.toml in SIGNOFF OPEN, because the model's rows wait for the model.
 
 ## Layout of the repository
 
