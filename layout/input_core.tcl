@@ -39,17 +39,18 @@ proc hwire {layer width y x1 x2} {
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-# via stack from metal2 up to metal5, 0.6 um pads so that every level keeps its minimum area
-proc stack25 {x y} {
-    foreach layer {metal2 metal3 metal4 metal5} {
-        square $layer $x $y 0.6
-    }
-    foreach via {via2 via3 via4} {
-        square $via $x $y 0.3
-    }
-}
-
 # devices
+
+# A generator cell made once and left unplaced: gencell draws an instance, which is
+# removed so that getcell can place the cell by its origin.
+proc generated_cell {device args} {
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::$device scratch {*}$args
+    select cell scratch
+    set cell [instance list celldef scratch]
+    delete
+    return $cell
+}
 
 # One finger of a kit MOS per cell, cached by size. The generator puts its cell's
 # origin at the middle of the gate, so getcell places fingers by their centre.
@@ -59,13 +60,9 @@ proc device_cell {kind w l} {
     global device_cells
     set key "$kind/$w/$l"
     if {![info exists device_cells($key)]} {
-        box 0um 0um 0um 0um
         set gate_via [expr {$l < 1.0 ? 0 : 100}]
-        magic::gencell sg13g2::$kind scratch w $w l $l nf 1 m 1 guard 0 doports 0 \
-            topc 1 botc 0 full_metal 1 conn_gates 0 viasrc 100 viadrn 100 viagate $gate_via
-        select cell scratch
-        set device_cells($key) [instance list celldef scratch]
-        delete
+        set device_cells($key) [generated_cell $kind w $w l $l nf 1 m 1 guard 0 doports 0 \
+            topc 1 botc 0 full_metal 1 conn_gates 0 viasrc 100 viadrn 100 viagate $gate_via]
     }
     return $device_cells($key)
 }
@@ -152,7 +149,6 @@ proc place_row {x0 y_centre slots} {
     set x $x0
     set gate_ends {}
     set strip_ends {}
-    set extent {}
     foreach slot $slots {
         lassign $slot kind w l left right gate
         set half [expr {$l / 2.0 + 0.34}]
@@ -201,10 +197,9 @@ proc wire_ends {ends lanes} {
     }
 }
 
-# Stacks rows below y_top: gate channel, fingers, strip channel. extra_gate and
-# extra_strip add nets to the first gate channel and the last strip channel.
-# Returns the y below the last channel.
-proc stack_rows {x0 y_top rows {extra_gate {}} {extra_strip {}}} {
+# Stacks rows below y_top: gate channel, fingers, strip channel. extra_gate adds
+# nets to the first gate channel. Returns the y below the last channel.
+proc stack_rows {x0 y_top rows {extra_gate {}}} {
     global channel_lanes tie_bars
     set tie_bars {}
     set y $y_top
@@ -219,7 +214,6 @@ proc stack_rows {x0 y_top rows {extra_gate {}} {extra_strip {}}} {
             lappend strip_nets [lindex $slot 3] [lindex $slot 4]
         }
         if {$index == 0} { set gate_nets [concat $extra_gate $gate_nets] }
-        if {$index == $count - 1} { set strip_nets [concat $extra_strip $strip_nets] }
         set gate_nets [nets_of $gate_nets]
         set strip_nets [nets_of $strip_nets]
 
@@ -246,21 +240,22 @@ proc stack_rows {x0 y_top rows {extra_gate {}} {extra_strip {}}} {
 
 # tie rings: 0.6 um of tap diffusion with contacts and Metal1
 
+proc tap {diffusion contact x1 y1 x2 y2} {
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
 proc ring {diffusion contact x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
                            $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
-        rect $diffusion $a $b $c $d
-        rect $contact [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
-        rect metal1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+        tap $diffusion $contact $a $b $c $d
     }
 }
 
 # a bar across a ring, top edge at y, so that no device is far from a tie
 proc tie_bar {diffusion contact x1 x2 y} {
-    set y2 [expr {$y - 0.6}]
-    rect $diffusion $x1 $y2 $x2 $y
-    rect $contact [expr {$x1 + 0.15}] [expr {$y2 + 0.15}] [expr {$x2 - 0.15}] [expr {$y - 0.15}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y2 + 0.1}] [expr {$x2 - 0.1}] [expr {$y - 0.1}]
+    tap $diffusion $contact $x1 [expr {$y - 0.6}] $x2 $y
 }
 
 proc substrate_ring {x1 y1 x2 y2} {
@@ -381,11 +376,7 @@ set channel_lanes {}
 
 # Bypass capacitors, two per side, top plate on the shifter node. Their terminals drop on Metal4
 # across the resistor array onto its channel.
-box 0um 0um 0um 0um
-magic::gencell sg13g2::cap_cmim scratch w 30 l 30 doports 0
-select cell scratch
-set cap_cell [instance list celldef scratch]
-delete
+set cap_cell [generated_cell cap_cmim w 30 l 30 doports 0]
 set cap_drops {}
 foreach {centre_x top bottom} {15.6 SHIFT_P FOLLOW_P 48.8 SHIFT_M FOLLOW_M 82.0 SHIFT_M FOLLOW_M 115.2 SHIFT_P FOLLOW_P} {
     set centre_y [expr {$y - 15.6}]
@@ -411,13 +402,8 @@ foreach {centre_x top bottom} {15.6 SHIFT_P FOLLOW_P 48.8 SHIFT_M FOLLOW_M 82.0 
 set y [expr {$y - 15.6 - 21.0}]
 
 # resistor array
-box 0um 0um 0um 0um
-magic::gencell sg13g2::rppd scratch w 0.5 l $strip_length nx [expr {4 * [llength $unit_order]}] \
-    snake 0 guard 0 bar 0 doports 0
-select cell scratch
-set resistor_cell [instance list celldef scratch]
-delete
 set strips [expr {4 * [llength $unit_order]}]
+set resistor_cell [generated_cell rppd w 0.5 l $strip_length nx $strips snake 0 guard 0 bar 0 doports 0]
 set centre_x [expr {$x0 + ($strips - 1) * $strip_pitch / 2.0 + 0.5}]
 set centre_y [expr {$y - 0.6 - $strip_length / 2.0 - 0.3}]
 place_cell $resistor_cell $centre_x $centre_y
@@ -472,14 +458,13 @@ proc ring_group {kind x0 x_rows y rows} {
     }
     if {$kind eq "well"} {
         well_ring $x0 $bottom $right $top
-        foreach bar_y $tie_bars {
-            tie_bar hvnsd hvnsc $x0 $right $bar_y
-        }
+        set types {hvnsd hvnsc}
     } else {
         substrate_ring $x0 $bottom $right $top
-        foreach bar_y $tie_bars {
-            tie_bar hvpsd hvpsc $x0 $right $bar_y
-        }
+        set types {hvpsd hvpsc}
+    }
+    foreach bar_y $tie_bars {
+        tie_bar {*}$types $x0 $right $bar_y
     }
     set lanes [lindex [lindex $channel_lanes $first] 0]
     ring_tap [expr {$x0 + 1.0}] [expr {$top - 0.3}] [dict get $lanes $net]
@@ -536,16 +521,15 @@ set y [ring_group substrate $x0 [expr {$x0 + 2.2}] $y [list $small_n_row]]
 # trunks: one Metal4 line per net left of the blocks, shifter nets nearest
 
 set ports {IN SENSE DN_P DN_M DP_P DP_M IBN IBP ACTIVE ACTIVE_B VDD VSS}
-set trunk_order [lsort -command {apply {{a b} {
-    set order [expr {[rank $a] - [rank $b]}]
-    expr {$order != 0 ? $order : [string compare $a $b]}
-}}} [array names net_tracks]]
-set shifter_first [lrange $trunk_order 0 1]
-set shifter_last [lrange $trunk_order end-1 end]
-set trunk_order [concat $shifter_first $shifter_last [lrange $trunk_order 2 end-2]]
 # REP_B is the replica loop's slow node, so it runs on its own short trunk
 set local_trunks [dict create REP_B 40.5]
-set trunk_order [lsearch -all -inline -not -exact $trunk_order REP_B]
+set shifter_nets {SHIFT_P FOLLOW_P FOLLOW_M SHIFT_M}
+set trunk_order $shifter_nets
+foreach net [lsort [array names net_tracks]] {
+    if {$net ni $shifter_nets && ![dict exists $local_trunks $net]} {
+        lappend trunk_order $net
+    }
+}
 set trunk_x [expr {$x0 - 2.0}]
 set port_index 0
 foreach net [concat $trunk_order [dict keys $local_trunks]] {
