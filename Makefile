@@ -10,9 +10,9 @@ CELLS := control reference input_core summing output_stage
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist gds test follower signoff sim crossings check clean
+.PHONY: all netlist gds model test follower signoff sim crossings check clean
 
-all: netlist
+all: netlist gds model
 
 netlist: $(NETLISTS)
 
@@ -40,20 +40,27 @@ build/gds/input_core.gds: layout/input_core.tcl layout/extblock.py
 doc/input_core_layout.png: build/gds/input_core.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
+# the Verilog-A model, compiled for ngspice's OSDI interface
+model: build/model/clutchbuffer.osdi
+
+build/model/clutchbuffer.osdi: model/clutchbuffer.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
 follower: netlist
 	signoff sim signoff/clutchbuffer.toml follower --corner tt
 
-sim: netlist
+sim: netlist gds model
 	signoff sim signoff/clutchbuffer.toml $(BENCH) --corner $(or $(CORNER),tt)
 
 # the corner crossings outside CI, one run each, recorded in doc/crossings.md
 CROSSINGS := ss_hot_low ss_hot_high ff_cold_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := follower gm startup wakeup loop offset
 
-crossings: netlist gds
+crossings: netlist gds model
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -73,7 +80,7 @@ crossings: netlist gds
 # every configuration in signoff/ that is not a limits file
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist gds
+signoff: netlist gds model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

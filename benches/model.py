@@ -250,7 +250,8 @@ def fit_shifter(frequency, response):
     """Two lead-lag sections of the p path, normalised to its gm at GM_FREQUENCY."""
     frequency = np.asarray(frequency)
     band = (frequency >= GM_FREQUENCY) & (frequency <= FIT_LIMIT_HZ)
-    normalised = response[band] / response[band][0]
+    # a real scale keeps the fit's coefficients real
+    normalised = response[band] / response[band][0].real
     numerator, denominator = rational_fit(frequency[band], normalised, 2, 2)
     zeros = corners_hz(numerator, "shifter zeros")
     poles = corners_hz(denominator, "shifter poles")
@@ -422,12 +423,11 @@ def compare(model_points, transistor_points):
 
 
 def spread(values):
-    """Largest |value - mean| / mean in %."""
+    """(largest - smallest) / mean in %."""
     values = np.asarray(values, dtype=float)
     if len(values) < 2 or np.any(values <= 0):
         raise ModelError("a spread needs at least two positive values")
-    mean = np.mean(values)
-    return float(np.max(np.abs(values - mean)) / mean * 100)
+    return float((np.max(values) - np.min(values)) / np.mean(values) * 100)
 
 
 # follower distortion

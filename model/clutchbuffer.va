@@ -174,7 +174,7 @@ module clutchbuffer(in, sense, out, en, pd, vdd, vss);
 
         // output current from VDD when sourcing, into VSS when sinking; high-Z unless active
         drive_out = active * (target - V(out, vss)) / output_resistance;
-        source = 0.5 * (drive_out + sqrt(drive_out * drive_out + 1e-18));
+        source = 0.5 * (drive_out + sqrt(drive_out * drive_out + 1e-24));
         I(vdd, out) <+ source;
         I(out, vss) <+ source - drive_out + off_conductance * V(out, vss);
 

@@ -1,0 +1,265 @@
+"""Fit and comparison code of the model bench, and the compiled model itself."""
+import importlib.util
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("model", ROOT / "benches" / "model.py")
+model = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model)
+
+FREQUENCY = np.logspace(-1, np.log10(300e6), 190)
+
+
+def stages(frequency, gain, pole1, pole2, lead):
+    s = 2j * np.pi * frequency
+    return gain * (1 + s * lead) / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+
+
+def lead_lag(frequency, pole, zero):
+    s = 2j * np.pi * frequency
+    return (1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole))
+
+
+# rational fits
+
+@pytest.mark.parametrize("lead", [1.5e-9, -2.5e-9])
+def test_stage_fit_recovers_gain_poles_and_zero(lead):
+    response = stages(FREQUENCY, 1.2e9, 45.0, 17e6, lead)
+    fitted = model.fit_stages(FREQUENCY, response)
+    assert fitted["gain"] == pytest.approx(1.2e9, rel=1e-4)
+    assert fitted["pole1"] == pytest.approx(45.0, rel=1e-3)
+    assert fitted["pole2"] == pytest.approx(17e6, rel=1e-3)
+    assert fitted["lead"] == pytest.approx(lead, rel=1e-2)
+    assert fitted["error"] < 1e-4
+
+
+def test_stage_fit_refuses_a_right_half_plane_pole():
+    s = 2j * np.pi * FREQUENCY
+    response = 1e9 / ((1 + s / (2 * np.pi * 50)) * (1 - s / (2 * np.pi * 10e6)))
+    with pytest.raises(model.ModelError, match="right half plane"):
+        model.fit_stages(FREQUENCY, response)
+
+
+def test_shifter_fit_recovers_both_sections_in_order():
+    response = 129e-6 * lead_lag(FREQUENCY, 16e6, 55e6) * lead_lag(FREQUENCY, 1.7e6, 2.0e6)
+    fitted = model.fit_shifter(FREQUENCY, response)
+    assert fitted["pole1"] == pytest.approx(1.7e6, rel=1e-3)
+    assert fitted["zero1"] == pytest.approx(2.0e6, rel=1e-3)
+    assert fitted["pole2"] == pytest.approx(16e6, rel=1e-3)
+    assert fitted["zero2"] == pytest.approx(55e6, rel=1e-3)
+
+
+def test_shifter_fit_refuses_complex_poles():
+    s = 2j * np.pi * FREQUENCY
+    omega = 2 * np.pi * 5e6
+    resonance = omega ** 2 / (s ** 2 + 0.2 * omega * s + omega ** 2)
+    with pytest.raises(model.ModelError, match="complex"):
+        model.fit_shifter(FREQUENCY, 1e-4 * resonance * (1 + s / (2 * np.pi * 30e6)) ** 2)
+
+
+# knots
+
+def test_knots_land_on_the_bends_of_a_piecewise_linear_table():
+    positions = np.round(np.arange(0.1, 3.21, 0.05), 3)
+    bends = [0.1, 0.6, 0.9, 2.0, 3.2]
+    table = np.interp(positions, bends, [0.0, 0.0, 130e-6, 140e-6, 150e-6])
+    chosen = model.choose_knots(positions, [(table, 150e-6)], len(bends))
+    assert [positions[index] for index in chosen] == pytest.approx(bends)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_knots_follow_the_table_that_misses_most(order):
+    positions = np.linspace(0, 3, 31)
+    small = np.interp(positions, [0, 0.5, 3], [0, 1, 1])
+    large = np.interp(positions, [0, 2.0, 3], [0, 4, 4])
+    tables = [(small, 1.0), (large, 1.0)][::order]
+    chosen = model.choose_knots(positions, tables, 3)
+    assert positions[chosen[1]] == pytest.approx(2.0)
+
+
+def test_knots_refuse_too_few_points_and_falling_positions():
+    with pytest.raises(model.ModelError):
+        model.choose_knots([0, 1, 2], [([0, 1, 2], 1.0)], 4)
+    with pytest.raises(model.ModelError):
+        model.choose_knots([0, 2, 1, 3], [([0, 1, 2, 3], 1.0)], 3)
+
+
+# comparison and spread
+
+def points(values, start=0.1):
+    return [(start + 0.1 * index, value, 60.0) for index, value in enumerate(values)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compare_takes_the_worst_point_either_way(order):
+    transistors = [6.0] * 24
+    model_values = [6.0] * 24
+    model_values[3] = 6.3       # 5 % above
+    model_values[17] = 5.52     # 8 % below
+    picked = model.compare(points(model_values[::order]), points(transistors))
+    assert picked[0] == pytest.approx(8.0, rel=1e-6)
+    index = 17 if order == 1 else 24 - 1 - 17
+    assert picked[1] == pytest.approx(0.1 + 0.1 * index)
+
+
+def test_compare_refuses_unequal_or_shifted_points():
+    with pytest.raises(model.ModelError):
+        model.compare(points([6.0] * 24), points([6.0] * 23))
+    with pytest.raises(model.ModelError):
+        model.compare(points([6.0] * 24), points([6.0] * 24, start=0.15))
+    with pytest.raises(model.ModelError):
+        model.compare(points([6.0] * 5), points([6.0] * 5))
+
+
+def test_spread_is_peak_to_peak_over_the_mean():
+    assert model.spread([4.0, 5.0, 6.0, 5.0]) == pytest.approx(40.0)
+    assert model.spread([6.0, 5.0, 5.0, 4.0]) == pytest.approx(40.0)
+    assert model.spread([5.0, 5.0, 8.0, 6.0]) == pytest.approx(50.0)
+    with pytest.raises(model.ModelError):
+        model.spread([5.0])
+    with pytest.raises(model.ModelError):
+        model.spread([5.0, -1.0])
+
+
+# distortion
+
+def tone(harmonics, periods=10, samples=2000):
+    phase = 2 * np.pi * periods * np.arange(periods * samples) / (periods * samples)
+    signal = 1.65 + 1.4 * np.sin(phase)
+    for order, amplitude in harmonics.items():
+        signal += amplitude * np.sin(order * phase + 0.3)
+    return signal
+
+
+def test_thd_of_known_harmonics():
+    expected = 20 * math.log10(math.hypot(0.014, 0.0014) / 1.4)
+    assert model.thd_db(tone({2: 0.014, 3: 0.0014}), 10) == pytest.approx(expected, abs=0.01)
+    louder = model.thd_db(tone({2: 0.028}), 10) - model.thd_db(tone({2: 0.014}), 10)
+    assert louder == pytest.approx(6.02, abs=0.01)
+
+
+def test_thd_refuses_a_short_or_broken_record():
+    with pytest.raises(model.ModelError):
+        model.thd_db(tone({})[:100], 10)
+    broken = tone({2: 0.01})
+    broken[500] = np.nan
+    with pytest.raises(model.ModelError):
+        model.thd_db(broken, 10)
+
+
+# files
+
+def test_points_are_read_from_a_loop_log():
+    read = model.read_points(CASES / "model_loop.log")
+    assert read == [(0.1, 5.25, 66.7), (0.2, 5.5, 66.5)]
+
+
+def test_a_split_point_line_fails():
+    with pytest.raises(model.ModelError, match="unparsed"):
+        model.read_points(CASES / "model_loop_garbled.log")
+
+
+def test_loop_bench_prints_what_the_parser_reads():
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    assert ('echo "point: vcm $&vcm V, dc gain $&dc_gain dB, ugf $&ugf_mhz MHz, '
+            'margin $&margin deg"') in text
+
+
+@pytest.mark.parametrize("supply", [3.0, 3.3, 3.6])
+def test_common_mode_points_match_the_loop_bench(supply):
+    values = model.common_mode_points(supply)
+    assert len(values) == math.floor((supply - 1.4) / 0.05 + 1e-6) + 13
+    assert values[0] == pytest.approx(0.1)
+    assert values[-1] == pytest.approx(supply - 0.1)
+    assert np.all(np.diff(values) > 0.04)
+
+
+@pytest.mark.parametrize("case", ["model_garbled.dat", "model_headless.dat",
+                                  "model_short_row.dat", "model_missing.dat"])
+def test_bad_tables_fail(case):
+    with pytest.raises(model.ModelError):
+        model.read_table(CASES / case, ["vdiff", "in_n"], True)
+
+
+def test_loop_deck_needs_one_include_and_one_device(tmp_path, monkeypatch):
+    deck = model.loop_deck(tmp_path, "loop.sp", "* title", ["header.spice"],
+                           "ndut in sense out en pd vdd 0 fit")
+    text = deck.read_text()
+    assert "ndut in sense out en pd vdd 0 fit" in text
+    assert "xdut" not in text.replace("xdut.", "")
+    assert ".include spice/clutchbuffer.spice" not in text
+    assert "cwell_" not in text
+
+    stripped = tmp_path / "stripped.sp"
+    stripped.write_text((ROOT / "benches" / "loop.sp").read_text().replace("xdut ", "xother "))
+    monkeypatch.setattr(model, "LOOP_DECK", stripped)
+    with pytest.raises(model.ModelError):
+        model.loop_deck(tmp_path, "loop.sp", "* title", [], "ndut")
+
+
+# the compiled model
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    if shutil.which("openvaf") is None or shutil.which("ngspice") is None:
+        pytest.fail("openvaf and ngspice are needed to test the model")
+    folder = tmp_path_factory.mktemp("model")
+    target = folder / "clutchbuffer.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "clutchbuffer.va"), "-o", str(target)],
+                   check=True, capture_output=True)
+    return target
+
+
+def operating_point(folder, osdi, enable, power_down, level):
+    deck = folder / "modes.sp"
+    deck.write_text(f"""* model modes
+.model fit clutchbuffer
+ndut in out out en pd vdd 0 fit
+vdd vdd 0 3.3
+ven en 0 {enable}
+vpd pd 0 {power_down}
+vin src 0 {level}
+rin src in 1k
+rload out mid 10k
+vmid mid 0 1.65
+.control
+pre_osdi {osdi}
+op
+print v(out) i(vdd)
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) == 2 and parts[0] in ("v(out)", "i(vdd)"):
+            values[parts[0]] = float(parts[1])
+    assert set(values) == {"v(out)", "i(vdd)"}, result.stdout
+    return values["v(out)"], -values["i(vdd)"]
+
+
+@pytest.mark.parametrize("level", [0.3, 2.9])
+def test_model_follows_when_active(compiled, tmp_path, level):
+    output, current = operating_point(tmp_path, compiled, 3.3, 0, level)
+    assert output == pytest.approx(level, abs=1e-3)
+    load = (level - 1.65) / 10e3
+    assert current == pytest.approx(344e-6 + max(load, 0), rel=1e-3)
+
+
+@pytest.mark.parametrize("enable, power_down, supply", [(0, 0, 20e-6), (3.3, 3.3, 0.2e-6),
+                                                         (0, 3.3, 0.2e-6)])
+def test_model_output_is_off_unless_active(compiled, tmp_path, enable, power_down, supply):
+    output, current = operating_point(tmp_path, compiled, enable, power_down, 0.3)
+    assert output == pytest.approx(1.65, abs=1e-3)
+    assert current == pytest.approx(supply, rel=1e-3)
