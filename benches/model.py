@@ -18,8 +18,10 @@ BLOCK_SWEEP = "dec 20 0.1 300meg"
 # The stage and shifter fits stop at 20 MHz, about three times the highest UGF, because
 # poles above that only bend the phase past the crossover.
 FIT_LIMIT_HZ = 20e6
+STAGE_FIT_FROM_HZ = 100
 # The core's gm drops by about 4 % below 100 Hz through a slow doublet, so the tables take
 # gm at 10 kHz, where it holds up to the UGF, and the gain is the DC loop gain divided by it.
+# The stage fit starts above that doublet.
 GM_FREQUENCY = 10e3
 # the follower THD record: 10 kHz, 2.8 Vpp, 10 periods after one to settle
 THD_FREQUENCY = 10e3
@@ -147,6 +149,70 @@ def write_block_deck(folder, header, cells, supply, points):
     return path
 
 
+MODES_DECK = """\
+* Clutchbuffer model blocks: supply current in standby and in power-down
+.include {header}
+.include {cells}
+.include {top_level}
+
+* Both copies start active, then EN falls or PD rises at 5 us, as in the powerdown bench.
+.subckt case supply pd en
+xdut in out out en pd supply 0 clutchbuffer
+vin src 0 {{vdd/2}}
+rin src in 1k
+cload out 0 5p
+rload out mid 10k
+vmid mid 0 {{vdd/2}}
+.ends
+
+ven_off en_off_src 0 pwl(0 0 1u {{vdd}} 5u {{vdd}} 5.005u 0)
+ren_off en_off_src en_off 1k
+vpd_on pd_on_src 0 pwl(0 0 5u 0 5.005u {{vdd}})
+rpd_on pd_on_src pd_on 1k
+vpd_off pd_off_src 0 0
+rpd_off pd_off_src pd_off 1k
+ven_on en_on_src 0 pwl(0 0 1u {{vdd}})
+ren_on en_on_src en_on 1k
+
+vdd_standby s1 0 pwl(0 0 1u {{vdd}})
+x1 s1 pd_off en_off case
+vdd_off s2 0 pwl(0 0 1u {{vdd}})
+x2 s2 pd_on en_on case
+
+.save i(vdd_standby) i(vdd_off)
+
+.control
+set num_threads=1
+tran 10n 40u
+meas tran standby avg i(vdd_standby) from=35u to=40u
+meas tran off avg i(vdd_off) from=35u to=40u
+let standby_current = -standby
+let off_current = -off
+echo "mode: standby $&standby_current A"
+echo "mode: off $&off_current A"
+.endc
+.end
+"""
+MODE = re.compile(r"^mode: (standby|off) (\S+) A$")
+
+
+def mode_currents(log):
+    """Supply current in standby and in power-down from the modes deck's log."""
+    currents = {}
+    for line in Path(log).read_text().splitlines():
+        if line.startswith("mode:"):
+            match = MODE.match(line.strip())
+            if not match:
+                raise ModelError(f"{Path(log).name}: unparsed line '{line.strip()}'")
+            value = float(match.group(2))
+            if not np.isfinite(value) or value < 0:
+                raise ModelError(f"{Path(log).name}: bad current '{line.strip()}'")
+            currents[match.group(1)] = value
+    if set(currents) != {"standby", "off"}:
+        raise ModelError(f"{Path(log).name} lacks a mode current")
+    return currents
+
+
 def run_ngspice(folder, deck):
     """Run a deck in batch; stderr goes to its own file so that warnings cannot split a
     printed line."""
@@ -235,7 +301,8 @@ def corners_hz(coefficients, what):
 def fit_stages(frequency, transimpedance):
     """Gain, first and second pole, and the zero's time constant (lead, positive for a
     left-half-plane zero) of the summing and output stages."""
-    band = np.asarray(frequency) <= FIT_LIMIT_HZ
+    frequency = np.asarray(frequency)
+    band = (frequency >= STAGE_FIT_FROM_HZ) & (frequency <= FIT_LIMIT_HZ)
     numerator, denominator = rational_fit(frequency[band], transimpedance[band], 1, 2)
     poles = corners_hz(denominator, "stage poles")
     if np.any(poles <= 0):
@@ -517,6 +584,11 @@ def main():
     blocks = [read_table(folder / f"block_{index}.dat", AC_VECTORS, True)
               for index in range(len(points))]
     parameters, quality = fit(points, dc, blocks, supply)
+    modes = folder / "modes.sp"
+    modes.write_text(MODES_DECK.format(header=header, cells=cells, top_level=TOP_LEVEL))
+    currents = mode_currents(run_ngspice(folder, modes))
+    parameters["supply_standby"] = currents["standby"]
+    parameters["supply_off"] = currents["off"]
     card = write_model_card(folder, parameters)
     print(f"model: fit at {corner}, stage fit error {quality['stage_error'] * 100:.2f} %, "
           f"shifter fit error {quality['shifter_error'] * 100:.2f} %, Miller capacitance "

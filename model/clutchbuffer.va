@@ -14,85 +14,86 @@ module clutchbuffer(in, sense, out, en, pd, vdd, vss);
     electrical in, sense, out, en, pd, vdd, vss;
     electrical shift1, shift2, stage1, stage2;
 
-    // knots in volts above VSS: Vcm for the gm tables, V(OUT) for the stage tables
-    parameter real knot1 = 0.0;   parameter real knot2 = 0.2;   parameter real knot3 = 0.4;
-    parameter real knot4 = 0.6;   parameter real knot5 = 0.8;   parameter real knot6 = 1.0;
-    parameter real knot7 = 1.2;   parameter real knot8 = 1.4;   parameter real knot9 = 1.6;
-    parameter real knot10 = 1.8;  parameter real knot11 = 2.0;  parameter real knot12 = 2.2;
-    parameter real knot13 = 2.4;  parameter real knot14 = 2.6;  parameter real knot15 = 2.8;
-    parameter real knot16 = 3.0;
+    // Defaults are the fit at tt (3.3 V, 27 C) on the extracted input core.
+    // Knots are in volts above VSS: Vcm for the gm tables, V(OUT) for the stage tables.
+    parameter real knot1 = 0.1;            parameter real knot2 = 0.2;            parameter real knot3 = 0.3;
+    parameter real knot4 = 0.5;            parameter real knot5 = 0.6;            parameter real knot6 = 0.7;
+    parameter real knot7 = 0.8;            parameter real knot8 = 0.85;           parameter real knot9 = 0.9;
+    parameter real knot10 = 1;             parameter real knot11 = 1.3;           parameter real knot12 = 1.8;
+    parameter real knot13 = 2.9;           parameter real knot14 = 3;             parameter real knot15 = 3.1;
+    parameter real knot16 = 3.2;
 
     // n-pair gm (S)
-    parameter real gm_n1 = 0;       parameter real gm_n2 = 0;       parameter real gm_n3 = 0;
-    parameter real gm_n4 = 30e-6;   parameter real gm_n5 = 100e-6;  parameter real gm_n6 = 125e-6;
-    parameter real gm_n7 = 128e-6;  parameter real gm_n8 = 130e-6;  parameter real gm_n9 = 131e-6;
-    parameter real gm_n10 = 132e-6; parameter real gm_n11 = 133e-6; parameter real gm_n12 = 134e-6;
-    parameter real gm_n13 = 134e-6; parameter real gm_n14 = 135e-6; parameter real gm_n15 = 136e-6;
-    parameter real gm_n16 = 136e-6;
+    parameter real gm_n1 = -1.3829e-10;    parameter real gm_n2 = 9.5954e-10;     parameter real gm_n3 = 1.7547e-08;
+    parameter real gm_n4 = 4.722e-06;      parameter real gm_n5 = 3.0838e-05;     parameter real gm_n6 = 7.077e-05;
+    parameter real gm_n7 = 0.00010395;     parameter real gm_n8 = 0.00011478;     parameter real gm_n9 = 0.00012117;
+    parameter real gm_n10 = 0.0001258;     parameter real gm_n11 = 0.00012913;    parameter real gm_n12 = 0.00013204;
+    parameter real gm_n13 = 0.00013598;    parameter real gm_n14 = 0.00013624;    parameter real gm_n15 = 0.00013648;
+    parameter real gm_n16 = 0.0001367;
 
     // p-pair gm (S), seen through the shifter
-    parameter real gm_p1 = 129e-6;  parameter real gm_p2 = 129e-6;  parameter real gm_p3 = 128e-6;
-    parameter real gm_p4 = 100e-6;  parameter real gm_p5 = 32e-6;   parameter real gm_p6 = 1e-6;
-    parameter real gm_p7 = 0;       parameter real gm_p8 = 0;       parameter real gm_p9 = 0;
-    parameter real gm_p10 = 0;      parameter real gm_p11 = 0;      parameter real gm_p12 = 0;
-    parameter real gm_p13 = 0;      parameter real gm_p14 = 0;      parameter real gm_p15 = 0;
-    parameter real gm_p16 = 0;
+    parameter real gm_p1 = 0.00012915;     parameter real gm_p2 = 0.00012907;     parameter real gm_p3 = 0.0001288;
+    parameter real gm_p4 = 0.00012059;     parameter real gm_p5 = 0.00010042;     parameter real gm_p6 = 6.8599e-05;
+    parameter real gm_p7 = 3.1627e-05;     parameter real gm_p8 = 1.6175e-05;     parameter real gm_p9 = 6.4092e-06;
+    parameter real gm_p10 = 6.1675e-07;    parameter real gm_p11 = -2.0828e-10;   parameter real gm_p12 = -7.2962e-10;
+    parameter real gm_p13 = -4.8103e-10;   parameter real gm_p14 = -4.8284e-10;   parameter real gm_p15 = -5.5468e-10;
+    parameter real gm_p16 = -1.4533e-09;
 
     // DC transimpedance of the summing and output stages into the load (ohm)
-    parameter real gain1 = 20e6;    parameter real gain2 = 37e6;    parameter real gain3 = 60e6;
-    parameter real gain4 = 120e6;   parameter real gain5 = 600e6;   parameter real gain6 = 900e6;
-    parameter real gain7 = 1.05e9;  parameter real gain8 = 1.1e9;   parameter real gain9 = 1.2e9;
-    parameter real gain10 = 1.2e9;  parameter real gain11 = 1.3e9;  parameter real gain12 = 1.3e9;
-    parameter real gain13 = 1.3e9;  parameter real gain14 = 1.35e9; parameter real gain15 = 1.3e9;
-    parameter real gain16 = 1.2e9;
+    parameter real gain1 = 2.3007e+07;     parameter real gain2 = 5.3541e+07;     parameter real gain3 = 5.9586e+07;
+    parameter real gain4 = 6.4897e+07;     parameter real gain5 = 8.9602e+07;     parameter real gain6 = 1.827e+08;
+    parameter real gain7 = 4.3497e+08;     parameter real gain8 = 6.154e+08;      parameter real gain9 = 7.6761e+08;
+    parameter real gain10 = 9.1028e+08;    parameter real gain11 = 1.0507e+09;    parameter real gain12 = 1.191e+09;
+    parameter real gain13 = 1.2581e+09;    parameter real gain14 = 1.1973e+09;    parameter real gain15 = 9.8562e+08;
+    parameter real gain16 = 3.2222e+08;
 
     // second pole of the summing and output stages (Hz)
-    parameter real pole1 = 25e6;    parameter real pole2 = 25e6;    parameter real pole3 = 25e6;
-    parameter real pole4 = 27e6;    parameter real pole5 = 23e6;    parameter real pole6 = 19e6;
-    parameter real pole7 = 19e6;    parameter real pole8 = 18e6;    parameter real pole9 = 18e6;
-    parameter real pole10 = 17e6;   parameter real pole11 = 17e6;   parameter real pole12 = 16.5e6;
-    parameter real pole13 = 16e6;   parameter real pole14 = 15.5e6; parameter real pole15 = 15.5e6;
-    parameter real pole16 = 15e6;
+    parameter real pole1 = 2.5594e+07;     parameter real pole2 = 2.516e+07;      parameter real pole3 = 2.5413e+07;
+    parameter real pole4 = 2.697e+07;      parameter real pole5 = 3.0289e+07;     parameter real pole6 = 2.8516e+07;
+    parameter real pole7 = 2.3642e+07;     parameter real pole8 = 2.1649e+07;     parameter real pole9 = 2.0395e+07;
+    parameter real pole10 = 1.9467e+07;    parameter real pole11 = 1.8642e+07;    parameter real pole12 = 1.7448e+07;
+    parameter real pole13 = 1.5435e+07;    parameter real pole14 = 1.534e+07;     parameter real pole15 = 1.5307e+07;
+    parameter real pole16 = 1.569e+07;
 
     // time constant of the stages' zero (s), negative for a right-half-plane zero
-    parameter real lead1 = 1.6e-9;  parameter real lead2 = 1.6e-9;  parameter real lead3 = 1.6e-9;
-    parameter real lead4 = 1.6e-9;  parameter real lead5 = 1.6e-9;  parameter real lead6 = 1.6e-9;
-    parameter real lead7 = 1.6e-9;  parameter real lead8 = 1.6e-9;  parameter real lead9 = 1.6e-9;
-    parameter real lead10 = 1.6e-9;  parameter real lead11 = 1.6e-9;  parameter real lead12 = 1.6e-9;
-    parameter real lead13 = 1.6e-9;  parameter real lead14 = 1.6e-9;  parameter real lead15 = 1.6e-9;
-    parameter real lead16 = 1.6e-9;
+    parameter real lead1 = 2.4211e-09;     parameter real lead2 = 2.6258e-09;     parameter real lead3 = 2.537e-09;
+    parameter real lead4 = 1.9903e-09;     parameter real lead5 = 8.2463e-10;     parameter real lead6 = 2.7582e-10;
+    parameter real lead7 = 3.9416e-10;     parameter real lead8 = 5.3668e-10;     parameter real lead9 = 6.5547e-10;
+    parameter real lead10 = 7.7222e-10;    parameter real lead11 = 9.4883e-10;    parameter real lead12 = 1.3414e-09;
+    parameter real lead13 = 2.3043e-09;    parameter real lead14 = 2.352e-09;     parameter real lead15 = 2.3436e-09;
+    parameter real lead16 = 1.8625e-09;
 
     // Miller capacitance that sets the first pole with the gain (F)
-    parameter real miller1 = 3e-12;  parameter real miller2 = 3e-12;  parameter real miller3 = 3e-12;
-    parameter real miller4 = 3e-12;  parameter real miller5 = 3e-12;  parameter real miller6 = 3e-12;
-    parameter real miller7 = 3e-12;  parameter real miller8 = 3e-12;  parameter real miller9 = 3e-12;
-    parameter real miller10 = 3e-12;  parameter real miller11 = 3e-12;  parameter real miller12 = 3e-12;
-    parameter real miller13 = 3e-12;  parameter real miller14 = 3e-12;  parameter real miller15 = 3e-12;
-    parameter real miller16 = 3e-12;
+    parameter real miller1 = 3.155e-12;    parameter real miller2 = 3.0738e-12;   parameter real miller3 = 3.0678e-12;
+    parameter real miller4 = 3.0588e-12;   parameter real miller5 = 3.0308e-12;   parameter real miller6 = 3.0104e-12;
+    parameter real miller7 = 3.0044e-12;   parameter real miller8 = 3.0034e-12;   parameter real miller9 = 3.0029e-12;
+    parameter real miller10 = 3.0027e-12;  parameter real miller11 = 3.0027e-12;  parameter real miller12 = 3.0005e-12;
+    parameter real miller13 = 2.99e-12;    parameter real miller14 = 2.9932e-12;  parameter real miller15 = 3.01e-12;
+    parameter real miller16 = 3.204e-12;
 
     // gate capacitance of each input
-    parameter real input_cap = 0.2e-12 from [0:inf);
+    parameter real input_cap = 2.6225e-13 from [0:inf);
 
     // shifter response of the p path, two lead-lag sections
-    parameter real shifter_pole1 = 1.7e6 from (0:inf);
-    parameter real shifter_zero1 = 2.0e6 from (0:inf);
-    parameter real shifter_pole2 = 16e6 from (0:inf);
-    parameter real shifter_zero2 = 55e6 from (0:inf);
+    parameter real shifter_pole1 = 1.7008e+06 from (0:inf);
+    parameter real shifter_zero1 = 2.0106e+06 from (0:inf);
+    parameter real shifter_pole2 = 1.592e+07 from (0:inf);
+    parameter real shifter_zero2 = 5.4314e+07 from (0:inf);
 
     // each pair's output current saturates at its tail current, gm times these voltages
-    parameter real saturation_n = 0.2 from (0:inf);
-    parameter real saturation_p = 0.2 from (0:inf);
+    parameter real saturation_n = 0.19362 from (0:inf);
+    parameter real saturation_p = 0.20057 from (0:inf);
 
     // output swing from each rail into the load, and the output stage
-    parameter real swing_low = 0.02 from [0:inf);
-    parameter real swing_high = 0.02 from [0:inf);
+    parameter real swing_low = 0.0013563 from [0:inf);
+    parameter real swing_high = 0.00086051 from [0:inf);
     parameter real output_resistance = 10 from (0:inf);
     parameter real off_conductance = 1e-12 from [0:inf);
 
     // supply current in each mode (A)
-    parameter real supply_active = 344e-6 from [0:inf);
-    parameter real supply_standby = 20e-6 from [0:inf);
-    parameter real supply_off = 0.2e-6 from [0:inf);
+    parameter real supply_active = 0.0003443 from [0:inf);
+    parameter real supply_standby = 22.1e-6 from [0:inf);
+    parameter real supply_off = 0.68e-9 from [0:inf);
 
     // width of the logic threshold of EN and PD
     parameter real logic_width = 0.05 from (0:inf);

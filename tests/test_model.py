@@ -221,7 +221,7 @@ def compiled(tmp_path_factory):
 def operating_point(folder, osdi, enable, power_down, level):
     deck = folder / "modes.sp"
     deck.write_text(f"""* model modes
-.model fit clutchbuffer
+.model fit clutchbuffer supply_active=344e-6 supply_standby=20e-6 supply_off=0.2e-6
 ndut in out out en pd vdd 0 fit
 vdd vdd 0 3.3
 ven en 0 {enable}
@@ -263,3 +263,17 @@ def test_model_output_is_off_unless_active(compiled, tmp_path, enable, power_dow
     output, current = operating_point(tmp_path, compiled, enable, power_down, 0.3)
     assert output == pytest.approx(1.65, abs=1e-3)
     assert current == pytest.approx(supply, rel=1e-3)
+
+
+# mode currents
+
+def test_mode_currents_are_read_from_the_modes_log():
+    currents = model.mode_currents(CASES / "model_modes.log")
+    assert currents == {"standby": pytest.approx(22.1149e-6), "off": pytest.approx(0.684074e-9)}
+
+
+@pytest.mark.parametrize("case", ["model_modes_missing.log", "model_modes_negative.log",
+                                  "model_loop_garbled.log"])
+def test_a_missing_or_negative_mode_current_fails(case):
+    with pytest.raises(model.ModelError):
+        model.mode_currents(CASES / case)
