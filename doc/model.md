@@ -1,0 +1,89 @@
+# Clutchbuffer behavioural model
+
+model/clutchbuffer.va is a Verilog-A model of the whole buffer for OpenVAF. It has the pins
+of the transistor-level cell (IN, SENSE, OUT, EN, PD, VDD, VSS) and is meant for system
+simulations that are too long for the transistors, such as an ADC front end over many
+conversions or a long THD record. `make model` compiles it to build/model/clutchbuffer.osdi,
+which ngspice loads with `pre_osdi` (or signoff through `osdi` in [spice]).
+
+## Equations
+
+The model is a small-signal amplifier with the large-signal limits that matter for a
+follower. Every voltage inside it is taken from VSS.
+
+| part | equation |
+|---|---|
+| modes | active = s(V(EN) - VDD/2) s(VDD/2 - V(PD)), with s(x) = (1 + tanh(x / 50 mV)) / 2 |
+| input pairs | i = gm_n(Vcm) vd + gm_p(Vcm) H_s(s) vd, with vd = V(IN) - V(SENSE) and Vcm their mean |
+| shifter | H_s(s) = (1 + s/wz1)(1 + s/wz2) / ((1 + s/wp1)(1 + s/wp2)) on the p path only |
+| slew | i_lim = I_max tanh(i / I_max), I_max = V_sat,n gm_n + V_sat,p gm_p |
+| first stage | V1 = i_lim R0(Vout) / (1 + s R0(Vout) C_M(Vout)) |
+| second stage | V2 = V1 (1 + s tau_z(Vout)) / (1 + s/w2(Vout)) |
+| output | V2 clipped softly to [swing_low, VDD - swing_high], driven through 10 ohm when active |
+| off state | OUT sees only 1 pS when not active |
+| supply | I(VDD) = I_off + (I_standby - I_off) powered + (I_active - I_standby) active, plus the current sourced into OUT |
+
+gm_n, gm_p, R0, w2, tau_z and C_M are tables on 16 knots, linear between them and flat
+outside. OpenVAF has neither parameter arrays nor $table_model, so each table is a list of
+parameters and the lookup is a sum of ramps. The gm tables are indexed by the input common
+mode and the stage tables by V(OUT), which is the same voltage in a follower.
+
+## Fit
+
+benches/model.py is the command bench `model` of signoff/clutchbuffer.toml. At each corner
+it runs the blocks through signoff's header and netlist, so the input core is the extracted
+layout and the other blocks are their schematics:
+
+1. The whole buffer with ammeters between the input core and the summing stage, the
+   follower loop closed at DC through a 1 GH inductor and opened above it. One AC run at
+   each Vcm point of the loop bench gives the n- and p-pair currents, vd and V(OUT).
+2. A DC sweep of the same circuit gives the tail currents, the output swing (IN at 0 V and
+   at VDD) and the active supply current.
+3. A 40 us transient of two copies gives the standby and power-down supply currents, as in
+   the powerdown bench.
+
+The fit takes gm at 10 kHz, because the core's gm falls by about 4 % below 100 Hz through a
+slow doublet and stays flat from 1 kHz up to the UGF. R0 is the DC loop gain divided by that
+gm. The transimpedance V(OUT)/i from 100 Hz to 20 MHz is fitted with one zero and two poles
+(Sanathanan-Koerner iteration), which gives C_M, w2 and tau_z. The shifter response is the
+p-pair current at the lowest point (p-pair alone) over its value at 10 kHz, fitted with two
+zeros and two poles from 10 kHz to 20 MHz. The knots are chosen greedily: the two ends, then
+each next point where linear interpolation misses most, in units of the largest gm, of the
+gain's logarithm, of the pole and Miller capacitance, and of the second pole's time constant
+for tau_z.
+
+The bench then runs benches/loop.sp twice at the same corner, once with the fitted model
+and once with the transistors, and prints the largest UGF difference over Vcm
+(model.ugf_error_pct), the model's UGF spread over Vcm (model.ugf_spread_pct) and, at tt,
+the follower THD of the model (model.thd_db). The THD record is ten periods of 10 kHz at
+2.8 Vpp around VDD/2 after one period to settle, sampled at 20 MHz, with harmonics 2 to 10
+taken from numpy's FFT. The defaults in the Verilog-A file are the tt fit.
+
+## Agreement
+
+These figures come from `signoff sim signoff/clutchbuffer.toml model --corner C` at each
+corner, the model against the transistors with the extracted input core.
+
+| corner | UGF error, worst over Vcm | UGF spread, model | UGF spread, transistors |
+|---|---|---|---|
+| tt | 1.51 % | 22.1 % | 22.2 % |
+| ss_cold | 1.41 % | 18.6 % | 19.0 % |
+| ff_hot | 0.66 % | 26.3 % | 26.2 % |
+| sf | 1.42 % | 20.2 % | 20.3 % |
+| fs | 1.52 % | 24.1 % | 24.2 % |
+
+The follower THD of the model at tt is -88.7 dB. The R_S slip of tests/faults/shifter_ratio_slip.patch
+raises the UGF spread at tt to 33.0 % (model) and 34.3 % (transistors), which fails the
+own row model_ugf_spread (at most 30 %).
+
+## Limits of the model
+
+- The phase margin agrees within about 2.5 deg outside the transition region, but the
+  model reads up to 8 deg high around Vcm = 0.7 V at tt. There both pairs conduct and the
+  loop bench's injection at SENSE moves the common mode, which the model's differential
+  input stage does not carry. Use the transistors for the margin.
+- The stage tables hold for the bench load of 5 pF || 10 kohm to VDD/2. The second pole
+  and the gain move with another load, so refit with that load in the block runs.
+- Wake-up is instant in the model. The bias start-up and settling of the transistors
+  (0.90 us at ss_cold, wakeup bench) are not modelled.
+- Noise, offset and mismatch are not modelled.
