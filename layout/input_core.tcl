@@ -342,22 +342,23 @@ set small_n_row [list $bias_n $bias_n $bias_n $bias_n [n 3 2 VSS REP_P VBN] \
     [n 4 0.45 VBN IBN ACTIVE] [n 1 0.45 VSS VBN ACTIVE_B]]
 
 # followers: MFP and MFM, eight fingers each, and MRF, each in its own n-well
+set follower_w 12
 set follower_plus {}
 set follower_minus {}
 foreach {source drain} {FOLLOW_P VSS VSS FOLLOW_P FOLLOW_P VSS VSS FOLLOW_P \
                         FOLLOW_P VSS VSS FOLLOW_P FOLLOW_P VSS VSS FOLLOW_P} {
-    lappend follower_plus [p 4 4 $source $drain IN]
+    lappend follower_plus [p $follower_w 4 $source $drain IN]
 }
 foreach slot $follower_plus {
     lassign $slot kind w l left right gate
-    lappend follower_minus [p 4 4 [string map {FOLLOW_P FOLLOW_M} $left] \
+    lappend follower_minus [p $follower_w 4 [string map {FOLLOW_P FOLLOW_M} $left] \
         [string map {FOLLOW_P FOLLOW_M} $right] SENSE]
 }
-set follower_replica [list [p 4 4 REP_F VSS REP_N]]
+set follower_replica [list [p $follower_w 4 REP_F VSS REP_N]]
 
 # a dummy at each end of each well, every terminal on the well's own net
 foreach {name net} {follower_plus FOLLOW_P follower_minus FOLLOW_M follower_replica REP_F} {
-    set dummy [p 4 4 $net $net $net]
+    set dummy [p $follower_w 4 $net $net $net]
     set $name [concat [list $dummy] [set $name] [list $dummy]]
 }
 
@@ -492,7 +493,8 @@ set gate_nets [nets_of $gate_nets]
 set strip_nets [nets_of $strip_nets]
 set gate_lanes [channel $gate_nets [expr {$y - 0.4}]]
 set y [expr {$y - [channel_height $gate_nets] - 0.4 - 2.4}]
-set centre [expr {$y - 2.0}]
+set follower_half [expr {$follower_w / 2.0}]
+set centre [expr {$y - $follower_half}]
 set x [expr {$x0 + 2.2}]
 set ring_ends {}
 foreach group $follower_groups {
@@ -500,12 +502,12 @@ foreach group $follower_groups {
     lassign [place_row $x $centre $slots] gate_ends strip_ends right
     wire_ends $gate_ends $gate_lanes
     lappend follower_strip_ends {*}$strip_ends
-    set ring_bottom [expr {$centre - 2.0 - 1.6}]
-    well_ring [expr {$x - 1.6}] $ring_bottom [expr {$right + 1.6}] [expr {$centre + 2.0 + 1.6}]
+    set ring_bottom [expr {$centre - $follower_half - 1.6}]
+    well_ring [expr {$x - 1.6}] $ring_bottom [expr {$right + 1.6}] [expr {$centre + $follower_half + 1.6}]
     lappend ring_ends [list [expr {$x - 1.3}] [expr {$ring_bottom + 0.3}] $net]
     set x [expr {$right + 6.0}]
 }
-set y [expr {$centre - 2.0 - 1.6 - 0.6 - 1.0}]
+set y [expr {$centre - $follower_half - 1.6 - 0.6 - 1.0}]
 set strip_lanes [channel $strip_nets [expr {$y - 0.4}]]
 wire_ends $follower_strip_ends $strip_lanes
 foreach end $ring_ends {

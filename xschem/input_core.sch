@@ -6,13 +6,13 @@ S {}
 E {}
 T {8 x MPASS, long for matching} 240 -558 0 0 0.2 0.2 {}
 T {bypass, two 30 um squares in parallel} 365 -434 0 0 0.2 0.2 {}
-T {8 fingers of MRF} 280 642 0 0 0.2 0.2 {}
+T {8 fingers of MRF, wide for gm: 1/gm_f sets the shifter pole} 280 642 0 0 0.2 0.2 {}
 T {RSP1 to RSP8: R_S as eight units of R_R in parallel.
 The ratio of eight tracks with width bias,
 because every resistor is the same unit.} 365 380 0 0 0.2 0.2 {}
 T {8 x MPASS, long for matching} 1040 -558 0 0 0.2 0.2 {}
 T {bypass, two 30 um squares in parallel} 1165 -434 0 0 0.2 0.2 {}
-T {8 fingers of MRF} 1080 642 0 0 0.2 0.2 {}
+T {8 fingers of MRF, wide for gm: 1/gm_f sets the shifter pole} 1080 642 0 0 0.2 0.2 {}
 T {RSM1 to RSM8: R_S as eight units of R_R in parallel.
 The ratio of eight tracks with width bias,
 because every resistor is the same unit.} 1165 380 0 0 0.2 0.2 {}
@@ -327,7 +327,7 @@ C {sg13g2_pr/rppd.sym} 350 20 0 0 {name=RSP5 w=0.5e-6 l=474e-6 b=0 m=1 model=rpp
 C {sg13g2_pr/rppd.sym} 350 120 0 0 {name=RSP6 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 350 220 0 0 {name=RSP7 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 350 320 0 0 {name=RSP8 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=MFP w=32u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=MFP w=96u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MSM w=64u l=6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1150 -480 0 0 {name=CSM1 w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1150 -380 0 0 {name=RSM1 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
@@ -338,7 +338,7 @@ C {sg13g2_pr/rppd.sym} 1150 20 0 0 {name=RSM5 w=0.5e-6 l=474e-6 b=0 m=1 model=rp
 C {sg13g2_pr/rppd.sym} 1150 120 0 0 {name=RSM6 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1150 220 0 0 {name=RSM7 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1150 320 0 0 {name=RSM8 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MFM w=32u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MFM w=96u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -600 0 0 {name=MTP w=80u l=2u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -420 0 0 {name=MPP w=42u l=1.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2220 -420 0 1 {name=MPM w=42u l=1.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -365,7 +365,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1420 0 1 {name=MA1 w=1u l=4u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1620 0 0 {name=MAT w=12u l=2u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MPASS w=7.85u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2020 1340 0 0 {name=RR w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1620 0 0 {name=MRF w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1620 0 0 {name=MRF w=12u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -600 0 0 {name=l0 lab=VSHIFT}
 C {lab_pin.sym} 220 -540 0 0 {name=l1 lab=SHIFT_P}
 C {lab_pin.sym} 260 480 0 1 {name=l2 lab=FOLLOW_P}
