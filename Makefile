@@ -10,7 +10,7 @@ CELLS := control reference input_core summing output_stage
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist gds test follower signoff sim crossings check clean
+.PHONY: all netlist gds test follower signoff sim crossings sweep tracking check clean
 
 all: netlist
 
@@ -69,6 +69,23 @@ crossings: netlist gds
 	grep -h -E '^(row|[a-z]+ [a-z_]+:)' build/crossings/*.log > build/crossings/summary.txt
 	@cat build/crossings/summary.txt
 	@if [ -s build/crossings/errors.txt ]; then cat build/crossings/errors.txt; exit 1; fi
+
+# the R_S/R_R sweep outside CI, on patched copies of the schematic netlists,
+# recorded in doc/rs_rr_sweep.md and doc/rs_rr_sweep.png
+sweep: netlist
+	@rm -rf build/rs_sweep
+	$(PYTHON) benches/rs_sweep.py run
+	$(PYTHON) benches/rs_sweep.py report
+
+# the shift-tracking runs outside CI on the extracted core, recorded in doc/shift_tracking.md
+TRACKING_CORNERS := tt,ss_cold,ff_hot,sf,fs
+TRACKING_RUN := signoff sim benches/tracking.toml tracking --corner $(TRACKING_CORNERS) --at vdd=3.0,3.6 -j 2
+
+tracking: netlist gds
+	@rm -rf build/tracking
+	$(TRACKING_RUN) --out build/tracking > build/tracking.log 2>&1 || { tail -20 build/tracking.log; exit 1; }
+	$(PYTHON) benches/tracking.py report build/tracking --expect 10 \
+	  --run "$(TRACKING_RUN)" --view "extracted core" > doc/shift_tracking.md
 
 # every configuration in signoff/ that is not a limits file
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

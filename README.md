@@ -168,6 +168,8 @@ PDK_ROOT (default /opt/pdk).
 | `make check` | the test command: pytest tests, the open items, and `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner |
 | `make crossings` | the corner crossings outside CI, recorded in doc/crossings.md |
+| `make sweep` | the R_S/R_R sweep outside CI on patched schematic netlists, recorded in doc/rs_rr_sweep.md and doc/rs_rr_sweep.png |
+| `make tracking` | the shift-tracking runs outside CI on the extracted core, recorded in doc/shift_tracking.md |
 
 There are two configurations. signoff/clutchbuffer.toml holds every row of the buffer and
 simulates the drawn input core from its extraction (wiring capacitance, parasitics "c")
@@ -196,7 +198,7 @@ signoff/clutchbuffer.toml in SIGNOFF OPEN, because the model's rows wait for the
 | xschem/ | leaf cells as xschem schematics |
 | layout/ | the input core's Magic script, the EXTBlock post-step and the picture script |
 | spice/ | hand-written top level |
-| benches/ | ngspice testbenches, the gm and replica scripts, and the own rule script |
+| benches/ | ngspice testbenches, the gm, replica, tracking and sweep scripts, the own rule script, and the configurations outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failures, corner crossings and the layout picture |
+| doc/ | design note of the input core, design review, design failures, corner crossings, the R_S/R_R sweep, the shift tracking and the layout picture |
