@@ -74,8 +74,8 @@ crossings: netlist gds
 # recorded in doc/rs_rr_sweep.md and doc/rs_rr_sweep.png
 sweep: netlist
 	@rm -rf build/rs_sweep
-	$(PYTHON) benches/rs_sweep.py run
-	$(PYTHON) benches/rs_sweep.py report
+	$(PYTHON) benches/rs_sweep.py run; status=$$?; \
+	  $(PYTHON) benches/rs_sweep.py report && exit $$status
 
 # the shift-tracking runs outside CI on the extracted core, recorded in doc/shift_tracking.md
 TRACKING_CORNERS := tt,ss_cold,ff_hot,sf,fs

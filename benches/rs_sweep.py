@@ -180,8 +180,20 @@ def figures(path):
     return found
 
 
-def collect(folder, bench, log_name, wanted):
-    """{(corner, value): figure} for every run folder of one signoff sim call."""
+def first_error(log):
+    try:
+        lines = log.read_text().splitlines()
+    except OSError:
+        return "no simulator log"
+    errors = [line.strip() for line in lines if line.lstrip().lower().startswith("error")]
+    return errors[0] if errors else "no figures and no error in the simulator log"
+
+
+def collect(folder, bench, log_name, wanted, failures=None):
+    """{(corner, value): figures} for every run folder of one signoff sim call.
+
+    With a failures dict, a run whose simulation failed is entered there with its first
+    error instead of stopping the sweep."""
     runs = folder / "spec" / bench
     if not runs.is_dir():
         raise SweepError(f"{runs} is missing, so signoff sim did not run")
@@ -190,16 +202,20 @@ def collect(folder, bench, log_name, wanted):
         match = RUN_FOLDER.match(run.name)
         if not match:
             raise SweepError(f"cannot read the corner of run folder {run}")
+        key = (match.group("corner"), float(match.group("value")))
+        if failures is not None and not (run / log_name).exists():
+            failures[key] = first_error(run / "run.log")
+            continue
         found = figures(run / log_name)
         if wanted not in found:
             raise SweepError(f"{run / log_name} prints no {wanted}")
-        results[(match.group("corner"), float(match.group("value")))] = found
-    if not results:
+        results[key] = found
+    if not results and not failures:
         raise SweepError(f"{runs} holds no runs")
     return results
 
 
-def simulate():
+def simulate(keep=False):
     core_text = (NETLISTS / f"{CORE}.spice").read_text()
     lengths, product, count = plan(core_text)
     k = mirror_ratio(core_text)
@@ -210,21 +226,28 @@ def simulate():
 
     corners = ",".join(CORNERS)
     unit_lengths = ",".join(f"{length:.2f}u" for length in lengths)
-    signoff(["rppd", "-D", f"variant={variant(product)}", "--corner", corners,
-             "--at", f"unit_length={unit_lengths}", "-j", str(JOBS), "--out",
-             str(runs / "rppd")], runs / "rppd.log")
+    if not (keep and (runs / "rppd").is_dir()):
+        signoff(["rppd", "-D", f"variant={variant(product)}", "--corner", corners,
+                 "--at", f"unit_length={unit_lengths}", "-j", str(JOBS), "--out",
+                 str(runs / "rppd")], runs / "rppd.log")
     resistance = collect(runs / "rppd", "rppd", "run.log", "r_unit_kohm")
 
     supplies = ",".join(f"{supply:.1f}" for supply in SUPPLIES)
     points = []
+    failed = 0
     for length in lengths:
         name = variant(length)
-        print(f"rs_sweep: R_S units at {length:.2f} um", flush=True)
-        signoff(["gm", "-D", f"variant={name}", "--corner", corners, "--at",
-                 f"vdd={supplies}", "-j", str(JOBS), "--out", str(runs / name)],
-                runs / f"{name}.log")
-        deviation = collect(runs / name, "gm", "post.log", "deviation_pct")
-        point = {"length_um": length, "resistance": {}, "deviation": {}, "gm_mean_us": {}}
+        if keep and (runs / name / "spec" / "gm").is_dir():
+            print(f"rs_sweep: R_S units at {length:.2f} um, runs kept", flush=True)
+        else:
+            print(f"rs_sweep: R_S units at {length:.2f} um", flush=True)
+            signoff(["gm", "-D", f"variant={name}", "--corner", corners, "--at",
+                     f"vdd={supplies}", "-j", str(JOBS), "--out", str(runs / name)],
+                    runs / f"{name}.log")
+        failures = {}
+        deviation = collect(runs / name, "gm", "post.log", "deviation_pct", failures)
+        point = {"length_um": length, "resistance": {}, "deviation": {}, "gm_mean_us": {},
+                 "failed": {}}
         for corner in CORNERS:
             measured = resistance.get((corner, length))
             if not measured:
@@ -234,12 +257,19 @@ def simulate():
                 "r_r_kohm": measured["r_reference_kohm"],
             }
             for supply in SUPPLIES:
-                found = deviation.get((corner, supply))
-                if not found:
-                    raise SweepError(f"no gm run at {corner}, {supply:.1f} V for {name}")
                 key = f"{corner} {supply:.1f}"
-                point["deviation"][key] = found["deviation_pct"]
-                point["gm_mean_us"][key] = found["gm_mean_us"]
+                found = deviation.get((corner, supply))
+                if (corner, supply) in failures:
+                    point["deviation"][key] = None
+                    point["failed"][key] = failures[(corner, supply)]
+                    failed += 1
+                    print(f"rs_sweep: no gm run at {corner}, {supply:.1f} V for {name}: "
+                          f"{failures[(corner, supply)]}", file=sys.stderr)
+                elif not found:
+                    raise SweepError(f"no gm run at {corner}, {supply:.1f} V for {name}")
+                else:
+                    point["deviation"][key] = found["deviation_pct"]
+                    point["gm_mean_us"][key] = found["gm_mean_us"]
         points.append(point)
 
     command = (f"signoff sim {CONFIG} gm -D variant=VARIANT --corner {corners} "
@@ -247,6 +277,7 @@ def simulate():
     RESULTS.write_text(json.dumps({
         "k": k, "units": count, "product_length_um": product, "command": command,
         "points": points}, indent=1) + "\n")
+    return failed
 
 
 # table and picture
@@ -258,9 +289,10 @@ def ratio(point, k, corner="tt"):
 
 def optimum(points, key):
     """The point with the smallest gm deviation at one corner and supply."""
-    if not points:
-        raise SweepError("no sweep points")
-    return min(points, key=lambda point: point["deviation"][key])
+    measured = [point for point in points if point["deviation"][key] is not None]
+    if not measured:
+        raise SweepError(f"no sweep point holds a gm deviation at {key}")
+    return min(measured, key=lambda point: point["deviation"][key])
 
 
 def read_results(path=RESULTS):
@@ -272,12 +304,21 @@ def read_results(path=RESULTS):
             for corner in CORNERS:
                 ratio(point, k, corner)
                 for supply in SUPPLIES:
-                    float(point["deviation"][f"{corner} {supply:.1f}"])
+                    key = f"{corner} {supply:.1f}"
+                    if point["deviation"][key] is None:
+                        str(point["failed"][key])
+                    else:
+                        float(point["deviation"][key])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise SweepError(f"{path}: unreadable sweep results ({error})")
     if len(points) < 3:
         raise SweepError(f"{path} holds {len(points)} sweep points")
     return record
+
+
+def cell(point, key):
+    value = point["deviation"][key]
+    return "failed" if value is None else f"{value:.2f}"
 
 
 def table(record):
@@ -312,7 +353,7 @@ def table(record):
             f"| {resistance['r_s_kohm']:.3f} | {resistance['r_r_kohm']:.3f} "
             f"| {ratio(point, k):.4f} | {ratio(point, k, 'ss_cold'):.4f} "
             f"| {ratio(point, k, 'ff_hot'):.4f} | "
-            + " | ".join(f"{point['deviation'][key]:.2f}" for key in keys) + " |")
+            + " | ".join(cell(point, key) for key in keys) + " |")
     lines += [
         "",
         "| corner, VDD | best k R_S/R_R (tt) | gm deviation there (%) | at the product's ratio (%) |",
@@ -322,7 +363,14 @@ def table(record):
     for key in keys:
         best = optimum(points, key)
         lines.append(f"| {key.replace(' ', ', ')} V | {ratio(best, k):.4f} "
-                     f"| {best['deviation'][key]:.2f} | {nominal['deviation'][key]:.2f} |")
+                     f"| {best['deviation'][key]:.2f} | {cell(nominal, key)} |")
+    failures = [(point, key) for point in points for key in keys
+                if point["deviation"][key] is None]
+    if failures:
+        lines += ["", "A cell marked failed holds no value, because the gm bench's simulation "
+                  "failed there:", ""]
+        lines += [f"- R_S units at {point['length_um']:.2f} um, {key.replace(' ', ', ')} V: "
+                  f"{point['failed'][key]}" for point, key in failures]
     return "\n".join(lines) + "\n"
 
 
@@ -336,8 +384,9 @@ def picture(record, path):
     figure, axes = pyplot.subplots(figsize=(5.2, 3.2), dpi=100)
     for supply, style in zip(SUPPLIES, ("o-", "s--")):
         key = f"tt {supply:.1f}"
-        axes.plot([ratio(point, k) for point in points],
-                  [point["deviation"][key] for point in points], style, markersize=3,
+        measured = [point for point in points if point["deviation"][key] is not None]
+        axes.plot([ratio(point, k) for point in measured],
+                  [point["deviation"][key] for point in measured], style, markersize=3,
                   label=f"tt, {supply:.1f} V")
     nominal = next(point for point in points if abs(point["length_um"] - product) < 1e-6)
     axes.axvline(ratio(nominal, k), color="grey", linewidth=0.8, linestyle=":")
@@ -354,10 +403,15 @@ def picture(record, path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("step", choices=("run", "report"))
+    parser.add_argument("--keep", action="store_true",
+                        help="reuse the run folders already in build/rs_sweep/runs")
     arguments = parser.parse_args()
     try:
         if arguments.step == "run":
-            simulate()
+            failed = simulate(arguments.keep)
+            if failed:
+                print(f"rs_sweep.py: {failed} gm runs failed, see the table", file=sys.stderr)
+                return 1
         else:
             record = read_results()
             TABLE.write_text(table(record))

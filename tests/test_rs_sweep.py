@@ -109,3 +109,25 @@ def test_collect_fails_on_a_bad_run(tmp_path, logs):
     (tmp_path / "spec" / "gm").mkdir(parents=True, exist_ok=True)
     with pytest.raises(rs_sweep.SweepError):
         rs_sweep.collect(tmp_path, "gm", "post.log", "deviation_pct")
+
+
+def test_collect_enters_a_failed_simulation(tmp_path):
+    runs(tmp_path, {"tt_vdd_3.0": "deviation_pct = 5.5\n"})
+    failed = tmp_path / "spec" / "gm" / "tt_vdd_3.6"
+    failed.mkdir()
+    (failed / "run.log").write_text("Note: gmin stepping\nError: Transient op failed\n")
+    failures = {}
+    found = rs_sweep.collect(tmp_path, "gm", "post.log", "deviation_pct", failures)
+    assert found == {("tt", 3.0): {"deviation_pct": 5.5}}
+    assert failures == {("tt", 3.6): "Error: Transient op failed"}
+
+
+def test_table_shows_a_failed_run():
+    failed = point(110, [7.0, None, 5, 5, 5, 5], r_s=31.0)
+    failed["failed"] = {"tt 3.6": "Error: Transient op failed"}
+    record = {"k": 8.0, "units": 8, "product_length_um": 100.0, "command": "run",
+              "points": [point(100, [4.0, 6.0, 5, 5, 5, 5], r_s=29.0), failed]}
+    text = rs_sweep.table(record)
+    assert "| 7.00 | failed | 5.00 |" in text
+    assert "| tt, 3.6 V | 0.9667 | 6.00 | 6.00 |" in text
+    assert "- R_S units at 110.00 um, tt, 3.6 V: Error: Transient op failed" in text
