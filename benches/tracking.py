@@ -199,6 +199,9 @@ def measure(sweep, supply):
     across_rr = at([point.rep_b - point.rep_f for point in sweep], n_position)
     if across_rr <= 0:
         raise TrackingError(f"R_R carries {across_rr:g} V, so the replica is off")
+    follower = at([point.follow - point.common_mode for point in sweep], n_position)
+    follower_copy = at([point.rep_f - point.rep_n for point in sweep], n_position)
+    buffer_offset = at([point.rep_b - point.rep_p for point in sweep], n_position)
     x_middle = middle["p_edge_gate"] - middle["n_edge"]
     width_n, width_p = transition_widths(sweep)
     total = [point.gm_n + point.gm_p for point in sweep]
@@ -215,6 +218,9 @@ def measure(sweep, supply):
         "shifter_error_mv": (replica["shift"] - x_replica) * 1e3,
         "error_mid_mv": (middle["shift"] - x_middle) * 1e3,
         "ratio_effective": across_rs / across_rr,
+        "r_r_v": across_rr,
+        "follower_mismatch_mv": (follower - follower_copy) * 1e3,
+        "buffer_offset_mv": buffer_offset * 1e3,
         "width_n_mv": width_n * 1e3,
         "width_p_mv": width_p * 1e3,
         "tail_n_vds_mv": at([point.tail_n for point in sweep], n_position) * 1e3,
@@ -279,7 +285,7 @@ def read_results(folder, expected):
 
 
 TABLE_FIGURES = ("x_v", "shift_v", "x_replica_v", "error_mv", "replica_error_mv",
-                 "shifter_error_mv", "error_mid_mv", "ratio_effective", "n_edge_v",
+                 "shifter_error_mv", "error_mid_mv", "ratio_effective", "n_edge_v", "r_r_v", "follower_mismatch_mv", "buffer_offset_mv",
                  "width_n_mv", "width_p_mv", "tail_n_vds_mv", "tail_p_vsd_mv",
                  "gmid_n_plateau", "gmid_n_edge", "gmid_n_low", "gmid_p_plateau",
                  "gmid_p_edge", "gmid_p_low", "deviation_pct", "squarelaw_deviation_pct")
@@ -324,6 +330,21 @@ def report(results, command, view):
             f"| {row['x_replica_v']:.4f} | {row['error_mv']:+.1f} | {row['replica_error_mv']:+.1f} "
             f"| {row['shifter_error_mv']:+.1f} | {row['error_mid_mv']:+.1f} "
             f"| {row['ratio_effective']:.4f} | {row['n_edge_v']:.3f} |")
+    lines += [
+        "",
+        "The shifter error splits into the ratio's share (V(R_S)/V(R_R) - 1) V(R_R), the "
+        "followers' Vsg less that of the follower copy MRF, and the buffer's offset "
+        "V(REP_B) - V(REP_P), all read at the n edge.",
+        "",
+        "| corner | VDD (V) | V(R_R) (V) | ratio's share (mV) | follower mismatch (mV) "
+        "| buffer offset (mV) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in results:
+        lines.append(
+            f"| {row['corner']} | {row['vdd']:.1f} | {row['r_r_v']:.4f} "
+            f"| {(row['ratio_effective'] - 1) * row['r_r_v'] * 1e3:+.1f} "
+            f"| {row['follower_mismatch_mv']:+.1f} | {row['buffer_offset_mv']:+.2f} |")
     lines += [
         "",
         "Transitions and the pair devices' gm/Id (per device, 1/V) on the plateau, at the "

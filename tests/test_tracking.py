@@ -57,6 +57,7 @@ def test_known_ramps(tmp_path):
         "n_edge_v": 0.575, "p_edge_v": 0.3875, "p_edge_gate_v": 0.8875, "x_v": 0.3125,
         "shift_v": 0.5, "x_replica_v": 0.35, "error_mv": 187.5, "replica_error_mv": 37.5,
         "shifter_error_mv": 150.0, "error_mid_mv": 250.0, "ratio_effective": 0.8,
+        "r_r_v": 0.25, "follower_mismatch_mv": 300.0, "buffer_offset_mv": -100.0,
         "width_n_mv": 160.0, "width_p_mv": 240.0, "tail_n_vds_mv": 57.5,
         "tail_p_vsd_mv": 50.0, "gmid_n_plateau": 10.0, "gmid_p_plateau": 12.0,
         "gmid_n_edge": 10.0, "gmid_p_edge": 12.0, "gmid_n_low": 10.0, "gmid_p_low": 12.0,
