@@ -205,6 +205,9 @@ def measure(sweep, supply):
     x_middle = middle["p_edge_gate"] - middle["n_edge"]
     width_n, width_p = transition_widths(sweep)
     total = [point.gm_n + point.gm_p for point in sweep]
+    mean = sum(total) / len(total)
+    highest = max(range(len(total)), key=lambda index: total[index])
+    lowest = min(range(len(total)), key=lambda index: total[index])
 
     return {
         "n_edge_v": replica["n_edge"],
@@ -239,6 +242,10 @@ def measure(sweep, supply):
             "p", WIDTH_LOW),
         "gm_mean_us": sum(total) / len(total) * 1e6,
         "deviation_pct": flatness(total),
+        "bump_pct": (total[highest] - mean) / mean * 100,
+        "bump_v": sweep[highest].common_mode,
+        "dip_pct": (total[lowest] - mean) / mean * 100,
+        "dip_v": sweep[lowest].common_mode,
         "squarelaw_deviation_pct": flatness(square_law(sweep)),
     }
 
@@ -288,7 +295,8 @@ TABLE_FIGURES = ("x_v", "shift_v", "x_replica_v", "error_mv", "replica_error_mv"
                  "shifter_error_mv", "error_mid_mv", "ratio_effective", "n_edge_v", "r_r_v", "follower_mismatch_mv", "buffer_offset_mv",
                  "width_n_mv", "width_p_mv", "tail_n_vds_mv", "tail_p_vsd_mv",
                  "gmid_n_plateau", "gmid_n_edge", "gmid_n_low", "gmid_p_plateau",
-                 "gmid_p_edge", "gmid_p_low", "deviation_pct", "squarelaw_deviation_pct")
+                 "gmid_p_edge", "gmid_p_low", "deviation_pct", "squarelaw_deviation_pct",
+                 "bump_pct", "bump_v", "dip_pct", "dip_v")
 
 
 def worst(results, name):
@@ -351,12 +359,13 @@ def report(results, command, view):
         "3/8 edge and at 1/10 of the plateau current. Widths run from 1/10 to 9/10 of the "
         "plateau in Vcm. The tail's drain-source voltage is read at its pair's 3/8 edge. The "
         "gm deviations are those of the sum of both pairs' gm at DC, and of the square-law "
-        "estimate gm0 sqrt(I/I0) for each pair from its plateau.",
+        "estimate gm0 sqrt(I/I0) for each pair from its plateau. The highest and lowest gm "
+        "are given against the mean, with their Vcm.",
         "",
         "| corner | VDD (V) | n width (mV) | p width (mV) | n tail Vds (mV) | p tail Vsd (mV) "
         "| n gm/Id plateau, 3/8, 1/10 | p gm/Id plateau, 3/8, 1/10 | gm deviation (%) "
-        "| square-law estimate (%) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| square-law estimate (%) | highest gm | lowest gm |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in results:
         lines.append(
@@ -364,7 +373,9 @@ def report(results, command, view):
             f"| {row['width_p_mv']:.0f} | {row['tail_n_vds_mv']:.0f} | {row['tail_p_vsd_mv']:.0f} "
             f"| {row['gmid_n_plateau']:.1f}, {row['gmid_n_edge']:.1f}, {row['gmid_n_low']:.1f} "
             f"| {row['gmid_p_plateau']:.1f}, {row['gmid_p_edge']:.1f}, {row['gmid_p_low']:.1f} "
-            f"| {row['deviation_pct']:.2f} | {row['squarelaw_deviation_pct']:.2f} |")
+            f"| {row['deviation_pct']:.2f} | {row['squarelaw_deviation_pct']:.2f} "
+            f"| {row['bump_pct']:+.1f} % at {row['bump_v']:.2f} V "
+            f"| {row['dip_pct']:+.1f} % at {row['dip_v']:.2f} V |")
     error = worst(results, "error_mv")
     replica_error = worst(results, "replica_error_mv")
     shifter_error = worst(results, "shifter_error_mv")

@@ -87,6 +87,11 @@ def test_known_flatness(tmp_path):
     assert figures["gm_mean_us"] == pytest.approx(mean * 1e6, abs=1e-3)
     assert figures["deviation_pct"] == pytest.approx(deviation, abs=1e-3)
     assert figures["squarelaw_deviation_pct"] == pytest.approx(deviation_estimate, abs=1e-3)
+    # 120 uS below 0.2 V, nothing at 0.5 V where both tails are off
+    assert figures["bump_pct"] == pytest.approx((120e-6 - mean) / mean * 100, abs=1e-3)
+    assert figures["bump_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["dip_pct"] == pytest.approx(-100.0, abs=1e-3)
+    assert figures["dip_v"] == pytest.approx(0.5, abs=1e-6)
 
 
 @pytest.mark.parametrize("case, supply", [

@@ -32,20 +32,20 @@ The shifter error splits into the ratio's share (V(R_S)/V(R_R) - 1) V(R_R), the 
 | fs | 3.0 | 0.4669 | +8.8 | +3.7 | +0.16 |
 | fs | 3.6 | 0.9048 | +17.1 | +5.1 | -0.69 |
 
-Transitions and the pair devices' gm/Id (per device, 1/V) on the plateau, at the 3/8 edge and at 1/10 of the plateau current. Widths run from 1/10 to 9/10 of the plateau in Vcm. The tail's drain-source voltage is read at its pair's 3/8 edge. The gm deviations are those of the sum of both pairs' gm at DC, and of the square-law estimate gm0 sqrt(I/I0) for each pair from its plateau.
+Transitions and the pair devices' gm/Id (per device, 1/V) on the plateau, at the 3/8 edge and at 1/10 of the plateau current. Widths run from 1/10 to 9/10 of the plateau in Vcm. The tail's drain-source voltage is read at its pair's 3/8 edge. The gm deviations are those of the sum of both pairs' gm at DC, and of the square-law estimate gm0 sqrt(I/I0) for each pair from its plateau. The highest and lowest gm are given against the mean, with their Vcm.
 
-| corner | VDD (V) | n width (mV) | p width (mV) | n tail Vds (mV) | p tail Vsd (mV) | n gm/Id plateau, 3/8, 1/10 | p gm/Id plateau, 3/8, 1/10 | gm deviation (%) | square-law estimate (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.0 | 419 | 319 | 34 | 34 | 10.5, 14.5, 21.0 | 10.1, 14.1, 19.7 | 6.01 | 19.63 |
-| tt | 3.6 | 474 | 324 | 35 | 34 | 10.3, 14.4, 21.0 | 9.9, 13.9, 19.4 | 5.71 | 19.28 |
-| ss_cold | 3.0 | 483 | 251 | 29 | 27 | 12.6, 17.7, 26.4 | 12.7, 18.0, 25.3 | 10.06 | 22.88 |
-| ss_cold | 3.6 | 632 | 255 | 29 | 27 | 12.4, 17.5, 26.3 | 12.5, 17.7, 25.0 | 9.41 | 22.35 |
-| ff_hot | 3.0 | 471 | 442 | 45 | 46 | 7.8, 10.7, 15.3 | 7.3, 10.2, 14.1 | 8.40 | 15.71 |
-| ff_hot | 3.6 | 490 | 452 | 45 | 47 | 7.7, 10.6, 15.2 | 7.2, 10.0, 12.9 | 9.26 | 15.23 |
-| sf | 3.0 | 415 | 318 | 35 | 34 | 10.3, 14.3, 20.8 | 10.1, 14.2, 19.7 | 6.54 | 20.08 |
-| sf | 3.6 | 464 | 323 | 35 | 34 | 10.2, 14.2, 20.8 | 10.0, 14.0, 19.5 | 6.07 | 19.81 |
-| fs | 3.0 | 423 | 321 | 34 | 34 | 10.7, 14.7, 21.2 | 10.0, 14.1, 19.6 | 6.90 | 19.17 |
-| fs | 3.6 | 488 | 326 | 34 | 34 | 10.5, 14.6, 21.2 | 9.9, 13.9, 19.4 | 7.81 | 18.77 |
+| corner | VDD (V) | n width (mV) | p width (mV) | n tail Vds (mV) | p tail Vsd (mV) | n gm/Id plateau, 3/8, 1/10 | p gm/Id plateau, 3/8, 1/10 | gm deviation (%) | square-law estimate (%) | highest gm | lowest gm |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.0 | 419 | 319 | 34 | 34 | 10.5, 14.5, 21.0 | 10.1, 14.1, 19.7 | 6.01 | 19.63 | +6.0 % at 0.72 V | -4.9 % at 0.51 V |
+| tt | 3.6 | 474 | 324 | 35 | 34 | 10.3, 14.4, 21.0 | 9.9, 13.9, 19.4 | 5.71 | 19.28 | +5.5 % at 0.72 V | -5.7 % at 0.51 V |
+| ss_cold | 3.0 | 483 | 251 | 29 | 27 | 12.6, 17.7, 26.4 | 12.7, 18.0, 25.3 | 10.06 | 22.88 | +10.1 % at 0.76 V | -6.6 % at 0.99 V |
+| ss_cold | 3.6 | 632 | 255 | 29 | 27 | 12.4, 17.5, 26.3 | 12.5, 17.7, 25.0 | 9.41 | 22.35 | +9.4 % at 0.76 V | -6.4 % at 0.99 V |
+| ff_hot | 3.0 | 471 | 442 | 45 | 46 | 7.8, 10.7, 15.3 | 7.3, 10.2, 14.1 | 8.40 | 15.71 | +4.6 % at 3.00 V | -8.4 % at 0.37 V |
+| ff_hot | 3.6 | 490 | 452 | 45 | 47 | 7.7, 10.6, 15.2 | 7.2, 10.0, 12.9 | 9.26 | 15.23 | +4.8 % at 3.60 V | -9.3 % at 0.37 V |
+| sf | 3.0 | 415 | 318 | 35 | 34 | 10.3, 14.3, 20.8 | 10.1, 14.2, 19.7 | 6.54 | 20.08 | +6.5 % at 0.73 V | -4.7 % at 0.99 V |
+| sf | 3.6 | 464 | 323 | 35 | 34 | 10.2, 14.2, 20.8 | 10.0, 14.0, 19.5 | 6.07 | 19.81 | +6.1 % at 0.73 V | -4.7 % at 0.99 V |
+| fs | 3.0 | 423 | 321 | 34 | 34 | 10.7, 14.7, 21.2 | 10.0, 14.1, 19.6 | 6.90 | 19.17 | +5.5 % at 0.70 V | -6.9 % at 0.49 V |
+| fs | 3.6 | 488 | 326 | 34 | 34 | 10.5, 14.6, 21.2 | 9.9, 13.9, 19.4 | 7.81 | 18.77 | +5.2 % at 3.60 V | -7.8 % at 0.49 V |
 
 | figure | largest magnitude | where | spread over the runs |
 |---|---|---|---|
