@@ -26,8 +26,8 @@ First review
      - A diode-connected copy of the follower sits in the replica stack, so
        I_R R_R = X - Vsg_f, and k R_S = R_R gives dV = X.
      - gm bench at every corner in CI, and the planted R_S slip (k R_S = 8/9 R_R, in the schematic and the layout),
-       which the gm row at tt must catch. The ratio sweep at 3.0 V and 3.6 V belongs to the
-       design note (not written yet).
+       which the gm row at tt must catch. The ratio sweep at 3.0 V and 3.6 V is in the input
+       core's design note (section The R_S/R_R sweep, `make sweep`).
    * - R2
      - With the n diode stacked high above the substrate, body effect made the replica
        under-read X by 0.19 V (ss_cold) to 0.38 V (ff_hot).
@@ -115,8 +115,9 @@ reading only. Each held for the plan as it then stood.
      - The replica pair and its tails run at fixed, scaled currents, and a buffer puts the
        voltage between the replica diodes onto R_R and the follower copy (10.9 % and
        10.5 % at the same points).
-     - gm bench at every corner in CI. The 3.0 V and 3.6 V sweep at each process belongs
-       to the design note (not written yet).
+     - gm bench at every corner in CI. The input core's design note holds the sweep at
+       3.0 V and 3.6 V at tt, ss_cold and ff_hot process (`make sweep`) and the residual
+       tracking error over the five corners at both supplies (`make tracking`).
    * - S2
      - A buffer that never wakes passes the wake-up row, because the load holds OUT at
        VDD/2 and the last sample of the waveform is taken as final.

@@ -1,0 +1,213 @@
+# Input core design note
+
+The input core is a complementary pair whose p-pair sees the inputs shifted up by dV. The
+n-pair (MNP, MNM, 20u/2u) takes IN and SENSE directly and carries its 25 uA tail MTN once
+Vcm is high enough for MTN to saturate. The p-pair (MPP, MPM, 42u/1.4u) takes SHIFT_P and
+SHIFT_M, which two PMOS followers (MFP, MFM) with R_S in series hold dV above the inputs,
+and carries its 25 uA tail MTP while the gates stay low enough for MTP to saturate. Each
+pair's tail is a plain current source, so near one rail that pair's tail falls into triode
+and the pair turns off. With no shift, both pairs would be on across the middle of the range
+and gm would rise there by up to 40 %. The shift slides the p-pair's transition down onto
+the n-pair's, so that one pair turns off as the other turns on.
+
+The transitions meet when dV equals X = VDD - Vgs_n - Vsg_p - Vds_tail,n - Vds_tail,p.
+X moves one for one with VDD and also with process and temperature, so dV is set by a
+replica stack rather than by a fixed current. This is the dc level shifter of
+"Constant-gm Rail-to-Rail CMOS Op-Amp Input Stage with Overlapped Transition Regions"
+(section III), with the shift current taken from replicas of the pair devices as in
+"Bipolar rail-to-rail constant-gm input stage for low voltage applications".
+
+Unless a section says otherwise, the numbers below come from the tracking bench on the
+extracted core at tt, 3.3 V, 27 C (`signoff sim benches/tracking.toml tracking --corner
+tt`). The bench is the gm bench's closed follower without its AC part, with 10 mV steps,
+and it also records the tail currents, the shift and the replica nodes.
+
+## How the shift is set
+
+The replica holds one n-pair device as a diode (MRN) on its own copy of the n tail (MRNT),
+and one p-pair device as a diode (MRP) on its own copy of the p tail (MRPT). Each diode is
+fed from the opposite kind of mirror, MRNS and MRPS, at 1.9 uA (6/80 of a 25 uA tail),
+while its tail copy could sink or source 5 uA (8/40 of a tail). The tail copy is therefore
+pushed into triode until it carries only the 1.9 uA, which is 3/8 of its saturated
+current. That is the state of a real pair when its tail has fallen to 3/8 of its
+plateau, at the same current density in the pair device and in the tail. The voltage
+between the two diodes, REP_P - REP_N, is then X as the pairs have it at their 3/8 points.
+
+The buffer (MA1 to MA4, MAT) drives VSHIFT until REP_B equals REP_P, and MPASS sources the
+current I_R through R_R into the follower copy MRF, whose gate sits on REP_N. Hence
+
+    I_R R_R = X_R - Vsg_f'
+
+where X_R is the replica's X and Vsg_f' is the Vsg of MRF. MSP and MSM copy MPASS with
+k = 64/7.85 = 8.153, so each follower carries k I_R and
+
+    dV = Vsg_f + k R_S I_R = X_R + (rho - 1)(X_R - Vsg_f') + (Vsg_f - Vsg_f')
+
+with rho = k R_S/R_R and the buffer's offset left out. With rho = 1 and matched followers the free term Vsg_f cancels, and
+dV = X_R at every supply and corner. A ratio error leaves (rho - 1) V(R_R), and V(R_R) is
+the one voltage in the stack that carries the supply. It is 0.49 V at tt, 3.0 V and
+0.93 V at tt, 3.6 V, so a ratio that is 1 % off moves the shift by 5 mV at 3.0 V and by
+9 mV at 3.6 V. R_R and every R_S unit are the same 0.5 um x 474 um rppd, with R_S as eight
+units in parallel, so rho holds against sheet resistance and width bias alike. The
+product's rho is 1.019, set by MPASS at 7.85 um instead of 8 um (see the sweep below).
+
+## What the square law misses
+
+Section II of the same paper builds the stage from gm = sqrt(beta I) and makes gm flat by
+keeping sqrt(Isn) + sqrt(Isp) constant, which holds for its 1.2 um devices in strong
+inversion. Our pair devices sit at gm/Id of about 10 on their plateau, which is moderate
+inversion, and the runs show that the square law is not a good guide there.
+
+| quantity (tt, 3.3 V) | n-pair | p-pair |
+|---|---|---|
+| gm/Id per device on the plateau | 10.4 /V | 10.0 /V |
+| gm/Id at 3/8 of the plateau current | 14.4 /V | 14.0 /V |
+| gm/Id at 1/10 of the plateau current | 21.0 /V | 19.6 /V |
+| gm/Id from the square law at 3/8 and 1/10 | 17.0 and 32.9 /V | 16.3 and 31.6 /V |
+| transition width, 1/10 to 9/10 of the plateau | 451 mV | 322 mV |
+| tail Vds at the 3/8 point | 34 mV | 34 mV |
+
+As a tail collapses, the pair device's gm/Id climbs towards its weak-inversion ceiling of
+about 1/(n UT) (the n-pair reads 28.3 /V at Vcm = 0.45 V, where its tail carries 0.09 uA),
+so gm falls faster than sqrt(I) would let it. At the 3/8 crossing each pair keeps about
+0.52 of its plateau gm, not the 0.61 that sqrt(3/8) gives. The square law would put the
+crossing at 1.22 times the plateau gm, and a weak-inversion pair at 0.75. The measured sum
+at the crossing (0.72 V) is 139.7 uS against a mean of 132.2 uS, 1.06 times. The 3/8 point
+that the replica currents set is therefore a moderate-inversion choice. Put the other way,
+the square-law estimate gm0 sqrt(I/I0) from the measured tail currents gives a deviation of
+19.4 %, where the pairs themselves give 5.6 %, so that estimate must not be used to size
+the crossing.
+
+The transitions are also wider than the 0.2 V that the plan assumed. Through most of each
+transition the tail is in triode (34 mV across MTN at the 3/8 point), and the transition
+follows the tail's triode curve, which is soft. MTP already leaves saturation around
+Vcm = 0.45 V, where its Vsd is down to 0.15 V from 0.46 V at 0 V and its current has
+fallen by 5 %. At the top, the n tail's output resistance lifts its current by 10 %
+between 1.1 V and 3.3 V (24.1 uA to 26.6 uA), which stretches the n transition's upper
+end and raises the n plateau's gm from 127.5 uS to 138.2 uS. Over the five corners at
+3.0 V and 3.6 V the n transition is 415 to 632 mV wide and the p transition 251 to 452 mV
+(table "Shift tracking over corners and supply").
+
+Body effect is small where it matters. In each transition the pair device's source sits
+only the tail's Vds away from its body (34 mV), and the replica diodes sit on their own
+tail copies at the same Vds, so the replica copies that condition. On the n plateau the
+source rises to 2.08 V above the body at Vcm = 3.3 V, and gm/Id falls only from 10.6 to
+10.4 there. The followers and MRF have their bodies tied to their sources, so the shift
+itself carries no body effect.
+
+The gm deviation at tt comes from three features of about equal size: the bump where the
+transitions cross (+5.6 % at 0.72 V), the dip just below it where the p tail has sagged and
+the n-pair is barely on (-5.3 % at 0.51 V), and the n plateau's rise towards VDD (+4.5 % at
+3.3 V). The shift can trade the first two against each other, but it does nothing for the
+third.
+
+## Residual tracking error
+
+We define the tracking error from quantities that the gm bench's own sweep can measure:
+
+| figure | definition |
+|---|---|
+| n edge | Vcm where the n tail current reaches 3/8 of its largest value in the sweep |
+| p edge | p-pair gate voltage (mean of SHIFT_P and SHIFT_M) where the p tail current reaches 3/8 of its largest value |
+| X | p edge less n edge |
+| error | shift (gate voltage less Vcm) at the n edge, less X |
+| replica error | V(REP_P) - V(REP_N) at the n edge, less X |
+| shifter error | shift less V(REP_P) - V(REP_N), so error = replica error + shifter error |
+
+A positive error leaves a gap between the transitions and a negative one an overlap. The
+3/8 fraction is the replica's own point. At the half-plateau points the error would read
+62 to 118 mV, because the n transition is the longer at its top, so that fraction says
+little about the replica.
+
+The tracking runs cover the five corners of the sign-off configuration at 3.0 V and 3.6 V
+on the extracted core (`make tracking`, which runs `signoff sim benches/tracking.toml
+tracking --corner tt,ss_cold,ff_hot,sf,fs --at vdd=3.0,3.6 -j 2`). The table "Shift
+tracking over corners and supply" holds every figure, and the main ones are these.
+
+| figure | range over the ten runs | largest magnitude |
+|---|---|---|
+| X | 1.369 V (ss_cold, 3.0 V) to 2.334 V (ff_hot, 3.6 V) | |
+| error | -4.4 mV to +5.7 mV | +5.7 mV at ff_hot, 3.6 V |
+| replica error | -13.2 mV to -21.0 mV | -21.0 mV at ff_hot, 3.6 V |
+| shifter error | +8.9 mV to +26.8 mV | +26.8 mV at ff_hot, 3.6 V |
+
+So while X moves by 0.97 V, the shift follows it within 10.1 mV from end to end. The
+replica reads X 13 to 21 mV short, more so at 3.6 V than at 3.0 V (at tt -13.8 mV and
+-19.1 mV). We expect the cause is the pair devices' drain voltage. Their drains sit at the
+fold nodes, far from their sources and further at the higher supply, while the replica
+diodes run at Vds = Vgs, so output conductance and DIBL lower the pairs' Vgs against the
+replica's. The runs do not separate that from the smaller finger widths of the replica
+devices (4, 8.4, 4 and 8 um against 5, 10.5, 5 and 10 um).
+
+The shifter error cancels most of it. Its ratio share (rho - 1) V(R_R) is +9.2 mV at tt,
+3.0 V and +17.5 mV at tt, 3.6 V, and it grows with the supply as the replica error does.
+The followers add 2.6 to 6.8 mV over MRF, since they run at 8.153/8 of its current density,
+and the buffer's offset stays within 1.1 mV. Because both errors grow with VDD, a ratio
+slightly above one cancels the replica error at both supplies, which a fixed offset could
+not.
+
+## The R_S/R_R sweep
+
+The sweep varies rho from 0.88 to 1.12 by the R_S units' length, with R_R left at 474 um,
+on patched copies of the schematic netlists (`make sweep`, benches/rs_sweep.toml, gm bench
+at tt, ss_cold and ff_hot process, each at 3.0 V and 3.6 V). The resistances come from the
+rppd model at R_R's operating point, end resistance included. The end resistance is about
+140 ohm of a 240.8 kohm unit, so the resistance ratio and the length ratio agree within
+0.01 %, and rho reads the same at tt, ss_cold and ff_hot to four digits. The table is "R_S/R_R
+sweep" and the picture is below.
+
+![gm deviation against k R_S/R_R at tt, 3.0 V and 3.6 V, gm bench on the schematic](rs_rr_sweep.png)
+
+| corner, VDD | best rho | gm deviation there | at the product's 1.019 |
+|---|---|---|---|
+| tt, 3.0 V | 1.030 | 5.29 % | 5.99 % |
+| tt, 3.6 V | 1.019 | 5.65 % | 5.65 % |
+| ss_cold process, 3.0 V | 1.060 | 6.64 % | 9.94 % |
+| ss_cold process, 3.6 V | 1.040 | 6.55 % | 9.35 % |
+| ff_hot process, 3.0 V | 0.990 | 7.43 % | 8.38 % |
+| ff_hot process, 3.6 V | 1.000 | 8.08 % | 9.25 % |
+
+The ss_cold and ff_hot rows keep their own temperature and passives (-40 C with wcs and
+125 C with bcs) and take only the supply from the sweep.
+
+At tt the optimum lies at 1.03 for 3.0 V and at the product's 1.019 for 3.6 V. The 3.0 V
+curve is flatter in rho because V(R_R) is smaller there. Measured in shift rather than in
+ratio, the two supplies' curves rise alike below the optimum, by about 2.4 % of gm
+deviation per 10 mV of missing shift, which is close to the slope in figure 7 of the
+paper (about 80 % over 0.4 V). Above the optimum they rise more slowly, by about 1.7 % per
+10 mV at 3.6 V and 1.1 % at 3.0 V. The
+process corners pull the optimum apart. At ss_cold the crossing bump sets the deviation
+(+10.1 % at 0.76 V in the tracking run), so it asks for more shift, and at ff_hot the dip
+at 0.37 V sets it (-9.3 %), so it asks for less. This spread is a property of the
+transitions' shape, which changes with gm/Id (7.7 /V at ff_hot and 12.6 /V at ss_cold on
+the n plateau). At 3.0 V the best rho moves from 0.99 at ff_hot to 1.06 at ss_cold, which
+is 20 mV less and 13 mV more shift than the product gives there (rho step times V(R_R) of
+that tracking run). The residual tracking error stays within 6 mV, so better tracking alone
+would not flatten gm further.
+
+Of the ratios where all six runs gave a value, the product's 1.019 has the smallest worst
+case (9.94 % at ss_cold process, 3.0 V). At 1.03, tt and ss_cold improve, but the run at
+ff_hot, 3.6 V failed there. Interpolated between 9.25 % at 1.019 and 11.06 % at 1.04 it
+would read about 10.2 %, so the worst case would not fall.
+
+Three of the 102 gm runs gave no value, all at ff_hot process, 3.6 V (rho 0.94, 1.03 and
+1.06). In each, one of the gm bench's AC operating points, which start cold at every Vcm,
+ended in "Transient op failed, timestep too small". The DC part of the bench had
+converged. The sweep table marks these cells as failed.
+
+The planted R_S slip (eight R_S units become nine, rho = 0.906) lies on the steep side of
+every curve, at about 16 to 34 % in the six runs (interpolated between 0.90 and 0.92), well
+above the 15 % of the gm row at tt.
+
+## Runs behind the figures
+
+| figures | command | corner | view |
+|---|---|---|---|
+| tt, 3.3 V figures, gm/Id table | `signoff sim benches/tracking.toml tracking --corner tt` | tt | extracted core |
+| tracking over corners and supply | `make tracking` | tt, ss_cold, ff_hot, sf, fs at 3.0 V and 3.6 V | extracted core |
+| R_S/R_R sweep | `make sweep` | tt, ss_cold and ff_hot process at 3.0 V and 3.6 V | schematic |
+| rppd resistances | `signoff sim benches/rs_sweep.toml rppd` from `make sweep` | tt, ss_cold, ff_hot | kit model |
+
+Extraction adds only wiring capacitance, so the DC figures of the sweep and of the tracking
+runs agree between the two views (V(R_R) at tt, 3.3 V reads 0.7033 V on the schematic and
+0.7036 V on the extracted core).
