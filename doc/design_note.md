@@ -43,11 +43,12 @@ k = 64/7.85 = 8.153, so each follower carries k I_R and
 
     dV = Vsg_f + k R_S I_R = X_R + (rho - 1)(X_R - Vsg_f') + (Vsg_f - Vsg_f')
 
-with rho = k R_S/R_R and the buffer's offset left out. With rho = 1 and matched followers the free term Vsg_f cancels, and
-dV = X_R at every supply and corner. A ratio error leaves (rho - 1) V(R_R), and V(R_R) is
-the one voltage in the stack that carries the supply. It is 0.49 V at tt, 3.0 V and
-0.93 V at tt, 3.6 V, so a ratio that is 1 % off moves the shift by 5 mV at 3.0 V and by
-9 mV at 3.6 V. R_R and every R_S unit are the same 0.5 um x 474 um rppd, with R_S as eight
+with rho = k R_S/R_R and the buffer's offset left out. With rho = 1 and matched
+followers the free term Vsg_f cancels, and dV = X_R at every supply and corner. A ratio
+error leaves (rho - 1) V(R_R), and V(R_R) takes most of the supply's change. It is 0.49 V
+at tt, 3.0 V and 0.93 V at tt, 3.6 V, and the rest of the 0.6 V goes into Vsg_f', since
+I_R nearly doubles. A ratio that is 1 % off therefore moves the shift by 5 mV at 3.0 V and
+by 9 mV at 3.6 V. R_R and every R_S unit are the same 0.5 um x 474 um rppd, with R_S as eight
 units in parallel, so rho holds against sheet resistance and width bias alike. The
 product's rho is 1.019, set by MPASS at 7.85 um instead of 8 um (see the sweep below).
 
