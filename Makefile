@@ -88,7 +88,7 @@ sweep: netlist
 TRACKING_CORNERS := tt,ss_cold,ff_hot,sf,fs
 TRACKING_RUN := signoff sim benches/tracking.toml tracking --corner $(TRACKING_CORNERS) --at vdd=3.0,3.6 -j 2
 
-tracking: netlist gds
+tracking: netlist gds model
 	@rm -rf build/tracking
 	$(TRACKING_RUN) --out build/tracking > build/tracking.log 2>&1 || { tail -20 build/tracking.log; exit 1; }
 	$(PYTHON) benches/tracking.py report build/tracking --expect 10 \

@@ -265,11 +265,13 @@ def read_table(path, names, complex_values):
 
 # fit
 
-def rational_fit(frequency, response, zeros, poles, iterations=8):
-    """Sanathanan-Koerner fit of b0 + b1 s + ... over 1 + a1 s + ..., relative error weighted."""
+def rational_fit(frequency, response, zeros, poles, iterations=30):
+    """Sanathanan-Koerner fit of b0 + b1 s + ... over 1 + a1 s + ..., relative error
+    weighted. The iteration can wander before it settles, so the best step is kept."""
     s = 2j * np.pi * np.asarray(frequency)
     response = np.asarray(response)
     weight = 1 / np.abs(response)
+    best = (np.inf, None, None)
     for _ in range(iterations):
         columns = [s ** order for order in range(zeros + 1)]
         columns += [-response * s ** order for order in range(1, poles + 1)]
@@ -281,8 +283,12 @@ def rational_fit(frequency, response, zeros, poles, iterations=8):
                                    rcond=None)[0] / scale
         numerator = solution[:zeros + 1]
         denominator = np.concatenate([[1.0], solution[zeros + 1:]])
+        fitted = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
+        error = np.max(np.abs(fitted / response - 1))
+        if error < best[0]:
+            best = (error, numerator, denominator)
         weight = 1 / np.abs(np.polyval(denominator[::-1], s) * response)
-    return numerator, denominator
+    return best[1], best[2]
 
 
 def evaluate(frequency, numerator, denominator):

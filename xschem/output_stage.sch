@@ -19,8 +19,8 @@ T {weak inversion at full load} 1020 -158 0 0 0.2 0.2 {}
 T {weak inversion at full load} 1020 242 0 0 0.2 0.2 {}
 T {holds MP off} 860 -288 0 0 0.2 0.2 {}
 T {holds MN off} 860 372 0 0 0.2 0.2 {}
-T {1.2 pF, half of Cc} 1175 -54 0 0 0.2 0.2 {}
-T {1.2 pF, half of Cc} 1375 -54 0 0 0.2 0.2 {}
+T {about 1.35 pF, half of Cc} 1175 -54 0 0 0.2 0.2 {}
+T {about 1.35 pF, half of Cc} 1375 -54 0 0 0.2 0.2 {}
 T {output_stage: class-AB output with floating control and cascoded Miller caps} -420 -620 0 0 0.4 0.4 {}
 T {class-AB bias: IB_AB through the n diode stack (MNAD2, MNAD1),
 mirrored by MNAM into the p diode stack (MPAD1, MPAD2)} -360 -520 0 0 0.25 0.25 {}

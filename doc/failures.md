@@ -5,7 +5,10 @@ at a missed limit are numbered per limit, because three recorded attempts decide
 a row may stay open at a release.
 
 
-All figures below come from the schematic (`signoff sim signoff/clutchbuffer.toml BENCH --corner C`, with the bench and corner named in each entry).
+Each entry names its bench, corner and view. Entries before the core was drawn come from
+the schematic (`signoff sim signoff/clutchbuffer.toml BENCH --corner C --schematic` today);
+later ones come from the extracted core, which signoff/clutchbuffer.toml simulates by
+default.
 
 ## Reference
 
@@ -39,10 +42,32 @@ the same points (gm bench). Earlier tries are kept here because they failed: rat
 half the tail current (28.3 %), a ratio of 1.136 that only worked at one supply, and a
 current source that left saturation at ff_hot 3.6 V (19.3 %).
 
-**Shifter pole below its budget.** The shifter's -3 dB point is 20 to 31 MHz, under the
-5 x GBW budget of 40 MHz, with 9.7 to 11.8 deg of lag at 8 MHz. R_S and the p-pair area
-were held for offset. The phase margin row is met at every corner where the loop bench
-ran (see the results table), so the budget line is left over.
+**Shifter pole below its budget.** The budget puts the shifter's -3 dB point above
+5 x GBW (40 MHz) at every corner. With the former wide R_S it read 20 to 31 MHz, with 9.7
+to 11.8 deg of lag at 8 MHz, and R_S and the p-pair area were held for offset (schematic).
+
+After R_S became eight narrow units per side with two 30 um bypass caps each, the shifter
+bench (benches/design.toml, `signoff sim benches/design.toml shifter --corner C`,
+extracted core, Vcm = 0.1 V) measured the transfer from the pins to SHIFT_P/M.
+
+| attempt | change | -3 dB point, pins to gate | lag at 8 MHz | result |
+|---|---|---|---|---|
+| 0 | MFP/MFM 32u/4u, MRF 4u/4u | 8.47 MHz (ss_cold) to 11.97 MHz (ff_hot) | 17.5 to 23.0 deg | missed |
+| 1 | MFP/MFM 128u/4u, MRF 16u/4u | 13.7 to 19.2 MHz | 9.3 to 11.4 deg | gm bench at ss_cold failed to converge at Vcm = 0.15 V, reverted |
+| 2 | MFP/MFM 96u/4u, MRF 12u/4u | 12.46 MHz (ss_cold) to 17.48 MHz (ff_hot) | 10.5 to 13.2 deg | missed, kept |
+
+The transfer from the follower's source to the gate never reaches -3 dB up to 2 GHz. It
+settles at 0.84 to 0.87, where the p-pair's gate capacitance divides against the bypass
+caps, and lags at most 1.9 deg at 8 MHz. The pole is therefore the follower's own 1/gm_f
+(gm/Id of 4.2 for MFP at 32u/4u, about 10 kohm), and larger bypass caps would only lift the
+divider. Attempt 2 was kept because it raised the phase margin at ff_hot from 61.46 to
+63.98 deg and GBW at ss_cold from 4.59 to 4.73 MHz (loop bench), and the loop at ss, -40 C,
+3.0 V with bcs passives and 130 fF per (wider) follower well from 55.76 to 60.11 deg
+(`signoff sim benches/crossings.toml loop --corner ss_cold_bcs --at well_cap=130f`). The
+supply current at tt rose from 344 to 353 uA, because the wider MRF has a lower Vsg and
+I_R rises. The row stays open with 12.46 MHz as its best figure. Reaching 40 MHz would
+take a follower gm about three times higher again, at the cost of supply current or of
+area on the p-pair's gate node.
 
 **Shifter settling.** The shifter settles in 0.41 to 0.45 us against its 0.3 us
 wake-up budget. The wake-up row (2 us) is met, so the budget line is left over.
@@ -123,6 +148,22 @@ the PMOS 7.7. The chosen MN 320u/0.45u gives a gain of 3.2 at ff_hot and MP 960u
 3.7. The follower error rows are met (follower bench), so the item is listed open rather
 than as a limit.
 
+A later attempt measured the stage with benches/stage.sp (`signoff sim benches/design.toml
+stage --corner ff_hot`, extracted core), which gives dV(OUT)/dV(GN or GP) in the closed
+follower at 0.1 V from each rail and each output device's own gm/gds.
+
+| attempt | change | NMOS, ff_hot | PMOS, ff_hot | other figures |
+|---|---|---|---|---|
+| 0 | MN 320u/0.45u, MP 960u/0.4u | 4.01 (own gm/gds 4.29 at 219 uA) | 4.70 (own 3.84 at 330 uA) | |
+| 1 | MN 640u, MP 1920u, MNAD1, MNAM and MPAD1 doubled to keep Iq | 5.79 | 6.88 | 9.09 and 10.46 at tt, 11.5 and 14.1 at ss_cold; follower error at ff_hot 2.28 mV (was 0.78), GBW at ss_cold 4.32 MHz, supply 369.9 uA at tt, GBW 3.84 MHz at ss, 125 C, 3.0 V (row 4 MHz missed), offset_low +18.08 mV at ff, 125 C, 3.0 V; reverted |
+
+At the top rail MN still carries 155 uA, so MP carries about twice the load, which is why
+its own gain is lower than the loop's figure. A device sweep at 170 uA and 0.1 V at ff_hot
+gives about 5 for MN and 5.8 for MP at today's sizes. In deep weak inversion the gain
+approaches (exp(Vds/UT) - 1)/n, about 12 at 125 C with Vds = 0.1 V, and only tens of times
+today's width would bring it near that. We read 10 at ff_hot as out of reach for this
+output stage. The follower, GBW and phase margin rows are met without it.
+
 **DC gain under the architecture's targets.** At ff_hot the DC gain is 67.2 dB mid-rail
 and 38.6 and 53.8 dB at 0.1 V from the rails, against 80 and 60 dB targets. MPC2 goes into
 triode because GP sits close to VDD at ff_hot. An early follower error of 8.9 mV at ff_hot
@@ -174,6 +215,16 @@ Three tries on the follower bench did not mend it. The sizes of attempt 4 stand.
 | B | MPCB 7u or 14u, was 3.5u (VCP nearer VDD) | 1.56 or 0.43 mV | not run | MP1/MP2 fall into triode; mid-rail error 0.46 or 2.61 mV, Iq 451 or 515 uA at that corner |
 | C | MP 1440u/0.6u or 1920u/0.8u (less DIBL, same W/L) | 2.51 or 2.43 mV | not run | GP does not move: the class-AB loop sets VDD - GP through MPAD1, MPAD2 and MPAB, and only MP's current falls |
 
+On the extracted core the crossing read +12.06 mV (mean about +3.1 mV, sigma 2.98 mV). A
+fourth try targeted mismatch in the class-AB stack instead.
+
+| try | change | offset_low at ff, 125 C, 3.0 V | note |
+|---|---|---|---|
+| D | MNAD2/MNAB and MPAD2/MPAB at twice W and twice L | +17.05 mV (sigma 3.32 mV, mean about +7 mV) | the mean moved up, reverted |
+
+The command was `signoff sim benches/crossings.toml offset --corner ff_hot_low` on the
+extracted core. The row stays open with +12.06 mV as its best figure.
+
 A one-off mismatch split at that corner, not kept in the project, shows how the low gain
 spreads. It ran the offset deck on the schematic with seeds 1 to 30 and mm_ok=0 on every
 device outside one group: sigma at 0.1 V is 1.43 mV from the
@@ -189,3 +240,21 @@ higher in the class-AB loop raises VDD - GP only by about 45 mV per decade of cu
 weak inversion. It stays open in signoff/pending
 as crossing_offset_ff_hot_low. The same effect leaves offset_low at ff_hot (3.6 V)
 at -9.77 mV, met with little room.
+
+## Model
+
+**gm below 100 Hz.** The first fit took gm and the gain from the lowest frequency of the
+block runs (0.1 Hz). The model's UGF then read up to 5.9 % off at tt (model bench), because
+the core's gm falls by about 4 % below 100 Hz through a slow doublet while it stays flat
+from 1 kHz to the UGF. The tables now take gm at 10 kHz and the gain as the DC loop gain
+over that gm, which gave 1.5 % at tt.
+
+**One Miller capacitance and one zero for every level.** With a single Miller capacitance
+and zero, the model missed the UGF at 0.1 V and at VDD-0.1 V (4.3 % and 5.9 % at tt),
+because the effective Miller capacitance rises by 5 to 7 % at the rails and the zero moves
+from 60 to 580 MHz over the range. Both became tables over V(OUT).
+
+**A model input with no capacitance.** The loop bench's current injection divides between
+SENSE and the probe, and with no capacitance at SENSE the probe took all of it, so Tian's
+formula divided by zero. The model's inputs carry the gate capacitance of IN taken from the
+block runs at 1 MHz (about 0.26 pF at tt).
