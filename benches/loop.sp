@@ -16,8 +16,8 @@ cload out 0 5p
 rload out mid 10k
 vmid mid 0 {vdd/2}
 
-* Each follower's own n-well adds about 60 fF at its source that the extraction
-* leaves out. CI runs without it, and the crossing run sets well_cap = 60f.
+* Each follower's own n-well adds about 130 fF at its source that the extraction
+* leaves out. CI runs without it, and the crossing run sets well_cap = 130f.
 .param well_cap = 0
 cwell_p xdut.xinput_core.follow_p 0 {well_cap}
 cwell_m xdut.xinput_core.follow_m 0 {well_cap}

@@ -62,3 +62,24 @@ well_cap, which CI leaves at 0, and it ran once on the extracted core with 60 fF
 Both meet the 55 deg of the phase margin row. The first drawn core read 58.47 and
 52.36 deg there, and the bypass capacitors and the Miller capacitors were enlarged until
 the second crossing held (doc/failures.md, follower-well capacitance).
+
+## After the follower resize
+
+The followers MFP and MFM went from 32u/4u to 96u/4u and MRF from 4u/4u to 12u/4u (doc/failures.md,
+shifter pole below its budget). `make crossings` was not run again in full after that.
+These runs on the extracted core repeat the figures that were closest to their rows:
+
+    signoff sim benches/crossings.toml offset --corner ff_hot_low -j 2
+    signoff sim benches/crossings.toml loop --corner ss_hot_low,ss_cold_bcs -j 2
+    signoff sim benches/crossings.toml loop --corner ss_cold_bcs --at well_cap=130f
+
+| figure | corner | before | after |
+|---|---|---|---|
+| offset_low, 3 sigma of 100 samples | ff_hot_low | +12.06 mV | +10.88 mV (sigma 2.73 mV), still missed |
+| offset_mid and offset_high | ff_hot_low | met | +6.53 and +6.06 mV, met |
+| gain-bandwidth | ss_hot_low | 4.10 MHz | 4.22 MHz |
+| phase margin, no well capacitance | ss_cold_bcs | not run | 60.73 deg |
+| phase margin, well capacitance per follower | ss_cold_bcs | 55.76 deg (60 fF) | 60.11 deg (130 fF, the wider wells' estimate) |
+
+The other crossings (the follower, gm, startup and wakeup benches, and the other corners)
+keep the figures above from before the resize.

@@ -223,7 +223,8 @@ fourth try targeted mismatch in the class-AB stack instead.
 | D | MNAD2/MNAB and MPAD2/MPAB at twice W and twice L | +17.05 mV (sigma 3.32 mV, mean about +7 mV) | the mean moved up, reverted |
 
 The command was `signoff sim benches/crossings.toml offset --corner ff_hot_low` on the
-extracted core. The row stays open with +12.06 mV as its best figure.
+extracted core. After the follower resize of the shifter-pole attempts the same run reads
++10.88 mV (sigma 2.73 mV), the best figure so far, and the row stays open with it.
 
 A one-off mismatch split at that corner, not kept in the project, shows how the low gain
 spreads. It ran the offset deck on the schematic with seeds 1 to 30 and mm_ok=0 on every
