@@ -30,6 +30,10 @@ set stop = "$&stop"
 dc vin 0.1 $stop 0.025
 let error = abs(v(out) - v(src))
 let error_mv = maximum(error) * 1e3
+let signed_error_mv = (v(out) - v(src)) * 1e3
+set wr_singlescale
+set wr_vecnames
+wrdata follower.dat v(out) signed_error_mv
 echo "error_mv = $&error_mv"
 
 * rails, for phase reversal

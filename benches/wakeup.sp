@@ -47,6 +47,9 @@ xref_high vdd pd_off en_on high case
 .control
 set num_threads=1
 tran 5n 12u 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat v(xen_low.out) v(xpd_low.out) v(xen_high.out) v(xpd_high.out) v(xref_low.out) v(xref_high.out)
 let band = 1m
 meas tran final_low avg v(xref_low.out) from=11u to=12u
 meas tran final_high avg v(xref_high.out) from=11u to=12u
