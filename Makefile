@@ -10,7 +10,7 @@ CELLS := control reference input_core summing output_stage
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist gds test follower signoff sim crossings check clean
+.PHONY: all netlist gds test follower signoff sim crossings datasheet check clean
 
 all: netlist
 
@@ -69,6 +69,29 @@ crossings: netlist gds
 	grep -h -E '^(row|[a-z]+ [a-z_]+:)' build/crossings/*.log > build/crossings/summary.txt
 	@cat build/crossings/summary.txt
 	@if [ -s build/crossings/errors.txt ]; then cat build/crossings/errors.txt; exit 1; fi
+
+# The datasheet runs outside CI, one bench at one corner at a time, then its plots in doc/.
+# doc/plots.py names the runs and needs matplotlib. A row missed at a corner that its
+# specification does not name (supply_current at ff_hot) is a datasheet figure, not a failure.
+datasheet: netlist gds
+	@$(PYTHON) -c 'import matplotlib' || { echo "make datasheet needs matplotlib for $(PYTHON)"; exit 1; }
+	@rm -rf build/datasheet
+	@mkdir -p build/datasheet
+	@runs="$$($(PYTHON) doc/plots.py --runs)" || exit 1; \
+	echo "$$runs" | while read bench corner; do \
+	  echo "$$bench at $$corner"; \
+	  log=build/datasheet/$$bench.$$corner.log; \
+	  signoff sim benches/datasheet.toml $$bench --corner $$corner -j 2 \
+	    --out build/datasheet/$$bench.$$corner > $$log 2>&1; rc=$$?; \
+	  if grep '^row ' $$log | grep -v -q -E ', (met|missed) on '; then \
+	    echo "$$bench at $$corner: a row was not judged, see $$log" >> build/datasheet/errors.txt; \
+	  elif [ $$rc -ne 0 ] && ! grep -q -E '^row [a-z_]+, missed on ' $$log; then \
+	    echo "$$bench at $$corner failed (exit $$rc), see $$log" >> build/datasheet/errors.txt; \
+	  fi; \
+	done
+	@if [ -s build/datasheet/errors.txt ]; then cat build/datasheet/errors.txt; exit 1; fi
+	$(PYTHON) doc/plots.py build/datasheet doc > build/datasheet/summary.txt
+	@cat build/datasheet/summary.txt
 
 # every configuration in signoff/ that is not a limits file
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
