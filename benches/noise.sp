@@ -23,8 +23,8 @@ icheck_rppd 0 check_rppd dc 1u ac 1
 rcheck_plain check_plain 0 1k
 icheck_plain 0 check_plain dc 1u ac 1
 
-* No .save here, since a noise run that may keep only node voltages stops short
-* of convergence and saves no spectrum.
+* No .save in this deck. With one, ngspice saves nothing of a noise analysis and
+* aborts it with a convergence error.
 .csparam supply = {vdd}
 
 .control

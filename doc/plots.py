@@ -105,7 +105,7 @@ def read_figures(path, names):
 
 
 def matched_lines(path, prefix, pattern):
-    """Every line that starts with prefix must match pattern in full."""
+    """Every line that starts with prefix (or one of several) must match pattern in full."""
     matches = []
     for line in read_text(path).splitlines():
         if not line.startswith(prefix):
@@ -146,7 +146,8 @@ WAKE_CASES = ("xen_low.out", "xpd_low.out", "xen_high.out", "xpd_high.out")
 def read_settling(path):
     """Settling time of each wake-up case, in us from its edge."""
     found = {}
-    for match in matched_lines(path, "x", SETTLED):
+    prefixes = tuple(f"{case}:" for case in WAKE_CASES)
+    for match in matched_lines(path, prefixes, SETTLED):
         found[match.group(1)] = number(match.group(2), f"{path}: {match.group(1)}")
     if sorted(found) != sorted(WAKE_CASES):
         raise RunError(f"{path}: settling times for {', '.join(sorted(found)) or 'no case'}, "

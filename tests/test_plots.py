@@ -60,9 +60,13 @@ def test_settling_known_answer():
                        "xen_high.out": 0.711159, "xpd_high.out": 0.675909}
 
 
-def test_settling_without_a_case_fails():
-    with pytest.raises(plots.RunError, match="expected xen_low.out"):
-        plots.read_settling(CASES / "datasheet_wakeup_missing.log")
+@pytest.mark.parametrize("case, reason", [
+    ("datasheet_wakeup_missing.log", "expected xen_low.out"),
+    ("datasheet_wakeup_garbled.log", "'0.71l159' is not a number"),
+])
+def test_bad_wakeup_log_fails(case, reason):
+    with pytest.raises(plots.RunError, match=reason):
+        plots.read_settling(CASES / case)
 
 
 def test_powerdown_cases_and_figures():
