@@ -16,8 +16,8 @@ cload out 0 5p
 rload out mid 10k
 vmid mid 0 {vdd/2}
 
-* One rppd unit beside the buffer, against a plain resistor of its own value, shows
-* that the kit's resistor model makes thermal noise at all.
+* One rppd strip of the R_S array's size beside the buffer, against a plain resistor
+* of its own value, shows that the kit's resistor model makes thermal noise at all.
 xcheck_rppd check_rppd 0 0 rppd w=0.5u l=118.5u
 icheck_rppd 0 check_rppd dc 1u ac 1
 rcheck_plain check_plain 0 1k

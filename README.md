@@ -168,6 +168,7 @@ PDK_ROOT (default /opt/pdk).
 | `make check` | the test command: pytest tests, the open items, and `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner |
 | `make crossings` | the corner crossings outside CI, recorded in doc/crossings.md |
+| `make datasheet` | the datasheet runs outside CI (benches/datasheet.toml) and the plots in doc/, which need matplotlib |
 
 There are two configurations. signoff/clutchbuffer.toml holds every row of the buffer and
 simulates the drawn input core from its extraction (wiring capacitance, parasitics "c")
@@ -199,4 +200,4 @@ signoff/clutchbuffer.toml in SIGNOFF OPEN, because the model's rows wait for the
 | benches/ | ngspice testbenches, the gm and replica scripts, and the own rule script |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failures, corner crossings and the layout picture |
+| doc/ | datasheet with its plots and plot script, design review, design failures, corner crossings and the layout picture |
