@@ -171,8 +171,9 @@ Run: wakeup bench at tt, ss_cold and ff_hot. View: extracted core.
 Each case starts with OUT at high impedance, resting at VDD/2 through the load. Solid lines
 start from standby (EN rising, PD low) and dashed lines from power-down (PD falling, EN
 high), with IN held at 0.1 V (left) or VDD-0.1 V (right). Just after the edge OUT is pulled
-down to about 60 mV until 0.25 to 0.7 us after the edge, depending on the corner, before
-the loop takes over, and at IN = 0.1 V it then overshoots by up to 0.3 V. The ADC must therefore not sample before the settling time
+down to between 25 mV (ss_cold) and 170 mV (ff_hot) for 0.25 to 0.8 us, before the loop
+takes over. It then overshoots IN by up to 0.28 V at IN = 0.1 V and by up to 90 mV at
+VDD-0.1 V. The ADC must therefore not sample before the settling time
 below, which is measured from the edge to the last exit from a 1 mV band around the
 output of a buffer that has been enabled all along.
 
