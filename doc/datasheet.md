@@ -116,7 +116,7 @@ below.
 The curves below come from `make datasheet`, which runs each bench of benches/datasheet.toml
 at one corner at a time (`signoff sim benches/datasheet.toml BENCH --corner CORNER -j 2`)
 into build/datasheet/ and then draws the plots with doc/plots.py. Every run simulates the
-extracted core, exactly as CI does, and the decks are the sign-off benches plus three
+extracted core as CI does, and the decks are the sign-off benches plus three
 that only the datasheet uses (step, noise and psrr). Each plot is read from the data file
 that its run wrote, and the figures quoted in the text are those that doc/plots.py prints
 for the same runs. The whole set takes about 30 minutes on two cores.
@@ -144,8 +144,9 @@ Run: follower bench at tt, ss_cold, ff_hot, sf and fs. View: extracted core.
 
 OUT - IN over IN from 0.1 V to VDD-0.1 V, with the 10 kohm load returned to VDD/2. The
 error stays within 0.23 mV at every corner but ff_hot, where it reaches 0.78 mV near
-0.3 V. That is where the loop gain at ff_hot is lowest (41.8 dB at Vcm = 0.1 V, see
-below), with the output stage's low gain near the rails listed among the open items.
+0.3 V. At ff_hot the loop gain falls at the low end (53 dB at Vcm = 0.3 V and 41.8 dB
+at 0.1 V, see below), which is the output stage's low gain near the rails listed among
+the open items.
 
 ### Loop gain and phase margin
 
@@ -156,9 +157,8 @@ core.
 
 The loop is broken between OUT and SENSE by double injection, at common-mode points from
 0.1 V to VDD-0.1 V, 0.1 V apart near the rails and 50 mV apart from 0.7 V to VDD-0.7 V
-(51 points at 3.3 V). The
-lowest UGF is 4.59 MHz at ss_cold and 5.25 MHz at tt, both at Vcm = 0.1 V, where the
-p-pair works alone. The lowest phase margin is 61.5 deg at ff_hot, at Vcm = 0.6 V, in the
+(51 points at 3.3 V). The lowest UGF is 4.59 MHz at ss_cold and 5.25 MHz at tt, both at
+Vcm = 0.1 V, where the p-pair works alone. The lowest phase margin is 61.5 deg at ff_hot, at Vcm = 0.6 V, in the
 hand-over region. The DC loop gain is at least 68.6 dB at every Vcm at the other four
 corners. At ff_hot it falls to 41.8 dB at 0.1 V and to 65.2 dB at 3.5 V.
 
