@@ -170,6 +170,7 @@ PDK_ROOT (default /opt/pdk).
 | `make crossings` | the corner crossings outside CI, recorded in doc/crossings.md |
 | `make sweep` | the R_S/R_R sweep outside CI on patched schematic netlists, recorded in doc/rs_rr_sweep.md and doc/rs_rr_sweep.png |
 | `make tracking` | the shift-tracking runs outside CI on the extracted core, recorded in doc/shift_tracking.md |
+| `make datasheet` | the datasheet runs outside CI (benches/datasheet.toml) and the plots in doc/, which need matplotlib |
 
 There are two configurations. signoff/clutchbuffer.toml holds every row of the buffer and
 simulates the drawn input core from its extraction (wiring capacitance, parasitics "c")
@@ -201,4 +202,4 @@ signoff/clutchbuffer.toml in SIGNOFF OPEN, because the model's rows wait for the
 | benches/ | ngspice testbenches, the gm, replica, tracking and sweep scripts, the own rule script, and the configurations outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design note of the input core, design review, design failures, corner crossings, the R_S/R_R sweep, the shift tracking and the layout picture |
+| doc/ | datasheet with its plots and plot script, design note of the input core, model note, design review, design failures, corner crossings, the R_S/R_R sweep, the shift tracking and the layout picture |
