@@ -45,10 +45,10 @@ k = 64/7.85 = 8.153, so each follower carries k I_R and
 
 with rho = k R_S/R_R and the buffer's offset left out. With rho = 1 and matched
 followers the free term Vsg_f cancels, and dV = X_R at every supply and corner. A ratio
-error leaves (rho - 1) V(R_R), and V(R_R) takes most of the supply's change. It is 0.49 V
-at tt, 3.0 V and 0.93 V at tt, 3.6 V, and the rest of the 0.6 V goes into Vsg_f', since
-I_R nearly doubles. A ratio that is 1 % off therefore moves the shift by 5 mV at 3.0 V and
-by 9 mV at 3.6 V. R_R and every R_S unit are the same 0.5 um x 474 um rppd, with R_S as eight
+error leaves (rho - 1) V(R_R), and V(R_R) takes most of the supply's change. It is 0.63 V
+at tt, 3.0 V and 1.12 V at tt, 3.6 V, and the rest of the 0.6 V goes into Vsg_f', since
+I_R nearly doubles. A ratio that is 1 % off therefore moves the shift by 6 mV at 3.0 V and
+by 11 mV at 3.6 V. R_R and every R_S unit are the same 0.5 um x 474 um rppd, with R_S as eight
 units in parallel, so rho holds against sheet resistance and width bias alike. The
 product's rho is 1.019, set by MPASS at 7.85 um instead of 8 um (see the sweep below).
 
@@ -63,7 +63,7 @@ inversion, and the runs show that the square law is not a good guide there.
 |---|---|---|
 | gm/Id per device on the plateau | 10.4 /V | 10.0 /V |
 | gm/Id at 3/8 of the plateau current | 14.4 /V | 14.0 /V |
-| gm/Id at 1/10 of the plateau current | 21.0 /V | 19.6 /V |
+| gm/Id at 1/10 of the plateau current | 21.0 /V | 19.5 /V |
 | gm/Id from the square law at 3/8 and 1/10 | 17.0 and 32.9 /V | 16.3 and 31.6 /V |
 | transition width, 1/10 to 9/10 of the plateau | 451 mV | 322 mV |
 | tail Vds at the 3/8 point | 34 mV | 34 mV |
@@ -73,10 +73,10 @@ about 1/(n UT) (the n-pair reads 28.3 /V at Vcm = 0.45 V, where its tail carries
 so gm falls faster than sqrt(I) would let it. At the 3/8 crossing each pair keeps about
 0.52 of its plateau gm, not the 0.61 that sqrt(3/8) gives. The square law would put the
 crossing at 1.22 times the plateau gm, and a weak-inversion pair at 0.75. The measured sum
-at the crossing (0.72 V) is 139.7 uS against a mean of 132.2 uS, 1.06 times. The 3/8 point
+at the crossing (0.72 V) is 139.1 uS against a mean of 132.2 uS, 1.05 times. The 3/8 point
 that the replica currents set is therefore a moderate-inversion choice. Put the other way,
 the square-law estimate gm0 sqrt(I/I0) from the measured tail currents gives a deviation of
-19.4 %, where the pairs themselves give 5.6 %, so that estimate must not be used to size
+19.1 %, where the pairs themselves give 5.5 %, so that estimate must not be used to size
 the crossing.
 
 The transitions are also wider than the 0.2 V that the plan assumed. Through most of each
@@ -86,7 +86,7 @@ Vcm = 0.45 V, where its Vsd is down to 0.15 V from 0.46 V at 0 V and its current
 fallen by 5 %. At the top, the n tail's output resistance lifts its current by 10 %
 between 1.1 V and 3.3 V (24.1 uA to 26.6 uA), which stretches the n transition's upper
 end and raises the n plateau's gm from 127.5 uS to 138.2 uS. Over the five corners at
-3.0 V and 3.6 V the n transition is 415 to 632 mV wide and the p transition 251 to 452 mV
+3.0 V and 3.6 V the n transition is 415 to 632 mV wide and the p transition 251 to 460 mV
 (table "Shift tracking over corners and supply").
 
 Body effect is small where it matters. In each transition the pair device's source sits
@@ -97,8 +97,8 @@ source rises to 2.08 V above the body at Vcm = 3.3 V, and gm/Id falls only from 
 itself carries no body effect.
 
 The gm deviation at tt comes from three features of about equal size: the bump where the
-transitions cross (+5.6 % at 0.72 V), the dip just below it where the p tail has sagged and
-the n-pair is barely on (-5.3 % at 0.51 V), and the n plateau's rise towards VDD (+4.5 % at
+transitions cross (+5.3 % at 0.72 V), the dip just below it where the p tail has sagged and
+the n-pair is barely on (-5.5 % at 0.51 V), and the n plateau's rise towards VDD (+4.5 % at
 3.3 V). The shift can trade the first two against each other, but it does nothing for the
 third.
 
@@ -128,11 +128,11 @@ tracking over corners and supply" holds every figure, and the main ones are thes
 | figure | range over the ten runs | largest magnitude |
 |---|---|---|
 | X | 1.369 V (ss_cold, 3.0 V) to 2.334 V (ff_hot, 3.6 V) | |
-| error | -4.4 mV to +5.7 mV | +5.7 mV at ff_hot, 3.6 V |
-| replica error | -13.2 mV to -21.0 mV | -21.0 mV at ff_hot, 3.6 V |
-| shifter error | +8.9 mV to +26.8 mV | +26.8 mV at ff_hot, 3.6 V |
+| error | -3.5 mV to +7.4 mV | +7.4 mV at ff_hot, 3.6 V |
+| replica error | -13.2 mV to -21.1 mV | -21.1 mV at ff_hot, 3.6 V |
+| shifter error | +9.7 mV to +28.4 mV | +28.4 mV at ff_hot, 3.6 V |
 
-So while X moves by 0.97 V, the shift follows it within 10.1 mV from end to end. The
+So while X moves by 0.97 V, the shift follows it within 10.9 mV from end to end. The
 replica reads X 13 to 21 mV short, more so at 3.6 V than at 3.0 V (at tt -13.8 mV and
 -19.1 mV). We expect the cause is the pair devices' drain voltage. Their drains sit at the
 fold nodes, far from their sources and further at the higher supply, while the replica
@@ -140,10 +140,11 @@ diodes run at Vds = Vgs, so output conductance and DIBL lower the pairs' Vgs aga
 replica's. The runs do not separate that from the smaller finger widths of the replica
 devices (4, 8.4, 4 and 8 um against 5, 10.5, 5 and 10 um).
 
-The shifter error cancels most of it. Its ratio share (rho - 1) V(R_R) is +9.2 mV at tt,
-3.0 V and +17.5 mV at tt, 3.6 V, and it grows with the supply as the replica error does.
-The followers add 2.6 to 6.8 mV over MRF, since they run at 8.153/8 of its current density,
-and the buffer's offset stays within 1.1 mV. Because both errors grow with VDD, a ratio
+The shifter error cancels most of it. Its ratio share (rho - 1) V(R_R) is +11.8 mV at tt,
+3.0 V and +21.2 mV at tt, 3.6 V, and it grows with the supply as the replica error does.
+The followers add 1.8 to 4.5 mV over MRF, since they run at 8.153/8 of its current density,
+and the buffer's offset stays within 1.9 mV. The ratio's share now slightly exceeds the
+replica's shortfall, so the error is mostly positive, a small gap between the transitions. Because both errors grow with VDD, a ratio
 slightly above one cancels the replica error at both supplies, which a fixed offset could
 not.
 
@@ -161,43 +162,42 @@ sweep" and the picture is below.
 
 | corner, VDD | best rho | gm deviation there | at the product's 1.019 |
 |---|---|---|---|
-| tt, 3.0 V | 1.030 | 5.29 % | 5.99 % |
-| tt, 3.6 V | 1.019 | 5.65 % | 5.65 % |
-| ss_cold process, 3.0 V | 1.060 | 6.64 % | 9.94 % |
-| ss_cold process, 3.6 V | 1.040 | 6.55 % | 9.35 % |
-| ff_hot process, 3.0 V | 0.990 | 7.43 % | 8.38 % |
-| ff_hot process, 3.6 V | 1.000 | 8.08 % | 9.25 % |
+| tt, 3.0 V | 1.030 | 5.58 % | 5.69 % |
+| tt, 3.6 V | 1.019 | 5.81 % | 5.81 % |
+| ss_cold process, 3.0 V | 1.050 | 6.65 % | 9.67 % |
+| ss_cold process, 3.6 V | 1.030 | 6.43 % | 8.90 % |
+| ff_hot process, 3.0 V | 1.000 | 7.65 % | 8.52 % |
+| ff_hot process, 3.6 V | 1.000 | 8.04 % | 9.50 % |
 
 The ss_cold and ff_hot rows keep their own temperature and passives (-40 C with wcs and
 125 C with bcs) and take only the supply from the sweep.
 
 At tt the optimum lies at 1.03 for 3.0 V and at the product's 1.019 for 3.6 V. The 3.0 V
 curve is flatter in rho because V(R_R) is smaller there. Measured in shift rather than in
-ratio, the two supplies' curves rise alike below the optimum, by about 2.4 % of gm
+ratio, the two supplies' curves rise alike below the optimum, by about 2.1 to 2.5 % of gm
 deviation per 10 mV of missing shift, which is close to the slope in figure 7 of the
-paper (about 80 % over 0.4 V). Above the optimum they rise more slowly, by about 1.7 % per
-10 mV at 3.6 V and 1.1 % at 3.0 V. The
-process corners pull the optimum apart. At ss_cold the crossing bump sets the deviation
-(+10.1 % at 0.76 V in the tracking run), so it asks for more shift, and at ff_hot the dip
-at 0.37 V sets it (-9.3 %), so it asks for less. This spread is a property of the
-transitions' shape, which changes with gm/Id (7.7 /V at ff_hot and 12.6 /V at ss_cold on
-the n plateau). At 3.0 V the best rho moves from 0.99 at ff_hot to 1.06 at ss_cold, which
-is 20 mV less and 13 mV more shift than the product gives there (rho step times V(R_R) of
-that tracking run). The residual tracking error stays within 6 mV, so better tracking alone
-would not flatten gm further.
+paper (about 80 % over 0.4 V). Above the optimum they rise more slowly, by about 1.3 % per
+10 mV at both supplies. The process corners pull the optimum apart. At ss_cold the
+crossing bump sets the deviation (+9.8 % at 0.76 V in the tracking run), so it asks for
+more shift, and at ff_hot the dip at 0.37 V sets it (-9.5 % at 3.6 V), so it asks for less.
+This spread is a property of the transitions' shape, which changes with gm/Id (7.7 /V at
+ff_hot and 12.6 /V at ss_cold on the n plateau). At 3.0 V the best rho moves from 1.00 at
+ff_hot to 1.05 at ss_cold, which is 17 mV less and 13 mV more shift than the product gives
+there (rho step times V(R_R) of that tracking run). The residual tracking error stays
+within 8 mV, so better tracking alone would not flatten gm further.
 
-Of the ratios where all six runs gave a value, the product's 1.019 has the smallest worst
-case (9.94 % at ss_cold process, 3.0 V). At 1.03, tt and ss_cold improve, but the run at
-ff_hot, 3.6 V failed there. Interpolated between 9.25 % at 1.019 and 11.06 % at 1.04 it
-would read about 10.2 %, so the worst case would not fall.
+Of the ratios in the sweep, the product's 1.019 has the smallest worst case over the six
+runs (9.67 % at ss_cold process, 3.0 V). At 1.03 tt, 3.0 V and ss_cold improve, but ff_hot,
+3.6 V rises to 10.66 %, and at 1.00 ss_cold, 3.6 V reads 14.51 %.
 
-Three of the 102 gm runs gave no value, all at ff_hot process, 3.6 V (rho 0.94, 1.03 and
-1.06). In each, one of the gm bench's AC operating points, which start cold at every Vcm,
-ended in "Transient op failed, timestep too small". The DC part of the bench had
-converged. The sweep table marks these cells as failed.
+Two of the 102 gm runs gave no value, both at ff_hot process, 3.6 V (rho 0.96 and 1.05). In
+each, one of the gm bench's AC operating points, which start cold at every Vcm, ended in
+"Transient op failed, timestep too small". The DC part of the bench had converged. The
+sweep table marks these cells as failed, and `make sweep` ends with an error because of
+them.
 
 The planted R_S slip (eight R_S units become nine, rho = 0.906) lies on the steep side of
-every curve, at about 16 to 34 % in the six runs (interpolated between 0.90 and 0.92), well
+every curve, at about 19 to 38 % in the six runs (interpolated between 0.90 and 0.92), well
 above the 15 % of the gm row at tt.
 
 ## Runs behind the figures
@@ -210,5 +210,6 @@ above the 15 % of the gm row at tt.
 | rppd resistances | `signoff sim benches/rs_sweep.toml rppd` from `make sweep` | tt, ss_cold, ff_hot | kit model |
 
 Extraction adds only wiring capacitance, so the DC figures of the sweep and of the tracking
-runs agree between the two views (V(R_R) at tt, 3.3 V reads 0.7033 V on the schematic and
-0.7036 V on the extracted core).
+runs agree between the two views (V(R_R) at tt, 3.3 V reads 0.8715 V on the schematic and
+0.8717 V on the extracted core, `signoff sim benches/tracking.toml tracking --corner tt`
+with and without `--schematic`).
