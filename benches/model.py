@@ -23,6 +23,8 @@ STAGE_FIT_FROM_HZ = 100
 # gm at 10 kHz, where it holds up to the UGF, and the gain is the DC loop gain divided by it.
 # The stage fit starts above that doublet.
 GM_FREQUENCY = 10e3
+# lowest loop gain at DC that a block run may show (the real one is 42 dB or more)
+MINIMUM_LOOP_GAIN = 10
 # the follower THD record: 10 kHz, 2.8 Vpp, 10 periods after one to settle
 THD_FREQUENCY = 10e3
 THD_AMPLITUDE = 1.4
@@ -107,7 +109,8 @@ DC_VECTORS = ("tail_n", "tail_p", "v(out)", "supply_current")
 AC_VECTORS = ("vdiff", "in_n", "in_p", "v(out)", "v(in)", "input_current")
 
 
-def write_block_deck(folder, header, cells, supply, points):
+def write_block_deck(folder, header, cells, supply, points, name="blocks", sweep=True):
+    """The DC sweep (when asked) and one AC run for each (index, vcm) in points."""
     steps = int(round(supply / DC_STEP))
     lines = [
         "* Clutchbuffer model blocks: core gm and the summing and output stages",
@@ -122,16 +125,19 @@ def write_block_deck(folder, header, cells, supply, points):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
-        "",
-        "* tail currents, swing and supply current along the closed follower",
-        f"dc vin 0 {steps * DC_STEP:.4f} {DC_STEP}",
-        "let tail_n = i(vam_dn_p) + i(vam_dn_m)",
-        "let tail_p = i(vam_dp_p) + i(vam_dp_m)",
-        "let supply_current = -i(vdd)",
-        "wrdata dc.dat " + " ".join(DC_VECTORS),
-        "destroy all",
     ]
-    for index, vcm in enumerate(points):
+    if sweep:
+        lines += [
+            "",
+            "* tail currents, swing and supply current along the closed follower",
+            f"dc vin 0 {steps * DC_STEP:.4f} {DC_STEP}",
+            "let tail_n = i(vam_dn_p) + i(vam_dn_m)",
+            "let tail_p = i(vam_dp_p) + i(vam_dp_m)",
+            "let supply_current = -i(vdd)",
+            "wrdata dc.dat " + " ".join(DC_VECTORS),
+            "destroy all",
+        ]
+    for index, vcm in points:
         lines += [
             "",
             f"alter vin dc = {vcm:.6f}",
@@ -144,7 +150,7 @@ def write_block_deck(folder, header, cells, supply, points):
             "destroy all",
         ]
     lines += [".endc", ".end"]
-    path = Path(folder) / "blocks.sp"
+    path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -213,9 +219,9 @@ def mode_currents(log):
     return currents
 
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, tolerate=False):
     """Run a deck in batch; stderr goes to its own file so that warnings cannot split a
-    printed line."""
+    printed line. With tolerate, the trouble lines are returned instead of raised."""
     log = Path(folder) / (deck.stem + ".log")
     errors = Path(folder) / (deck.stem + ".err")
     with open(log, "w") as output, open(errors, "w") as diagnostics:
@@ -223,12 +229,13 @@ def run_ngspice(folder, deck):
                                 stdout=output, stderr=diagnostics)
     if result.returncode != 0:
         raise ModelError(f"ngspice exited with {result.returncode}, see {log}")
+    trouble = []
     for path in (log, errors):
-        trouble = [line.strip() for line in path.read_text().splitlines()
-                   if LOG_TROUBLE.search(line)]
-        if trouble:
-            raise ModelError(f"ngspice reported in {path.name}: {trouble[0]}")
-    return log
+        trouble += [f"{path.name}: {line.strip()}" for line in path.read_text().splitlines()
+                    if LOG_TROUBLE.search(line)]
+    if trouble and not tolerate:
+        raise ModelError(f"ngspice reported in {trouble[0]}")
+    return (log, trouble) if tolerate else log
 
 
 def read_table(path, names, complex_values):
@@ -261,6 +268,58 @@ def read_table(path, names, complex_values):
     else:
         columns = {name: table[:, 1 + index] for index, name in enumerate(names)}
     return table[:, 0], columns
+
+
+def block_valid(block):
+    """An AC run whose operating point is the closed follower has a large loop gain at its
+    lowest frequency. A run that settled elsewhere (the output at a rail) has almost none."""
+    _, vectors = block
+    return abs(vectors["v(out)"][0] / vectors["vdiff"][0]) >= MINIMUM_LOOP_GAIN
+
+
+def block_runs(folder, header, cells, supply, points):
+    """Block runs at every point. The AC operating point of each point is solved from cold
+    and fails now and then, so a failed or invalid point is run again 5 mV above, then
+    5 mV below. Returns the DC sweep, the points as run and their AC tables."""
+    for stale in folder.glob("block_*.dat"):
+        stale.unlink()
+    _, trouble = run_ngspice(folder, write_block_deck(folder, header, cells, supply,
+                                                      list(enumerate(points))), tolerate=True)
+    dc = read_table(folder / "dc.dat", DC_VECTORS, False)
+    used = list(points)
+    blocks = [None] * len(points)
+
+    def collect():
+        for index in range(len(points)):
+            path = folder / f"block_{index}.dat"
+            if blocks[index] is None and path.exists():
+                block = read_table(path, AC_VECTORS, True)
+                if block_valid(block):
+                    blocks[index] = block
+                else:
+                    path.unlink()
+
+    collect()
+    failed = [index for index, block in enumerate(blocks) if block is None]
+    if trouble and not failed:
+        raise ModelError(f"ngspice reported in {trouble[0]}")
+    for attempt, nudge in enumerate((0.005, -0.005)):
+        if not failed:
+            break
+        retry = [(index, points[index] + nudge) for index in failed]
+        for index, vcm in retry:
+            print(f"model: no valid block run at vcm {points[index]:.3f} V, run again at "
+                  f"{vcm:.3f} V")
+            used[index] = vcm
+        run_ngspice(folder, write_block_deck(folder, header, cells, supply, retry,
+                                             name=f"blocks_retry{attempt + 1}", sweep=False),
+                    tolerate=True)
+        collect()
+        failed = [index for index, block in enumerate(blocks) if block is None]
+    if failed:
+        raise ModelError("no valid block run at vcm "
+                         + ", ".join(f"{points[index]:.3f}" for index in failed) + " V")
+    return dc, used, blocks
 
 
 # fit
@@ -585,11 +644,8 @@ def main():
         raise ModelError(f"SIGNOFF_VDD is {supply:g} V")
     points = common_mode_points(supply)
 
-    run_ngspice(folder, write_block_deck(folder, header, cells, supply, points))
-    dc = read_table(folder / "dc.dat", DC_VECTORS, False)
-    blocks = [read_table(folder / f"block_{index}.dat", AC_VECTORS, True)
-              for index in range(len(points))]
-    parameters, quality = fit(points, dc, blocks, supply)
+    dc, used, blocks = block_runs(folder, header, cells, supply, points)
+    parameters, quality = fit(used, dc, blocks, supply)
     modes = folder / "modes.sp"
     modes.write_text(MODES_DECK.format(header=header, cells=cells, top_level=TOP_LEVEL))
     currents = mode_currents(run_ngspice(folder, modes))

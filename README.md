@@ -19,6 +19,10 @@ level shifters. Setting the shift current from replicas of the pair devices is t
 "Bipolar rail-to-rail constant-gm input stage for low voltage applications" (Electronics
 Letters), carried over to MOS devices.
 
+A Verilog-A model (model/clutchbuffer.va, for OpenVAF) carries the records that are too
+long for the transistors, such as the follower's THD. The model bench fits it at every
+corner from block runs of the circuit and compares its UGF over Vcm with the transistors'.
+
 ## Block diagram
 
 ```
@@ -103,68 +107,53 @@ small systematic error that this adds is part of every gm figure below.
 
 ## Results
 
-Every figure below comes from one CI run (`make check` on a clean clone, which runs
-`signoff run` on both configurations), each bench at every corner its row names. Corners
-are those of the specification: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs
-passives), ff_hot (ff, 3.6 V, 125 C, bcs passives), sf and fs (3.3 V, 27 C). In
-signoff/clutchbuffer.toml the input core is its extracted layout (wiring capacitance) and
-the other four blocks are schematics, which the view column calls "extracted core".
+The datasheet, doc/datasheet.md, holds every row with its limit, value, worst corner, view
+and run, and the curves that a user of the buffer looks for. The short table below gives
+the main rows. The figures come from `signoff run --release` on both configurations of
+this commit, each bench at every corner its row names. Corners are those of the
+specification: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs passives), ff_hot (ff,
+3.6 V, 125 C, bcs passives), sf and fs (3.3 V, 27 C). In signoff/clutchbuffer.toml the
+input core is its extracted layout (wiring capacitance) and the other four blocks are
+schematics, which the view column calls "extracted core".
 
-The gm rows are low-frequency figures (the incremental DC gm with the follower loop closed),
-and extraction adds only capacitance, so they read the same on the schematic and on the
-extracted core. The layout shows in the loop rows and in the gm deviation at 5 MHz.
+| row | limit | value at the worst corner | corner | view |
+|---|---|---|---|---|
+| gm_deviation | at most 20 % | 9.66 % | ss_cold | extracted core |
+| gm_deviation_tt | at most 15 % | 5.38 % | tt | extracted core |
+| phase_margin | at least 55 deg | 63.98 deg | ff_hot | extracted core |
+| gain_bandwidth | at least 4 MHz | 4.73 MHz | ss_cold | extracted core |
+| follower_error | at most 10 mV | 0.78 mV | ff_hot | extracted core |
+| wake_up | at most 2 us | 0.92 us | ss_cold | extracted core |
+| supply_current | at most 400 uA at tt | 353 uA | tt | extracted core |
+| power_down_current | at most 1 uA | 0.17 uA | ff_hot | extracted core |
+| offset_low, offset_mid, offset_high | within 10 mV at tt | -7.69, +6.26, +6.13 mV | tt | extracted core |
+| model_ugf_agreement | at most 10 % | 1.61 % | ff_hot | model against extracted core |
+| follower_thd (stretch) | at most -70 dB at tt | -88.7 dB | tt | model |
 
-| row | figure | limit | value at the worst corner | corner | view | run |
-|---|---|---|---|---|---|---|
-| follower_error_tt | follower error | at most 5 mV at tt | 0.19 mV, met | tt | extracted core | follower bench |
-| follower_error | follower error | at most 10 mV | 0.78 mV, met | ff_hot | extracted core | follower bench |
-| gm_deviation | input gm deviation, 0 V to VDD | at most 20 % | 9.94 %, met | ss_cold | extracted core | gm bench |
-| gm_deviation_tt | input gm deviation at tt | at most 15 % | 5.59 %, met | tt | extracted core | gm bench |
-| gm_deviation_stretch | input gm deviation at tt (stretch) | at most 10 % | 5.59 %, met | tt | extracted core | gm bench |
-| core_gm_deviation | gm deviation of the drawn core with the other blocks as schematics | at most 20 % | 9.94 %, met | ss_cold | extracted core (signoff/input_core.toml) | gm bench |
-| (figure) | abs(gm) deviation at 5 MHz | no row | 21.98 % | ff_hot | extracted core | gm bench |
-| phase_margin | follower loop phase margin | at least 55 deg | 61.46 deg, met | ff_hot | extracted core | loop bench |
-| gain_bandwidth | loop gain-bandwidth | at least 4 MHz | 4.59 MHz, met | ss_cold | extracted core | loop bench |
-| replica_phase_margin | replica buffer loop phase margin | at least 55 deg | 67.18 deg, met | fs | extracted core | replica bench |
-| wake_up | settling to 1 mV after EN or PD | at most 2 us | 0.90 us, met | ss_cold | extracted core | wakeup bench |
-| supply_current | enabled quiescent current | at most 400 uA at tt | 344 uA, met | tt | extracted core | supply bench |
-| power_down_current | supply current in power-down | at most 1 uA | 0.17 uA, met | ff_hot | extracted core | powerdown bench |
-| output_off_leakage (own row) | current into OUT, power-down and standby | at most 1 uA | 0.14 uA, met | ff_hot | extracted core | powerdown bench |
-| reference_start_up | reference current after a slow supply ramp | at least 1 uA | 7.53 uA, met | ss_cold | extracted core | startup bench |
-| offset_low | offset at 0.1 V, mean and 3 sigma, 100 seeds, at tt | within 10 mV | +7.74 mV, met | tt | extracted core | offset bench |
-| offset_mid | offset at VDD/2, at tt | within 10 mV | -5.30 mV, met | tt | extracted core | offset bench |
-| offset_high | offset at VDD-0.1 V, at tt | within 10 mV | +6.15 mV, met | tt | extracted core | offset bench |
-| latch_up_ties (own row) | N+ areas farther than 20 um from a substrate tie | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
-| wide_metal_spacing (own row) | spaces below the wide-metal rules | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
-| DRC and LVS of the input core | kit's KLayout deck, Magic and Netgen | clean, match | clean, 51 devices and 12 ports match | layout | drawn GDS (signoff/input_core.toml) | drc, lvs |
-| model_ugf_agreement | model against transistors, UGF | at most 10 % | not built | - | model | - |
-| follower_thd | THD at 10 kHz, 2.8 Vpp (stretch) | at most -70 dB at tt | not built | - | model | - |
+Every row of both configurations is met. At the corner crossings that CI does not run
+(doc/crossings.md) one row misses: offset_low at ff, 125 C, 3.0 V reads +10.88 mV against
+10 mV. It is listed in signoff/pending with the architecture's targets that are not met
+(output-stage gain and shifter pole), each with its best figure. Design failures and the
+attempts at missed limits are in doc/failures.md, and the review findings with what covers
+each are in doc/design_review.rst.
 
-The offset rows are specified at typical with mismatch, and CI runs them at tt.
-
-At the corner crossings that CI does not run (`make crossings`, results in
-doc/crossings.md) six benches ran on the extracted core, and every row that applies there
-is met but one: offset_low at ff, 125 C, 3.0 V reads +12.06 mV. It is listed open in
-signoff/pending. With the follower wells' estimated 60 fF added, the phase margin reads
-61.5 deg at ss_cold and 55.8 deg at ss, -40 C, 3.0 V with bcs passives (one run outside
-CI, also in doc/crossings.md).
-
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending
-with their reasons. Design failures and the attempts at missed limits are in
-doc/failures.md, and the review findings with what covers each are in
-doc/design_review.rst.
+The input core is explained in doc/design_note.md, which also holds the R_S/R_R sweep
+(doc/rs_rr_sweep.md) and the residual tracking error of the shift (doc/shift_tracking.md).
+The behavioural model and its fit are described in doc/model.md.
 
 ## Running
 
-The tools are ngspice, xschem, Magic, Netgen, a Python with the klayout module
-(PYTHON_EXE, for the layout scripts and the rule script), Python 3 with pytest, and
-`signoff`, the project's sign-off command, which must be installed. The PDK is read from
+The tools are ngspice, xschem, Magic, Netgen, OpenVAF (for the Verilog-A model), a Python
+with the klayout module (PYTHON_EXE, for the layout scripts and the rule script), Python 3
+with pytest and numpy, and `signoff`, the project's sign-off command, which must be
+installed. The PDK is read from
 PDK_ROOT (default /opt/pdk).
 
 | command | what it does |
 |---|---|
 | `make follower` | netlists the cells and runs the follower, the main job, at tt |
 | `make gds` | draws the input core into build/gds/input_core.gds |
+| `make model` | compiles model/clutchbuffer.va into build/model/clutchbuffer.osdi |
 | `make check` | the test command: pytest tests, the open items, and `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner |
 | `make crossings` | the corner crossings outside CI, recorded in doc/crossings.md |
@@ -180,23 +169,31 @@ rule script (benches/rules.py), which counts LU.b and wide-metal spacing violati
 GDS. Every simulation uses the KLU solver, because the extracted core made the default
 solver about twelve times slower.
 
+The model bench (benches/model.py) is a command bench of signoff/clutchbuffer.toml. At
+each corner it runs the blocks, fits the Verilog-A model to them, and runs the loop bench
+on the model and on the transistors, so the model's rows always compare against the
+circuit as it is. Its fitted model card is left in the run folder
+(build/signoff/clutchbuffer/spec/model/CORNER/model_card.spice).
+
 Three planted faults in tests/faults/ are deliberate test bugs. One cuts the reference's
 start-up branch (reference_start_up must fail). One wires the two dummy resistor units in
 as a ninth R_S unit on each side, in the schematic and the layout alike, so that k R_S is
-8/9 of R_R (gm_deviation_tt must fail). One wires the gate of one p-pair finger to the other shifter in the layout
-script (LVS of the core must fail). `signoff run` applies each to a copy.
+8/9 of R_R. It must fail gm_deviation_tt on the transistors and, through the model fitted
+to the slipped circuit, the own row model_ugf_spread (the model's UGF spread over Vcm, at
+most 30 %, against 24.4 % on the good circuit at ff_hot). One wires the gate of one p-pair
+finger to the other shifter in the layout script (LVS of the core must fail). `signoff
+run` applies each to a copy.
 
-.ci/run installs what CI needs and calls `make check`. On 8 cores the whole of it took
-12.5 minutes (the run whose figures are in the results table). Only the last line of
-`signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item
-is on the pending list. In that run signoff/input_core.toml ended in SIGNOFF PASS, and
-signoff/clutchbuffer.toml in SIGNOFF OPEN, because the model's rows wait for the model.
+.ci/run installs what CI needs and calls `make check`. Only the last line of `signoff
+run`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item is on the
+pending list.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
+| model/ | the Verilog-A model |
 | layout/ | the input core's Magic script, the EXTBlock post-step and the picture script |
 | spice/ | hand-written top level |
 | benches/ | ngspice testbenches, the gm, replica, tracking and sweep scripts, the own rule script, and the configurations outside CI |

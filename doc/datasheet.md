@@ -35,7 +35,7 @@ and pulls the output pole down, and no testbench covers that connection.
 |---|---|---|---|---|
 | 1 | x | power-down, every branch and resistor path cut | high impedance | 0.17 uA (ff_hot) |
 | 0 | 0 | standby, only the reference runs | high impedance | 32.4 uA (ff_hot) |
-| 0 | 1 | active | drives | 344 uA at tt, 540 uA at ff_hot |
+| 0 | 1 | active | drives | 353 uA at tt, 553 uA at ff_hot |
 
 The currents are those of the supply and powerdown runs under Supply current below. A
 wake-up from standby (EN rising) only has to start the bias lines and the amplifier.
@@ -61,55 +61,55 @@ the passives against the transistors) are covered in Corner crossings.
 
 ## Results
 
-This table holds every row of the sign-off: the specification's rows and the own row of
-signoff/clutchbuffer.toml, and the drawn core's rows of signoff/input_core.toml. All values
-are from the CI run recorded in the README (Results), which is `make check` on a clean
-clone with each bench at every corner that its row names. The value is the one at the
-worst corner. In the view column, "extracted core" means the input core as extracted from
-its layout with wiring capacitance and the other four blocks as schematics, which is how
-signoff/clutchbuffer.toml simulates the buffer.
+This table holds every row of the sign-off: the specification's rows, the own rows of
+signoff/clutchbuffer.toml, and the drawn core's rows of signoff/input_core.toml. The values
+come from `signoff run --release` on both configurations (build/signoff/NAME/report.json),
+with each bench at every corner that its row names, and the value is the one at the worst
+corner. In the view column, "extracted core" means the input core as extracted from its
+layout with wiring capacitance and the other four blocks as schematics, which is how
+signoff/clutchbuffer.toml simulates the buffer. "Model" rows come from the Verilog-A model
+fitted at the same corner to block runs of that circuit.
 
 | row | figure | limit | value | worst corner | view | run |
 |---|---|---|---|---|---|---|
 | follower_error_tt | follower error, IN 0.1 V to VDD-0.1 V | at most 5 mV at tt | 0.19 mV, met | tt | extracted core | follower bench |
 | follower_error | follower error, IN 0.1 V to VDD-0.1 V | at most 10 mV | 0.78 mV, met | ff_hot | extracted core | follower bench |
-| gm_deviation | input gm deviation, Vcm 0 V to VDD | at most 20 % | 9.94 %, met | ss_cold | extracted core | gm bench |
-| gm_deviation_tt | input gm deviation at tt | at most 15 % | 5.59 %, met | tt | extracted core | gm bench |
-| gm_deviation_stretch | input gm deviation at tt (stretch) | at most 10 % | 5.59 %, met | tt | extracted core | gm bench |
-| core_gm_deviation | gm deviation of the drawn core, other blocks as schematics | at most 20 % | 9.94 %, met | ss_cold | extracted core (signoff/input_core.toml) | gm bench |
-| phase_margin | follower loop phase margin, Vcm 0.1 V to VDD-0.1 V | at least 55 deg | 61.46 deg, met | ff_hot | extracted core | loop bench |
-| gain_bandwidth | loop gain-bandwidth, Vcm 0.1 V to VDD-0.1 V | at least 4 MHz | 4.59 MHz, met | ss_cold | extracted core | loop bench |
-| replica_phase_margin | replica buffer loop phase margin | at least 55 deg | 67.18 deg, met | fs | extracted core | replica bench |
-| wake_up | settling to 1 mV after EN or PD | at most 2 us | 0.90 us, met | ss_cold | extracted core | wakeup bench |
-| supply_current | active quiescent current | at most 400 uA at tt | 344 uA, met | tt | extracted core | supply bench |
+| gm_deviation | input gm deviation, Vcm 0 V to VDD | at most 20 % | 9.66 %, met | ss_cold | extracted core | gm bench |
+| gm_deviation_tt | input gm deviation at tt | at most 15 % | 5.38 %, met | tt | extracted core | gm bench |
+| gm_deviation_stretch | input gm deviation at tt (stretch) | at most 10 % | 5.38 %, met | tt | extracted core | gm bench |
+| core_gm_deviation | gm deviation of the drawn core, other blocks as schematics | at most 20 % | 9.66 %, met | ss_cold | extracted core (signoff/input_core.toml) | gm bench |
+| phase_margin | follower loop phase margin, Vcm 0.1 V to VDD-0.1 V | at least 55 deg | 63.98 deg, met | ff_hot | extracted core | loop bench |
+| gain_bandwidth | loop gain-bandwidth, Vcm 0.1 V to VDD-0.1 V | at least 4 MHz | 4.73 MHz, met | ss_cold | extracted core | loop bench |
+| replica_phase_margin | replica buffer loop phase margin | at least 55 deg | 70.89 deg, met | fs | extracted core | replica bench |
+| wake_up | settling to 1 mV after EN or PD | at most 2 us | 0.92 us, met | ss_cold | extracted core | wakeup bench |
+| supply_current | active quiescent current | at most 400 uA at tt | 353 uA, met | tt | extracted core | supply bench |
 | power_down_current | supply current in power-down | at most 1 uA | 0.17 uA, met | ff_hot | extracted core | powerdown bench |
-| output_off_leakage | current into OUT in power-down and standby | at most 1 uA | 0.14 uA, met | ff_hot | extracted core | powerdown bench |
+| output_off_leakage (own row) | current into OUT in power-down and standby | at most 1 uA | 0.14 uA, met | ff_hot | extracted core | powerdown bench |
 | reference_start_up | reference current after a 100 us supply ramp | at least 1 uA | 7.53 uA, met | ss_cold | extracted core | startup bench |
-| offset_low | offset at 0.1 V, mean and 3 sigma of 100 seeds | within 10 mV at tt | +7.74 mV, met | tt | extracted core | offset bench |
-| offset_mid | offset at VDD/2, mean and 3 sigma of 100 seeds | within 10 mV at tt | -5.30 mV, met | tt | extracted core | offset bench |
-| offset_high | offset at VDD-0.1 V, mean and 3 sigma of 100 seeds | within 10 mV at tt | +6.15 mV, met | tt | extracted core | offset bench |
-| latch_up_ties | N+ areas farther than 20 um from a substrate tie | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
-| wide_metal_spacing | spaces below the wide-metal rules | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
+| offset_low | offset at 0.1 V, mean and 3 sigma of 100 seeds | within 10 mV at tt | -7.69 mV, met | tt | extracted core | offset bench |
+| offset_mid | offset at VDD/2, mean and 3 sigma of 100 seeds | within 10 mV at tt | +6.26 mV, met | tt | extracted core | offset bench |
+| offset_high | offset at VDD-0.1 V, mean and 3 sigma of 100 seeds | within 10 mV at tt | +6.13 mV, met | tt | extracted core | offset bench |
+| model_ugf_agreement | largest UGF difference, model against transistors, over Vcm | at most 10 % | 1.61 %, met | ff_hot | model against extracted core | model bench |
+| model_ugf_spread (own row) | (largest - smallest UGF) / mean of the model over Vcm | at most 30 % | 24.39 %, met | ff_hot | model | model bench |
+| follower_thd | THD at 10 kHz, 2.8 Vpp, 3.3 V (stretch) | at most -70 dB at tt | -88.7 dB, met | tt | model | model bench |
+| latch_up_ties (own row) | N+ areas farther than 20 um from a substrate tie | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
+| wide_metal_spacing (own row) | spaces below the wide-metal rules | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
 | DRC and LVS of the input core | kit's KLayout deck, Magic and Netgen | clean, match | clean, 51 devices and 12 ports match | layout | drawn GDS (signoff/input_core.toml) | drc, lvs |
-| model_ugf_agreement | model against transistors, UGF over Vcm | at most 10 % | open, the model is not built yet | - | model | model bench, not built |
-| follower_thd | THD at 10 kHz, 2.8 Vpp, 3.3 V (stretch) | at most -70 dB at tt | open, the model is not built yet | - | model | model bench, not built |
 
 The gm rows are incremental gm at DC with the follower loop closed. Extraction adds only
 capacitance, so they read the same on the schematic and on the extracted core, while the
-layout shows in the loop rows and in |gm| at 5 MHz (22 % deviation at ff_hot in the same
-run, which no row bounds).
+layout shows in the loop rows and in |gm| at 5 MHz, which no row bounds.
 
 ### Open items
 
-Besides the two rows of the model, these items of the pending list bear on the figures
-below.
+These items of the pending list bear on the figures below. Each has its attempts in the
+design failures document.
 
 | item | reason |
 |---|---|
-| offset at ff, 125 C, 3.0 V | At this crossing, which CI does not run, offset_low reads +12.06 mV against 10 mV. Near VSS the fold's MPC1 and MPC2 run in triode and the low-end gain falls, so the follower error there is also 2.84 mV. |
-| output-stage gain | Under 170 uA at 0.1 V from a rail the output stage's gain is 3.2 (NMOS) and about 3.7 (PMOS) at ff_hot, against the 10 that the architecture asks for. Every follower row is met with it. |
-| shifter pole | The shifter's -3 dB point was 20 to 31 MHz with the former wide R_S, below the 5 x GBW that the architecture asks for, and it has not been measured since R_S became sixteen narrow units with twice the bypass capacitance. The phase margin row is met at every corner on the extracted core. |
-| model | The Verilog-A model (gm(Vcm) table, gain, two poles and a zero, swing, slew and the three modes) and the bench that fits it from block runs are not built yet. |
+| offset at ff, 125 C, 3.0 V | At this crossing, which CI does not run, offset_low reads +10.88 mV against 10 mV. Near VSS the fold's MPC1 and MPC2 run in triode and the low-end gain falls. |
+| output-stage gain | At 0.1 V from a rail under the load the output stage's gain is 4.0 (NMOS) and 4.7 (PMOS) at ff_hot, against the 10 that the architecture asks for. The loop gain at DC falls to about 42 dB at Vcm = 0.1 V at ff_hot, which sets the follower error and the low-frequency PSRR there. Every follower row is met with it. |
+| shifter pole | The shifter's -3 dB point at Vcm = 0.1 V is 12.5 to 17.5 MHz, below the 5 x GBW (40 MHz) that the architecture asks for. The phase margin row is met at every corner. |
 
 ## Figures
 
@@ -131,10 +131,12 @@ The left plot is the incremental gm of the input stage at DC with the follower l
 against the common mode of the two pins from 0 V to VDD. The right plot is |gm| at 5 MHz
 from the same bench's AC runs, near the loop's unity-gain frequency. The mean gm at DC is
 132 uS at tt, 121 uS at ss_cold and 145 uS at ff_hot, and its largest deviation from the
-mean is 5.6 % at tt and 9.9 % at ss_cold. The wiggle between 0.5 V and 1.0 V is where the
+mean is 5.4 % at tt and 9.7 % at ss_cold. The wiggle between 0.5 V and 1.0 V is where the
 n-pair takes over from the p-pair. At 5 MHz the low end, where the p-pair works alone,
-reads about 20 % below the high end, which fits the pole that R_S and the p-pair's gate
-capacitance add to the p path alone.
+reads about 20 % below the high end at tt. In the p path alone, the p-pair's gate
+capacitance divides against the bypass capacitors across R_S (to about 0.86), and the
+followers' own 1/gm_f adds a pole at 12 to 18 MHz (design failures document, shifter
+pole).
 
 ### Follower error
 
@@ -157,9 +159,9 @@ core.
 
 The loop is broken between OUT and SENSE by double injection, at common-mode points from
 0.1 V to VDD-0.1 V, 0.1 V apart near the rails and 50 mV apart from 0.7 V to VDD-0.7 V
-(51 points at 3.3 V). The lowest UGF is 4.59 MHz at ss_cold and 5.25 MHz at tt, both at
-Vcm = 0.1 V, where the p-pair works alone. The lowest phase margin is 61.5 deg at ff_hot, at Vcm = 0.6 V, in the
-hand-over region. The DC loop gain is at least 68.6 dB at every Vcm at the other four
+(51 points at 3.3 V). The lowest UGF is 4.73 MHz at ss_cold and 5.37 MHz at tt, both at
+Vcm = 0.1 V, where the p-pair works alone. The lowest phase margin is 64.0 deg at ff_hot,
+at Vcm = 0.7 V, in the hand-over region. The DC loop gain is at least 68.6 dB at every Vcm at the other four
 corners. At ff_hot it falls to 41.8 dB at 0.1 V and to 65.2 dB at 3.5 V.
 
 ### Wake-up
@@ -171,17 +173,17 @@ Run: wakeup bench at tt, ss_cold and ff_hot. View: extracted core.
 Each case starts with OUT at high impedance, resting at VDD/2 through the load. Solid lines
 start from standby (EN rising, PD low) and dashed lines from power-down (PD falling, EN
 high), with IN held at 0.1 V (left) or VDD-0.1 V (right). Just after the edge OUT is pulled
-down to between 25 mV (ss_cold) and 170 mV (ff_hot) for 0.25 to 0.8 us, before the loop
-takes over. It then overshoots IN by up to 0.28 V at IN = 0.1 V and by up to 90 mV at
+down to between 25 mV (ss_cold) and 165 mV (ff_hot) for 0.16 to 0.6 us, before the loop
+takes over. It then overshoots IN by up to 0.27 V at IN = 0.1 V and by up to 90 mV at
 VDD-0.1 V. The ADC must therefore not sample before the settling time
 below, which is measured from the edge to the last exit from a 1 mV band around the
 output of a buffer that has been enabled all along.
 
 | corner | EN edge, 0.1 V | PD edge, 0.1 V | EN edge, VDD-0.1 V | PD edge, VDD-0.1 V |
 |---|---|---|---|---|
-| tt | 0.67 us | 0.64 us | 0.71 us | 0.68 us |
-| ss_cold | 0.90 us | 0.88 us | 0.85 us | 0.83 us |
-| ff_hot | 0.47 us | 0.48 us | 0.55 us | 0.52 us |
+| tt | 0.69 us | 0.67 us | 0.70 us | 0.66 us |
+| ss_cold | 0.92 us | 0.90 us | 0.89 us | 0.87 us |
+| ff_hot | 0.51 us | 0.52 us | 0.54 us | 0.52 us |
 
 ### Slew rate and large-step settling
 
@@ -196,9 +198,9 @@ settled level.
 
 | corner | slew, rising | slew, falling | settling to 1 mV, rising | settling to 1 mV, falling |
 |---|---|---|---|---|
-| tt | 9.7 V/us | 16.5 V/us | 0.38 us | 0.37 us |
-| ss_cold | 6.9 V/us | 11.1 V/us | 0.47 us | 0.69 us |
-| ff_hot | 15.4 V/us | 26.7 V/us | 0.29 us | 0.46 us |
+| tt | 9.6 V/us | 16.4 V/us | 0.38 us | 0.32 us |
+| ss_cold | 6.8 V/us | 11.1 V/us | 0.47 us | 0.68 us |
+| ff_hot | 15.3 V/us | 26.7 V/us | 0.30 us | 0.46 us |
 
 ### Noise
 
@@ -217,12 +219,12 @@ noise of a plain resistor of the same value at 1 MHz.
 
 | Vcm | 1 kHz | 10 kHz | 100 kHz | 1 MHz | output, 10 Hz to 100 MHz |
 |---|---|---|---|---|---|
-| 0.1 V | 319 nV/rtHz | 127 nV/rtHz | 98 nV/rtHz | 89 nV/rtHz | 384 uV rms |
+| 0.1 V | 315 nV/rtHz | 123 nV/rtHz | 93 nV/rtHz | 85 nV/rtHz | 373 uV rms |
 | VDD/2 | 183 nV/rtHz | 66 nV/rtHz | 40 nV/rtHz | 36 nV/rtHz | 290 uV rms |
 | VDD-0.1 V | 183 nV/rtHz | 66 nV/rtHz | 38 nV/rtHz | 35 nV/rtHz | 233 uV rms |
 
 Flicker noise dominates below about 100 kHz. At 0.1 V the p-pair carries the signal alone,
-through its shifters and R_S, and the noise is about 2.5 times that at mid-rail.
+through its shifters and R_S, and the noise is about 2.3 times that at mid-rail.
 
 ### Supply rejection
 
@@ -253,13 +255,35 @@ with EN low and PD low. The current into OUT is the worst of power-down and stan
 
 | corner | active | standby | power-down | into OUT, not active |
 |---|---|---|---|---|
-| tt | 344 uA | 22.1 uA | 0.8 nA | 0.9 nA |
-| ss_cold | 220 uA | 16.8 uA | 0.4 nA | 0.8 nA |
-| ff_hot | 540 uA | 32.4 uA | 172 nA | 138 nA |
-| sf | 352 uA | 22.4 uA | 1.3 nA | 1.4 nA |
-| fs | 336 uA | 21.8 uA | 0.6 nA | 1.0 nA |
+| tt | 353 uA | 22.1 uA | 0.7 nA | 1.0 nA |
+| ss_cold | 225 uA | 16.8 uA | 0.4 nA | 0.9 nA |
+| ff_hot | 553 uA | 32.4 uA | 172 nA | 137 nA |
+| sf | 362 uA | 22.4 uA | 1.3 nA | 1.0 nA |
+| fs | 345 uA | 21.8 uA | 0.6 nA | 1.1 nA |
 
 The specification bounds the active current at tt only (400 uA).
+
+### Behavioural model
+
+Run: model bench of `signoff run signoff/clutchbuffer.toml --release` at tt, ss_cold,
+ff_hot, sf and fs. View: the Verilog-A model (model/clutchbuffer.va) fitted at each corner
+to block runs of the extracted-core circuit, against the transistors' own loop run.
+
+| corner | UGF, model against transistors, worst over Vcm | model UGF spread over Vcm |
+|---|---|---|
+| tt | 1.43 % | 20.3 % |
+| ss_cold | 1.37 % | 16.4 % |
+| ff_hot | 1.61 % | 24.4 % |
+| sf | 1.32 % | 18.3 % |
+| fs | 1.42 % | 22.3 % |
+
+The model carries gm(Vcm) of both pairs as tables, the shifter's response in the p path,
+the stages' gain, Miller capacitance, second pole and zero as tables over V(OUT), the
+output swing, the slew limit and the three modes with their supply currents. As a
+follower at tt (3.3 V) it gives a THD of -88.7 dB for 10 kHz at 2.8 Vpp, from ten periods
+after one to settle and harmonics 2 to 10. Its phase margin reads up to 7 deg above the
+transistors', its wake-up is instant, and it carries no noise or offset. doc/model.md
+describes its equations and fit.
 
 ### Input core layout
 

@@ -61,29 +61,28 @@ taken from numpy's FFT. The defaults in the Verilog-A file are the tt fit.
 
 ## Agreement
 
-These figures come from `signoff sim signoff/clutchbuffer.toml model --corner C` at each
-corner, the model against the transistors with the extracted input core.
+These figures come from the model bench in `signoff run signoff/clutchbuffer.toml
+--release` (the same run as the results table of the datasheet), the model against the
+transistors with the extracted input core.
 
-| corner | UGF error, worst over Vcm | UGF spread, model | UGF spread, transistors |
-|---|---|---|---|
-| tt | 1.51 % | 22.1 % | 22.2 % |
-| ss_cold | 1.41 % | 18.6 % | 19.0 % |
-| ff_hot | 0.66 % | 26.3 % | 26.2 % |
-| sf | 1.42 % | 20.2 % | 20.3 % |
-| fs | 1.52 % | 24.1 % | 24.2 % |
+| corner | UGF error, worst over Vcm | UGF spread, model | UGF spread, transistors | lowest margin, model | lowest margin, transistors |
+|---|---|---|---|---|---|
+| tt | 1.43 % | 20.3 % | 20.3 % | 72.0 deg | 66.0 deg |
+| ss_cold | 1.37 % | 16.4 % | 17.0 % | 71.3 deg | 65.9 deg |
+| ff_hot | 1.61 % | 24.4 % | 24.3 % | 70.0 deg | 64.0 deg |
+| sf | 1.32 % | 18.3 % | 18.4 % | 72.2 deg | 66.2 deg |
+| fs | 1.42 % | 22.3 % | 22.3 % | 71.8 deg | 65.9 deg |
 
-The follower THD of the model at tt is -88.7 dB. The R_S slip of tests/faults/shifter_ratio_slip.patch
-raises the UGF spread at tt to 33.0 % (model) and 34.3 % (transistors), which fails the
-own row model_ugf_spread (at most 30 %).
+The follower THD of the model at tt is -88.7 dB. FAULT_SENTENCE
 
 ## Limits of the model
 
-- The phase margin agrees within about 2.5 deg outside the transition region, but the
-  model reads up to 8 deg high around Vcm = 0.7 V at tt. There both pairs conduct and the
+- The model's phase margin reads 0.1 to 7 deg above the transistors' at every point, most
+  around Vcm = 0.7 V. There both pairs conduct and the
   loop bench's injection at SENSE moves the common mode, which the model's differential
   input stage does not carry. Use the transistors for the margin.
 - The stage tables hold for the bench load of 5 pF || 10 kohm to VDD/2. The second pole
   and the gain move with another load, so refit with that load in the block runs.
 - Wake-up is instant in the model. The bias start-up and settling of the transistors
-  (0.90 us at ss_cold, wakeup bench) are not modelled.
+  (0.92 us at ss_cold, wakeup bench) are not modelled.
 - Noise, offset and mismatch are not modelled.
