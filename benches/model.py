@@ -274,7 +274,7 @@ def block_valid(block):
     """An AC run whose operating point is the closed follower has a large loop gain at its
     lowest frequency. A run that settled elsewhere (the output at a rail) has almost none."""
     _, vectors = block
-    return abs(vectors["v(out)"][0] / vectors["vdiff"][0]) >= MINIMUM_LOOP_GAIN
+    return bool(abs(vectors["v(out)"][0] / vectors["vdiff"][0]) >= MINIMUM_LOOP_GAIN)
 
 
 def block_runs(folder, header, cells, supply, points):

@@ -277,3 +277,17 @@ def test_mode_currents_are_read_from_the_modes_log():
 def test_a_missing_or_negative_mode_current_fails(case):
     with pytest.raises(model.ModelError):
         model.mode_currents(CASES / case)
+
+
+# block runs
+
+def block(loop_gain):
+    frequency = np.array([0.1, 1.0])
+    ones = np.ones(2, dtype=complex)
+    return frequency, {"vdiff": ones * 1e-3, "v(out)": ones * 1e-3 * loop_gain}
+
+
+@pytest.mark.parametrize("loop_gain, valid", [(1e5, True), (-123.0, True), (0.35e-4, False),
+                                              (5.0, False)])
+def test_a_block_run_off_the_follower_is_refused(loop_gain, valid):
+    assert model.block_valid(block(loop_gain)) is valid

@@ -73,7 +73,15 @@ transistors with the extracted input core.
 | sf | 1.32 % | 18.3 % | 18.4 % | 72.2 deg | 66.2 deg |
 | fs | 1.42 % | 22.3 % | 22.3 % | 71.8 deg | 65.9 deg |
 
-The follower THD of the model at tt is -88.7 dB. FAULT_SENTENCE
+The follower THD of the model at tt is -88.7 dB. With the R_S slip of
+tests/faults/shifter_ratio_slip.patch the model fitted to the slipped circuit reads a UGF
+spread of 31.2 % (ss_cold) to 43.1 % (ff_hot), which fails the own row model_ugf_spread
+(at most 30 %) at every corner (`signoff sim signoff/clutchbuffer.toml model --corner C`
+on a patched copy, and the fault run of `signoff run`).
+
+In the slipped circuit at sf and ss_cold one AC operating point of the block runs settled
+away from the follower, and the bench ran that point again 5 mV away, as it does for any
+block run that fails or shows a loop gain under 20 dB.
 
 ## Limits of the model
 
