@@ -291,3 +291,16 @@ def block(loop_gain):
                                               (5.0, False)])
 def test_a_block_run_off_the_follower_is_refused(loop_gain, valid):
     assert model.block_valid(block(loop_gain)) is valid
+
+
+def test_block_netlist_wires_the_top_level(tmp_path):
+    spec = importlib.util.spec_from_file_location("gm_tests", ROOT / "tests" / "test_gm.py")
+    gm_tests = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gm_tests)
+    copy = tmp_path / "blocks.sp"
+    copy.write_text(model.BLOCK_NETLIST)
+    top = gm_tests.netlist_cards(ROOT / "spice" / "clutchbuffer.spice", inside_subcircuit=True)
+    deck = gm_tests.netlist_cards(copy, inside_subcircuit=False)
+    instances = {card for card in deck if card[0].startswith("x")}
+    wires = {card for card in deck if card[0].startswith("cw_")}
+    assert instances | wires == top
