@@ -186,7 +186,9 @@ run` applies each to a copy.
 
 .ci/run installs what CI needs and calls `make check`. Only the last line of `signoff
 run`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item is on the
-pending list.
+pending list. `signoff run --release` ended in SIGNOFF PASS on both configurations of
+this commit's circuit. The pending list still holds the corner crossing and the two
+architecture targets above, which no check of either configuration judges.
 
 ## Layout of the repository
 
