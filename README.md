@@ -133,7 +133,8 @@ schematics, which the view column calls "extracted core".
 Every row of both configurations is met. At the corner crossings that CI does not run
 (doc/crossings.md) one row misses: offset_low at ff, 125 C, 3.0 V reads +10.88 mV against
 10 mV. It is listed in signoff/pending with the architecture's targets that are not met
-(output-stage gain and shifter pole), each with its best figure. Design failures and the
+(output-stage gain, shifter pole, DC gain at the rails at ff_hot and standby current at
+ff_hot), each with its best figure. Design failures and the
 attempts at missed limits are in doc/failures.md, and the review findings with what covers
 each are in doc/design_review.rst.
 
@@ -187,7 +188,7 @@ run` applies each to a copy.
 .ci/run installs what CI needs and calls `make check`. Only the last line of `signoff
 run`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item is on the
 pending list. `signoff run --release` ended in SIGNOFF PASS on both configurations of
-this commit's circuit. The pending list still holds the corner crossing and the two
+this commit's circuit. The pending list still holds the corner crossing and the
 architecture targets above, which no check of either configuration judges.
 
 ## Layout of the repository
