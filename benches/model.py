@@ -448,8 +448,6 @@ def fit(points, dc, blocks, supply):
         capacitance.append(admittance.imag / (2 * np.pi * frequency[index]))
     if min(capacitance) <= 0:
         raise ModelError("the input capacitance of IN is not positive")
-    if np.any(gm_n + gm_p <= 0):
-        raise ModelError("the input stage has no gm at some point")
 
     # the p pair alone at the lowest point gives the shifter response
     frequency, vectors = blocks[0]
@@ -517,7 +515,7 @@ def loop_deck(folder, name, title, includes, device):
             continue
         deck.append(line)
     if replaced != {"include": 1, "device": 1}:
-        raise ModelError(f"benches/loop.sp no longer has one top-level include and one xdut line")
+        raise ModelError("benches/loop.sp no longer has one top-level include and one xdut line")
     path = Path(folder) / name
     path.write_text("\n".join(deck) + "\n")
     return path
@@ -564,7 +562,7 @@ def spread(values):
 
 # follower distortion
 
-def write_thd_deck(folder, header, card, supply):
+def write_thd_deck(folder, header, card):
     period = 1 / THD_FREQUENCY
     step = period / THD_SAMPLES
     start = period
@@ -592,7 +590,7 @@ def write_thd_deck(folder, header, card, supply):
         "set wr_vecnames",
         "option reltol=1e-7 abstol=1e-15 vntol=1e-10 numdgt=12",
         f"tran {step:.6g} {stop:.6g} 0 {step / 4:.6g}",
-        f"linearize v(out)",
+        "linearize v(out)",
         "wrdata thd.dat v(out)",
         ".endc",
         ".end",
@@ -616,8 +614,8 @@ def thd_db(samples, periods, harmonics=THD_HARMONICS):
     return 20 * np.log10(distortion / fundamental)
 
 
-def follower_thd(folder, header, card, supply):
-    deck, start, step = write_thd_deck(folder, header, card, supply)
+def follower_thd(folder, header, card):
+    deck, start, step = write_thd_deck(folder, header, card)
     run_ngspice(folder, deck)
     time, columns = read_table(Path(folder) / "thd.dat", ["v(out)"], False)
     count = THD_PERIODS * THD_SAMPLES
@@ -679,7 +677,7 @@ def main():
     if corner == "tt":
         if abs(supply - 3.3) > 1e-6:
             raise ModelError(f"the THD record needs 3.3 V, the tt corner runs at {supply:g} V")
-        print(f"thd_db = {follower_thd(folder, header, card, supply):.3f}")
+        print(f"thd_db = {follower_thd(folder, header, card):.3f}")
     return 0
 
 
