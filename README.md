@@ -109,26 +109,26 @@ small systematic error that this adds is part of every gm figure below.
 
 The datasheet, doc/datasheet.md, holds every row with its limit, value, worst corner, view
 and run, and the curves that a user of the buffer looks for. The short table below gives
-the main rows. The figures come from `signoff run --release` on both configurations of
+the main rows, each with the bench that measured it. The figures come from `signoff run --release` on both configurations of
 this commit, each bench at every corner its row names. Corners are those of the
 specification: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs passives), ff_hot (ff,
 3.6 V, 125 C, bcs passives), sf and fs (3.3 V, 27 C). In signoff/clutchbuffer.toml the
 input core is its extracted layout (wiring capacitance) and the other four blocks are
 schematics, which the view column calls "extracted core".
 
-| row | limit | value at the worst corner | corner | view |
-|---|---|---|---|---|
-| gm_deviation | at most 20 % | 9.66 % | ss_cold | extracted core |
-| gm_deviation_tt | at most 15 % | 5.38 % | tt | extracted core |
-| phase_margin | at least 55 deg | 63.98 deg | ff_hot | extracted core |
-| gain_bandwidth | at least 4 MHz | 4.73 MHz | ss_cold | extracted core |
-| follower_error | at most 10 mV | 0.78 mV | ff_hot | extracted core |
-| wake_up | at most 2 us | 0.92 us | ss_cold | extracted core |
-| supply_current | at most 400 uA at tt | 353 uA | tt | extracted core |
-| power_down_current | at most 1 uA | 0.17 uA | ff_hot | extracted core |
-| offset_low, offset_mid, offset_high | within 10 mV at tt | -7.69, +6.26, +6.13 mV | tt | extracted core |
-| model_ugf_agreement | at most 10 % | 1.61 % | ff_hot | model against extracted core |
-| follower_thd (stretch) | at most -70 dB at tt | -88.7 dB | tt | model |
+| row | limit | value at the worst corner | corner | view | run |
+|---|---|---|---|---|---|
+| gm_deviation | at most 20 % | 9.66 % | ss_cold | extracted core | gm bench |
+| gm_deviation_tt | at most 15 % | 5.38 % | tt | extracted core | gm bench |
+| phase_margin | at least 55 deg | 63.98 deg | ff_hot | extracted core | loop bench |
+| gain_bandwidth | at least 4 MHz | 4.73 MHz | ss_cold | extracted core | loop bench |
+| follower_error | at most 10 mV | 0.78 mV | ff_hot | extracted core | follower bench |
+| wake_up | at most 2 us | 0.92 us | ss_cold | extracted core | wakeup bench |
+| supply_current | at most 400 uA at tt | 353 uA | tt | extracted core | supply bench |
+| power_down_current | at most 1 uA | 0.17 uA | ff_hot | extracted core | powerdown bench |
+| offset_low, offset_mid, offset_high | within 10 mV at tt | -7.69, +6.26, +6.13 mV | tt | extracted core | offset bench, 100 seeds |
+| model_ugf_agreement | at most 10 % | 1.61 % | ff_hot | model against extracted core | model bench |
+| follower_thd (stretch) | at most -70 dB at tt | -88.7 dB | tt | model | model bench |
 
 Every row of both configurations is met. At the corner crossings that CI does not run
 (doc/crossings.md) one row misses: offset_low at ff, 125 C, 3.0 V reads +10.88 mV against
