@@ -2,7 +2,7 @@
 
 * the top level, with ammeters at the core's drain ports
 xcontrol en pd active active_b ref_on ref_on_b vdd 0 control
-xreference ref_on ref_on_b ibn_core ibp_core ibn_sum ibp_sum ib_ab vdd 0 reference
+xreference ref_on ref_on_b trim3 trim2 trim1 trim0 ibn_core ibp_core ibn_sum ibp_sum ib_ab vdd 0 reference
 xinput_core in sense dn_p dn_m dp_p dp_m ibn_core ibp_core active active_b vdd 0 input_core
 xsumming fold_dn_p fold_dn_m fold_dp_p fold_dp_m gp gn ibn_sum ibp_sum active active_b vdd 0 summing
 xoutput_stage gp gn out fold_dn_p fold_dp_p ib_ab active active_b vdd 0 output_stage
@@ -17,6 +17,10 @@ cw_active active 0 30f
 cw_active_b active_b 0 30f
 cw_ref_on ref_on 0 10f
 cw_ref_on_b ref_on_b 0 10f
+cw_trim3 trim3 0 5f
+cw_trim2 trim2 0 5f
+cw_trim1 trim1 0 5f
+cw_trim0 trim0 0 5f
 cw_ibn_core ibn_core 0 15f
 cw_ibp_core ibp_core 0 15f
 cw_ibn_sum ibn_sum 0 20f
@@ -31,6 +35,11 @@ cw_gn gn 0 10f
 
 * supply and modes
 vdd vdd 0 {vdd}
+* trim code 8 (1000), the untrimmed middle code, through 1 kohm each
+rtrim3 vdd trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
 ven en_src 0 {vdd}
 ren en_src en 1k
 vpd pd_src 0 0

@@ -56,7 +56,7 @@ def common_mode_points(supply):
 BLOCK_NETLIST = """\
 * the top level, with ammeters at the core's drain ports
 xcontrol en pd active active_b ref_on ref_on_b vdd 0 control
-xreference ref_on ref_on_b ibn_core ibp_core ibn_sum ibp_sum ib_ab vdd 0 reference
+xreference ref_on ref_on_b trim3 trim2 trim1 trim0 ibn_core ibp_core ibn_sum ibp_sum ib_ab vdd 0 reference
 xinput_core in sense dn_p dn_m dp_p dp_m ibn_core ibp_core active active_b vdd 0 input_core
 xsumming fold_dn_p fold_dn_m fold_dp_p fold_dp_m gp gn ibn_sum ibp_sum active active_b vdd 0 summing
 xoutput_stage gp gn out fold_dn_p fold_dp_p ib_ab active active_b vdd 0 output_stage
@@ -71,6 +71,10 @@ cw_active active 0 30f
 cw_active_b active_b 0 30f
 cw_ref_on ref_on 0 10f
 cw_ref_on_b ref_on_b 0 10f
+cw_trim3 trim3 0 5f
+cw_trim2 trim2 0 5f
+cw_trim1 trim1 0 5f
+cw_trim0 trim0 0 5f
 cw_ibn_core ibn_core 0 15f
 cw_ibp_core ibp_core 0 15f
 cw_ibn_sum ibn_sum 0 20f
@@ -88,6 +92,10 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vpd pd_src 0 0
 rpd pd_src pd 1k
+rtrim3 vdd trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
 
 * source, and the loop bench's load of 5 pF || 10 kohm to VDD/2
 vin in_dc 0 dc {vdd/2}
@@ -163,7 +171,11 @@ MODES_DECK = """\
 
 * Both copies start active, then EN falls or PD rises at 5 us, as in the powerdown bench.
 .subckt case supply pd en
-xdut in out out en pd supply 0 clutchbuffer
+xdut in out out en pd trim3 trim2 trim1 trim0 supply 0 clutchbuffer
+rtrim3 supply trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
 vin src 0 {{vdd/2}}
 rin src in 1k
 cload out 0 5p
@@ -663,7 +675,7 @@ def main():
     transistor_deck = loop_deck(folder, "transistor_loop.sp",
                                 "* Clutchbuffer transistor loop gain",
                                 [header, cells, TOP_LEVEL],
-                                "xdut in sense out en pd vdd 0 clutchbuffer")
+                                "xdut in sense out en pd trim3 trim2 trim1 trim0 vdd 0 clutchbuffer")
     transistor_points = read_points(run_ngspice(folder, transistor_deck))
 
     for (vcm, ugf_model, margin_model), (_, ugf, margin) in zip(model_points, transistor_points):

@@ -3,7 +3,12 @@
 
 * one copy per input level, each with its own mismatch draw
 .subckt case supply level
-xdut in out out en 0 supply 0 clutchbuffer
+xdut in out out en 0 trim3 trim2 trim1 trim0 supply 0 clutchbuffer
+* trim code 8 (1000), the untrimmed middle code, through 1 kohm each
+rtrim3 supply trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
 ren supply en 1k
 rin level in 1k
 cload out 0 5p

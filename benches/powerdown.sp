@@ -5,7 +5,12 @@
 * Every copy starts active, then PD rises (or EN falls for standby) at 5 us.
 * The 10 kohm load returns to 0.1 V or VDD-0.1 V, so a high-Z OUT rests near a rail.
 .subckt case supply pd en return
-xdut in out out en pd supply 0 clutchbuffer
+xdut in out out en pd trim3 trim2 trim1 trim0 supply 0 clutchbuffer
+* trim code 8 (1000), the untrimmed middle code, through 1 kohm each
+rtrim3 supply trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
 vin src 0 {vdd/2}
 rin src in 1k
 cload out 0 5p

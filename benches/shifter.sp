@@ -1,9 +1,14 @@
 * Clutchbuffer shifter: AC transfer onto the p-pair gates at Vcm = 0.1 V
 .include spice/clutchbuffer.spice
 
-xdut in sense out en pd vdd 0 clutchbuffer
+xdut in sense out en pd trim3 trim2 trim1 trim0 vdd 0 clutchbuffer
 
 vdd vdd 0 {vdd}
+* trim code 8 (1000), the untrimmed middle code, through 1 kohm each
+rtrim3 vdd trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
 ven en_src 0 {vdd}
 ren en_src en 1k
 vpd pd_src 0 0

@@ -1,11 +1,16 @@
 * Clutchbuffer reference start-up from a 100 us supply ramp into its next stage's diodes
 
 xcontrol en pd active active_b ref_on ref_on_b vdd 0 control
-xreference ref_on ref_on_b ibn_core ibp_core ibn_sum ibp_sum ib_ab vdd 0 reference
+xreference ref_on ref_on_b trim3 trim2 trim1 trim0 ibn_core ibp_core ibn_sum ibp_sum ib_ab vdd 0 reference
 
 * supply ramp, then held
 vsupply supply 0 pwl(0 0 100u {vdd})
 rsupply supply vdd 10
+* trim code 8 (1000), the untrimmed middle code, through 1 kohm each
+rtrim3 vdd trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
 
 * EN follows the supply, PD tied low
 ren vdd en 1k

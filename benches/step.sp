@@ -1,10 +1,15 @@
 * Clutchbuffer large step: slew rate and settling from 0.1 V to VDD-0.1 V and back
 .include spice/clutchbuffer.spice
 
-xdut in out out en pd vdd 0 clutchbuffer
+xdut in out out en pd trim3 trim2 trim1 trim0 vdd 0 clutchbuffer
 
 * supply ramps up with EN high and PD low, as in use
 vdd vdd 0 pwl(0 0 1u {vdd})
+* trim code 8 (1000), the untrimmed middle code, through 1 kohm each
+rtrim3 vdd trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
 ven en_src 0 pwl(0 0 1u {vdd})
 ren en_src en 1k
 vpd pd_src 0 0

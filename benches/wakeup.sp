@@ -5,7 +5,12 @@
 * all along, at the same input, and that value must sit near IN. A buffer that never
 * wakes would otherwise rest at VDD/2 and pass a settling test against its own end.
 .subckt case supply pd en level
-xdut in out out en pd supply 0 clutchbuffer
+xdut in out out en pd trim3 trim2 trim1 trim0 supply 0 clutchbuffer
+* trim code 8 (1000), the untrimmed middle code, through 1 kohm each
+rtrim3 supply trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
 rin level in 1k
 cload out 0 5p
 rload out mid 10k

@@ -124,5 +124,5 @@ def test_deck_wires_the_top_level():
     deck = netlist_cards(ROOT / "benches" / "gm.sp", inside_subcircuit=False)
     instances = {card for card in deck if card[0].startswith("x")}
     wires = {card for card in deck if card[0].startswith("cw_")}
-    assert len(top) == 20
+    assert len(top) == 24
     assert instances | wires == top

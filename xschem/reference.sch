@@ -21,7 +21,7 @@ T {clamp, minimum size} 1040 292 0 0 0.2 0.2 {}
 T {unit copy, 10 uA} 1280 -288 0 0 0.2 0.2 {}
 T {unit copy, 10 uA} 1500 -288 0 0 0.2 0.2 {}
 T {unit copy, 10 uA} 1720 -288 0 0 0.2 0.2 {}
-T {unit copy, 10 uA} 1280 292 0 0 0.2 0.2 {}
+T {fixed 0.8 of a unit, 8 uA} 1280 292 0 0 0.2 0.2 {}
 T {unit copy, 10 uA} 1500 292 0 0 0.2 0.2 {}
 T {reference: beta multiplier with R_B, 10 uA per copy at tt, start-up and power-down clamps} -200 -640 0 0 0.4 0.4 {}
 T {start-up: R_st pulls KICK up, MNINJECT
@@ -119,13 +119,17 @@ N 1700 -360 1700 -330 {lab=VDD}
 N 1700 -300 1700 -200 {lab=IB_AB}
 C {ipin.sym} -200 180 0 0 {name=p0 lab=REF_ON}
 C {ipin.sym} -200 300 0 0 {name=p1 lab=REF_ON_B}
-C {iopin.sym} 1260 -200 0 0 {name=p2 lab=IBN_CORE}
-C {iopin.sym} 1260 150 0 0 {name=p3 lab=IBP_CORE}
-C {iopin.sym} 1480 -200 0 0 {name=p4 lab=IBN_SUM}
-C {iopin.sym} 1480 150 0 0 {name=p5 lab=IBP_SUM}
-C {iopin.sym} 1700 -200 0 0 {name=p6 lab=IB_AB}
-C {iopin.sym} -200 -420 0 1 {name=p7 lab=VDD}
-C {iopin.sym} -200 400 0 1 {name=p8 lab=VSS}
+C {ipin.sym} -200 480 0 0 {name=p2 lab=TRIM3}
+C {ipin.sym} -200 540 0 0 {name=p3 lab=TRIM2}
+C {ipin.sym} -200 600 0 0 {name=p4 lab=TRIM1}
+C {ipin.sym} -200 660 0 0 {name=p5 lab=TRIM0}
+C {iopin.sym} 1260 -200 0 0 {name=p6 lab=IBN_CORE}
+C {iopin.sym} 1260 150 0 0 {name=p7 lab=IBP_CORE}
+C {iopin.sym} 1480 -200 0 0 {name=p8 lab=IBN_SUM}
+C {iopin.sym} 1480 150 0 0 {name=p9 lab=IBP_SUM}
+C {iopin.sym} 1700 -200 0 0 {name=p10 lab=IB_AB}
+C {iopin.sym} -200 -420 0 1 {name=p11 lab=VDD}
+C {iopin.sym} -200 400 0 1 {name=p12 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -300 0 1 {name=RSTART w=0.5u l=300u b=9 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 60 0 0 {name=MNKILL l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 180 0 0 {name=MNKILLSW l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -143,7 +147,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1000 250 0 0 {name=MNCLAMP l=0.45u w=1u ng=1 m=1 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -330 0 0 {name=MPCORE l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 -330 0 0 {name=MPSUM l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -330 0 0 {name=MPAB l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 250 0 0 {name=MNCORE l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 250 0 0 {name=MNCORE l=2u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 250 0 0 {name=MNSUM l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -200 0 0 {name=l0 lab=KICK}
 C {lab_pin.sym} 0 120 0 0 {name=l1 lab=KILL}
@@ -166,3 +170,122 @@ C {lab_pin.sym} 1440 -330 0 0 {name=l17 lab=PGATE}
 C {lab_pin.sym} 1660 -330 0 0 {name=l18 lab=PGATE}
 C {lab_pin.sym} 1220 250 0 0 {name=l19 lab=NGATE}
 C {lab_pin.sym} 1440 250 0 0 {name=l20 lab=NGATE}
+T {trim DAC on IBP_CORE: code 8 (1000) adds 8 leg units to MNCORE's 8 uA,
+one unit about 0.26 uA, 2.4 % of the p tail current} 1200 500 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 640 0 0 {name=MPTSW0 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1260 580 1260 610 {lab=IBP_CORE}
+C {lab_pin.sym} 1260 580 0 0 {name=lt0 lab=IBP_CORE}
+N 1260 670 1260 730 {lab=LEG0}
+N 1260 640 1300 640 {lab=VDD}
+C {lab_pin.sym} 1300 640 0 1 {name=lt1 lab=VDD}
+C {lab_pin.sym} 1220 640 0 0 {name=lt2 lab=TRIMB0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 760 0 0 {name=MNTRIM0 l=9u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1260 790 1260 820 {lab=VSS}
+C {lab_pin.sym} 1260 820 0 0 {name=lt3 lab=VSS}
+N 1260 760 1300 760 {lab=VSS}
+C {lab_pin.sym} 1300 760 0 1 {name=lt4 lab=VSS}
+C {lab_pin.sym} 1220 760 0 0 {name=lt5 lab=NGATE}
+T {1 unit, 0.5u x 9u each} 1310 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 940 0 0 {name=MPTINV0 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1040 0 0 {name=MNTINV0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1260 880 1260 910 {lab=VDD}
+C {lab_pin.sym} 1260 880 0 0 {name=lt6 lab=VDD}
+N 1260 940 1300 940 {lab=VDD}
+C {lab_pin.sym} 1300 940 0 1 {name=lt7 lab=VDD}
+N 1260 970 1260 1010 {lab=TRIMB0}
+C {lab_pin.sym} 1260 990 0 1 {name=lt8 lab=TRIMB0}
+N 1260 1070 1260 1100 {lab=VSS}
+C {lab_pin.sym} 1260 1100 0 0 {name=lt9 lab=VSS}
+N 1260 1040 1300 1040 {lab=VSS}
+C {lab_pin.sym} 1300 1040 0 1 {name=lt10 lab=VSS}
+N 1220 940 1220 1040 {lab=TRIM0}
+C {lab_pin.sym} 1220 990 0 0 {name=lt11 lab=TRIM0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 640 0 0 {name=MPTSW1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1500 580 1500 610 {lab=IBP_CORE}
+C {lab_pin.sym} 1500 580 0 0 {name=lt12 lab=IBP_CORE}
+N 1500 670 1500 730 {lab=LEG1}
+N 1500 640 1540 640 {lab=VDD}
+C {lab_pin.sym} 1540 640 0 1 {name=lt13 lab=VDD}
+C {lab_pin.sym} 1460 640 0 0 {name=lt14 lab=TRIMB1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 760 0 0 {name=MNTRIM1 l=9u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1500 790 1500 820 {lab=VSS}
+C {lab_pin.sym} 1500 820 0 0 {name=lt15 lab=VSS}
+N 1500 760 1540 760 {lab=VSS}
+C {lab_pin.sym} 1540 760 0 1 {name=lt16 lab=VSS}
+C {lab_pin.sym} 1460 760 0 0 {name=lt17 lab=NGATE}
+T {2 units, 0.5u x 9u each} 1550 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 940 0 0 {name=MPTINV1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 1040 0 0 {name=MNTINV1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1500 880 1500 910 {lab=VDD}
+C {lab_pin.sym} 1500 880 0 0 {name=lt18 lab=VDD}
+N 1500 940 1540 940 {lab=VDD}
+C {lab_pin.sym} 1540 940 0 1 {name=lt19 lab=VDD}
+N 1500 970 1500 1010 {lab=TRIMB1}
+C {lab_pin.sym} 1500 990 0 1 {name=lt20 lab=TRIMB1}
+N 1500 1070 1500 1100 {lab=VSS}
+C {lab_pin.sym} 1500 1100 0 0 {name=lt21 lab=VSS}
+N 1500 1040 1540 1040 {lab=VSS}
+C {lab_pin.sym} 1540 1040 0 1 {name=lt22 lab=VSS}
+N 1460 940 1460 1040 {lab=TRIM1}
+C {lab_pin.sym} 1460 990 0 0 {name=lt23 lab=TRIM1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 640 0 0 {name=MPTSW2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1740 580 1740 610 {lab=IBP_CORE}
+C {lab_pin.sym} 1740 580 0 0 {name=lt24 lab=IBP_CORE}
+N 1740 670 1740 730 {lab=LEG2}
+N 1740 640 1780 640 {lab=VDD}
+C {lab_pin.sym} 1780 640 0 1 {name=lt25 lab=VDD}
+C {lab_pin.sym} 1700 640 0 0 {name=lt26 lab=TRIMB2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 760 0 0 {name=MNTRIM2 l=9u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1740 790 1740 820 {lab=VSS}
+C {lab_pin.sym} 1740 820 0 0 {name=lt27 lab=VSS}
+N 1740 760 1780 760 {lab=VSS}
+C {lab_pin.sym} 1780 760 0 1 {name=lt28 lab=VSS}
+C {lab_pin.sym} 1700 760 0 0 {name=lt29 lab=NGATE}
+T {4 units, 0.5u x 9u each} 1790 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 940 0 0 {name=MPTINV2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1040 0 0 {name=MNTINV2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1740 880 1740 910 {lab=VDD}
+C {lab_pin.sym} 1740 880 0 0 {name=lt30 lab=VDD}
+N 1740 940 1780 940 {lab=VDD}
+C {lab_pin.sym} 1780 940 0 1 {name=lt31 lab=VDD}
+N 1740 970 1740 1010 {lab=TRIMB2}
+C {lab_pin.sym} 1740 990 0 1 {name=lt32 lab=TRIMB2}
+N 1740 1070 1740 1100 {lab=VSS}
+C {lab_pin.sym} 1740 1100 0 0 {name=lt33 lab=VSS}
+N 1740 1040 1780 1040 {lab=VSS}
+C {lab_pin.sym} 1780 1040 0 1 {name=lt34 lab=VSS}
+N 1700 940 1700 1040 {lab=TRIM2}
+C {lab_pin.sym} 1700 990 0 0 {name=lt35 lab=TRIM2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 640 0 0 {name=MPTSW3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1980 580 1980 610 {lab=IBP_CORE}
+C {lab_pin.sym} 1980 580 0 0 {name=lt36 lab=IBP_CORE}
+N 1980 670 1980 730 {lab=LEG3}
+N 1980 640 2020 640 {lab=VDD}
+C {lab_pin.sym} 2020 640 0 1 {name=lt37 lab=VDD}
+C {lab_pin.sym} 1940 640 0 0 {name=lt38 lab=TRIMB3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 760 0 0 {name=MNTRIM3 l=9u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1980 790 1980 820 {lab=VSS}
+C {lab_pin.sym} 1980 820 0 0 {name=lt39 lab=VSS}
+N 1980 760 2020 760 {lab=VSS}
+C {lab_pin.sym} 2020 760 0 1 {name=lt40 lab=VSS}
+C {lab_pin.sym} 1940 760 0 0 {name=lt41 lab=NGATE}
+T {8 units, 0.5u x 9u each} 2030 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 940 0 0 {name=MPTINV3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 1040 0 0 {name=MNTINV3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1980 880 1980 910 {lab=VDD}
+C {lab_pin.sym} 1980 880 0 0 {name=lt42 lab=VDD}
+N 1980 940 2020 940 {lab=VDD}
+C {lab_pin.sym} 2020 940 0 1 {name=lt43 lab=VDD}
+N 1980 970 1980 1010 {lab=TRIMB3}
+C {lab_pin.sym} 1980 990 0 1 {name=lt44 lab=TRIMB3}
+N 1980 1070 1980 1100 {lab=VSS}
+C {lab_pin.sym} 1980 1100 0 0 {name=lt45 lab=VSS}
+N 1980 1040 2020 1040 {lab=VSS}
+C {lab_pin.sym} 2020 1040 0 1 {name=lt46 lab=VSS}
+N 1940 940 1940 1040 {lab=TRIM3}
+C {lab_pin.sym} 1940 990 0 0 {name=lt47 lab=TRIM3}
+T {switches and their inverters, minimum size: the code is static} 1200 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1260 700 0 1 {name=ll0 lab=LEG0}
+C {lab_pin.sym} 1500 700 0 1 {name=ll1 lab=LEG1}
+C {lab_pin.sym} 1740 700 0 1 {name=ll2 lab=LEG2}
+C {lab_pin.sym} 1980 700 0 1 {name=ll3 lab=LEG3}
