@@ -1,0 +1,5 @@
+"""The bench scripts import their shared module from benches/."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
