@@ -2,11 +2,12 @@
 """Fit of the Verilog-A model to block runs at one corner, and its loop against the transistors'."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+import spicerun
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_LEVEL = ROOT / "spice" / "clutchbuffer.spice"
@@ -31,10 +32,7 @@ THD_AMPLITUDE = 1.4
 THD_PERIODS = 10
 THD_SAMPLES = 2000
 THD_HARMONICS = 10
-LOG_TROUBLE = re.compile(r"\berror\b|fatal|timestep too small|aborted|"
-                         r"no convergence|not converge|no such (command|vector)|"
-                         r"is not a valid .* line, ignored|undefined parameter|unable to open|"
-                         r"too (few|many) parameters for subcircuit", re.IGNORECASE)
+SCALES = ("frequency", "v-sweep", "time")
 POINT = re.compile(r"^point: vcm (\S+) V, dc gain (\S+) dB, ugf (\S+) MHz, margin (\S+) deg$")
 
 
@@ -231,55 +229,8 @@ def mode_currents(log):
     return currents
 
 
-def run_ngspice(folder, deck, tolerate=False):
-    """Run a deck in batch; stderr goes to its own file so that warnings cannot split a
-    printed line. With tolerate, the trouble lines are returned instead of raised."""
-    log = Path(folder) / (deck.stem + ".log")
-    errors = Path(folder) / (deck.stem + ".err")
-    with open(log, "w") as output, open(errors, "w") as diagnostics:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=output, stderr=diagnostics)
-    if result.returncode != 0:
-        raise ModelError(f"ngspice exited with {result.returncode}, see {log}")
-    trouble = []
-    for path in (log, errors):
-        trouble += [f"{path.name}: {line.strip()}" for line in path.read_text().splitlines()
-                    if LOG_TROUBLE.search(line)]
-    if trouble and not tolerate:
-        raise ModelError(f"ngspice reported in {trouble[0]}")
-    return (log, trouble) if tolerate else log
-
-
 def read_table(path, names, complex_values):
-    """wrdata with a header: the scale, then each vector (real and imaginary part if complex)."""
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error.strerror}")
-    if not rows or rows[0][0] not in ("frequency", "v-sweep", "time"):
-        raise ModelError(f"{path} has no wrdata header")
-    width = 1 + len(names) * (2 if complex_values else 1)
-    values = []
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != width:
-            raise ModelError(f"{path} line {number}: {len(row)} fields, expected {width}")
-        try:
-            numbers = [float(field) for field in row]
-        except ValueError:
-            raise ModelError(f"{path} line {number}: not a number")
-        if not all(np.isfinite(numbers)):
-            raise ModelError(f"{path} line {number}: not finite")
-        values.append(numbers)
-    if len(values) < 2:
-        raise ModelError(f"{path} holds {len(values)} points")
-    table = np.array(values)
-    if complex_values:
-        columns = {name: table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index]
-                   for index, name in enumerate(names)}
-    else:
-        columns = {name: table[:, 1 + index] for index, name in enumerate(names)}
-    return table[:, 0], columns
+    return spicerun.read_table(path, names, complex_values, ModelError, SCALES)
 
 
 def block_valid(block):
@@ -295,8 +246,9 @@ def block_runs(folder, header, cells, supply, points):
     5 mV below. Returns the DC sweep, the points as run and their AC tables."""
     for stale in folder.glob("block_*.dat"):
         stale.unlink()
-    _, trouble = run_ngspice(folder, write_block_deck(folder, header, cells, supply,
-                                                      list(enumerate(points))), tolerate=True)
+    _, trouble = spicerun.run(folder, write_block_deck(folder, header, cells, supply,
+                                                       list(enumerate(points))),
+                              ModelError, tolerate=True)
     dc = read_table(folder / "dc.dat", DC_VECTORS, False)
     used = list(points)
     blocks = [None] * len(points)
@@ -323,9 +275,9 @@ def block_runs(folder, header, cells, supply, points):
             print(f"model: no valid block run at vcm {points[index]:.3f} V, run again at "
                   f"{vcm:.3f} V")
             used[index] = vcm
-        run_ngspice(folder, write_block_deck(folder, header, cells, supply, retry,
-                                             name=f"blocks_retry{attempt + 1}", sweep=False),
-                    tolerate=True)
+        spicerun.run(folder, write_block_deck(folder, header, cells, supply, retry,
+                                              name=f"blocks_retry{attempt + 1}", sweep=False),
+                     ModelError, tolerate=True)
         collect()
         failed = [index for index, block in enumerate(blocks) if block is None]
     if failed:
@@ -628,7 +580,7 @@ def thd_db(samples, periods, harmonics=THD_HARMONICS):
 
 def follower_thd(folder, header, card):
     deck, start, step = write_thd_deck(folder, header, card)
-    run_ngspice(folder, deck)
+    spicerun.run(folder, deck, ModelError)
     time, columns = read_table(Path(folder) / "thd.dat", ["v(out)"], False)
     count = THD_PERIODS * THD_SAMPLES
     first = int(np.argmin(np.abs(time - start)))
@@ -658,7 +610,7 @@ def main():
     parameters, quality = fit(used, dc, blocks, supply)
     modes = folder / "modes.sp"
     modes.write_text(MODES_DECK.format(header=header, cells=cells, top_level=TOP_LEVEL))
-    currents = mode_currents(run_ngspice(folder, modes))
+    currents = mode_currents(spicerun.run(folder, modes, ModelError))
     parameters["supply_standby"] = currents["standby"]
     parameters["supply_off"] = currents["off"]
     card = write_model_card(folder, parameters)
@@ -671,12 +623,12 @@ def main():
 
     model_deck = loop_deck(folder, "model_loop.sp", "* Clutchbuffer model loop gain",
                            [header, card], f"ndut in sense out en pd vdd 0 {MODEL_NAME}")
-    model_points = read_points(run_ngspice(folder, model_deck))
+    model_points = read_points(spicerun.run(folder, model_deck, ModelError))
     transistor_deck = loop_deck(folder, "transistor_loop.sp",
                                 "* Clutchbuffer transistor loop gain",
                                 [header, cells, TOP_LEVEL],
                                 "xdut in sense out en pd trim3 trim2 trim1 trim0 vdd 0 clutchbuffer")
-    transistor_points = read_points(run_ngspice(folder, transistor_deck))
+    transistor_points = read_points(spicerun.run(folder, transistor_deck, ModelError))
 
     for (vcm, ugf_model, margin_model), (_, ugf, margin) in zip(model_points, transistor_points):
         print(f"model: vcm {vcm:.3f} V, ugf {ugf_model:.4f} MHz (model) {ugf:.4f} MHz "

@@ -5,9 +5,10 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+import spicerun
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_LEVEL = ROOT / "spice" / "clutchbuffer.spice"
@@ -18,12 +19,6 @@ CURRENT_PROBE = "ireplica_probe"
 SWEEP = "dec 40 10 1g"
 SWEEP_POINTS = 321
 MOS_MODEL = re.compile(r"^sg13\w*_[hl]v_[np]mos$", re.IGNORECASE)
-# KLU warns of a singular matrix on the first Newton try of an operating point that gmin
-# stepping then finds; an operating point that fails for good still prints an error.
-LOG_TROUBLE = re.compile(r"\berror\b|fatal|timestep too small|aborted|"
-                         r"no convergence|not converge|no such (command|vector)|"
-                         r"is not a valid .* line, ignored|undefined parameter|unable to open|"
-                         r"too (few|many) parameters for subcircuit", re.IGNORECASE)
 
 # The break moves gates off the drive net onto a new load net, found by net names alone
 # because the extracted core is flat and renamed. At VSHIFT only the pass device moves.
@@ -224,24 +219,8 @@ def write_deck(folder, header, cells, drive, load, points):
 # probe data
 
 def read_table(path, columns):
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip() and line[0] != "#"]
-    except OSError as error:
-        raise ReplicaError(f"cannot read {path}: {error.strerror}")
-    if not rows or rows[0][0] != "frequency":
-        raise ReplicaError(f"{path} has no wrdata header")
-    table = []
-    for number, fields in enumerate(rows[1:], 2):
-        if len(fields) != columns:
-            raise ReplicaError(f"{path} line {number}: {len(fields)} fields, expected {columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ReplicaError(f"{path} line {number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise ReplicaError(f"{path} line {number}: not finite")
-        table.append(values)
+    table = spicerun.read_rows(path, columns, ReplicaError, scales=("frequency",),
+                               comments=True)
     if len(table) != SWEEP_POINTS:
         raise ReplicaError(f"{path} holds {len(table)} frequencies, expected {SWEEP_POINTS}")
     return table
@@ -360,13 +339,10 @@ def run(break_name):
     deck = write_deck(folder, header.resolve(), cells.resolve(), split["drive"], split["load"],
                       points)
 
+    # stderr joins the log, which is read for trouble lines only
     log = folder / "replica.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise ReplicaError(f"ngspice exited with {result.returncode}, see {log}")
-    trouble = [line.strip() for line in log.read_text().splitlines() if LOG_TROUBLE.search(line)]
+    spicerun.ngspice(folder, deck, log, error=ReplicaError)
+    trouble = spicerun.trouble_lines(log)
     if trouble:
         raise ReplicaError(f"ngspice reported: {trouble[0]}")
 

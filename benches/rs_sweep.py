@@ -3,9 +3,10 @@
 import argparse
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+import spicerun
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/rs_sweep.toml"
@@ -154,10 +155,7 @@ def write_variant(length_um, core_text):
 # runs
 
 def signoff(arguments, log):
-    with open(log, "w") as handle:
-        result = subprocess.run(["signoff", "sim", CONFIG, *arguments], cwd=ROOT,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    return result.returncode
+    return spicerun.execute(["signoff", "sim", CONFIG, *arguments], ROOT, log)
 
 
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_(?P<name>vdd|unit_length)_(?P<value>[0-9.]+)u?$")

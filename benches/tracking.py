@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import spicerun
+
 DATA_FILE = "tracking.dat"
 RESULT_FILE = "tracking.json"
 COLUMNS = ("Vin", "V(IN)", "V(SENSE)", "I tail n", "I tail p", "V p gates", "V followers",
@@ -59,12 +61,7 @@ class Point:
 # sweep file
 
 def read_sweep(path):
-    try:
-        with open(path) as handle:
-            lines = [(number, line.split()) for number, line in enumerate(handle, 1)
-                     if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise TrackingError(f"cannot read {path}: {error.strerror}")
+    lines = spicerun.read_lines(path, TrackingError, comments=True)
     if len(lines) < 3:
         raise TrackingError(f"{path} holds {len(lines)} points")
 
@@ -73,13 +70,7 @@ def read_sweep(path):
         if len(fields) != len(COLUMNS):
             raise TrackingError(f"{path} line {number}: expected {len(COLUMNS)} fields, "
                                 f"got {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise TrackingError(f"{path} line {number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise TrackingError(f"{path} line {number}: not finite")
-        point = Point(values)
+        point = Point(spicerun.parse_row(path, number, fields, TrackingError))
         if point.vdiff_up == point.vdiff_down:
             raise TrackingError(f"{path} line {number}: the current step left the pins' "
                                 f"difference unchanged")
