@@ -1,0 +1,325 @@
+#!/usr/bin/env python3
+"""Production trim of the p tail current on one die, then gm(Vcm) at the chosen code."""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gm  # noqa: E402
+import spicerun  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+GM_DECK = ROOT / "benches" / "gm.sp"
+CODES = 16
+UNTRIMMED = 8
+# The gm runs here take twice the gm bench's step, to keep four seeds at two corners
+# inside the CI budget.
+GM_STEP = 0.05
+# Tester set-up: SENSE from OUT through 19 k over 1 k (noise gain 20), the divider
+# returned to the input's own level, IN this far from each rail, where one pair works alone.
+LEVEL_FROM_RAIL = 0.3
+FEEDBACK = "19k"
+RETURN = "1k"
+OPEN = "1e12"
+# The typical die needs no trim, so the procedure brings each die's bandwidth ratio (low
+# end over high end) to the typical circuit's, 0.929 at code 8, rather than to one. The n
+# pair's gm still climbs by about 4 % from mid-rail to the top, so a ratio of one would
+# lift the p plateau above the curve's mean. Both numbers are from the procedure at tt on
+# the extracted core without mismatch: 342.2 over 368.4 kHz, and 1.49 % more bandwidth at
+# the low end per code between codes 4 and 12.
+TARGET_RATIO = 0.929
+GAIN_PER_CODE = 0.0149
+PROCEDURE_LINE = re.compile(r"^trim: (\w+) code (\d+), low (\S+) Hz, high (\S+) Hz$")
+CHOSEN_LINE = re.compile(r"^trim: chosen code (\d+)$")
+DAC_LINE = re.compile(r"^trim: dac code (\d+) current (\S+) A$")
+
+
+class TrimError(Exception):
+    pass
+
+
+# deck
+
+def split_gm_deck(text):
+    """The gm bench's netlist with the trim sources made alterable and the tester's divider
+    added, and its control body, which runs once per code."""
+    lines = text.splitlines()
+    try:
+        start = lines.index(".control")
+        end = lines.index(".endc")
+    except ValueError:
+        raise TrimError("benches/gm.sp has no .control ... .endc block")
+    netlist, body = lines[1:start], lines[start + 1:end]
+
+    replaced = {"trim": 0, "reference": 0, "rsense": 0, "wrdata": 0}
+    out = []
+    for line in netlist:
+        words = line.split()
+        if re.match(r"rtrim[0-3]$", words[0] if words else ""):
+            bit = words[0][-1]
+            out += [f"vtrim{bit} trim{bit}_src 0 0", f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
+            replaced["trim"] += 1
+            continue
+        if words and words[0] == "xreference":
+            # ammeter between the DAC and the core's p bias input
+            if words.count("ibp_core") != 1:
+                raise TrimError("the gm deck's xreference line has no single ibp_core")
+            line = " ".join("ibp_dac" if word == "ibp_core" else word for word in words)
+            out += [line, "vam_dac ibp_core ibp_dac 0"]
+            replaced["reference"] += 1
+            continue
+        if words and words[0] == "rsense":
+            replaced["rsense"] += 1
+        out.append(line)
+    out += [
+        "",
+        "* tester divider from OUT to SENSE, returned to the input's DC level; open here",
+        f"rfeed out sense {OPEN}",
+        f"rreturn sense in_dc {OPEN}",
+        ".save i(vam_dac) v(out)",
+    ]
+    for index, line in enumerate(body):
+        if line.startswith("wrdata gm.dat "):
+            body[index] = line.replace("wrdata gm.dat ", "wrdata {curve} ")
+            replaced["wrdata"] += 1
+        elif re.match(r"let step = [0-9.]+$", line.strip()):
+            body[index] = f"let step = {GM_STEP}"
+    if replaced != {"trim": 4, "reference": 1, "rsense": 1, "wrdata": 1}:
+        raise TrimError(f"benches/gm.sp no longer has the lines that the trim deck replaces "
+                        f"({replaced})")
+    return out, body
+
+
+def set_code(variable):
+    """Control lines that drive TRIM[3:0] to the code held in a vector."""
+    lines = [f"let trim_bit3 = floor({variable} / 8)",
+             f"let trim_bit2 = floor({variable} / 4) - 2 * trim_bit3",
+             f"let trim_bit1 = floor({variable} / 2) - 2 * floor({variable} / 4)",
+             f"let trim_bit0 = {variable} - 2 * floor({variable} / 2)"]
+    for bit in range(4):
+        lines += [f"let trim_level = trim_bit{bit} * supply",
+                  f"alter vtrim{bit} dc = $&trim_level"]
+    return lines
+
+
+def bandwidth(level, name):
+    """One AC run of the tester's set-up at an input level; the -3 dB point goes to const."""
+    return [
+        f"alter vin dc = {level}",
+        "ac dec 100 10k 30meg",
+        "set trim_run = $curplot",
+        "meas ac trim_flat find vdb(out) at=10k",
+        "let trim_target = trim_flat - 3.0103",
+        "meas ac trim_corner when vdb(out)=trim_target fall=1",
+        "setplot const",
+        f"let {name} = {{$trim_run}}.trim_corner",
+        "destroy $trim_run",
+    ]
+
+
+def tester_pair(tag, code_variable):
+    return (bandwidth("$&trim_low_level", f"trim_{tag}_low")
+            + bandwidth("$&trim_high_level", f"trim_{tag}_high")
+            + [f"let trim_{tag}_ratio = trim_{tag}_low / trim_{tag}_high",
+               f"echo \"trim: {tag} code $&{code_variable}, low $&trim_{tag}_low Hz, "
+               f"high $&trim_{tag}_high Hz\""])
+
+
+def first_code(ratio):
+    """Control lines that set trim_code from the first run's bandwidth ratio."""
+    step = math.log(1 + GAIN_PER_CODE)
+    return [f"let trim_exact = {UNTRIMMED} + ln({TARGET_RATIO} / {ratio}) / {step:.6f}",
+            "let trim_code = floor(trim_exact + 0.5)",
+            f"if trim_code > {CODES - 1}",
+            f"  let trim_code = {CODES - 1}",
+            "end",
+            "if trim_code < 0",
+            "  let trim_code = 0",
+            "end"]
+
+
+def confirmed_code(ratio):
+    """Control lines that move trim_code by one where the confirming run is more than
+    half a step from the target."""
+    step = math.log(1 + GAIN_PER_CODE)
+    return [f"let trim_miss = ln({ratio} / {TARGET_RATIO}) / {step:.6f}",
+            "if trim_miss > 0.5 & trim_code > 0",
+            "  let trim_code = trim_code - 1",
+            "end",
+            f"if trim_miss < -0.5 & trim_code < {CODES - 1}",
+            "  let trim_code = trim_code + 1",
+            "end"]
+
+
+def write_deck(folder, header, cells, supply):
+    netlist, body = split_gm_deck(GM_DECK.read_text())
+    low = LEVEL_FROM_RAIL
+    high = supply - LEVEL_FROM_RAIL
+    control = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "option numdgt=8 klu",
+        f"let trim_low_level = {low:.4f}",
+        f"let trim_high_level = {high:.4f}",
+        "",
+        "* DAC: the p-core current at every code, IN at mid-rail",
+        "let trim_half = supply / 2",
+        "alter vin dc = $&trim_half",
+        "let trim_index = 0",
+        f"while trim_index < {CODES}",
+        *("  " + line for line in set_code("trim_index")),
+        "  op",
+        "  set trim_run = $curplot",
+        "  setplot const",
+        "  let trim_current = {$trim_run}.i(vam_dac)",
+        "  echo \"trim: dac code $&trim_index current $&trim_current A\"",
+        "  destroy $trim_run",
+        "  let trim_index = trim_index + 1",
+        "end",
+        "",
+        "* tester set-up: divider on, the gm drive off",
+        f"alter rsense = {OPEN}",
+        f"alter rfeed = {FEEDBACK}",
+        f"alter rreturn = {RETURN}",
+        "alter vin_ac acmag = 1",
+        "alter vdrive acmag = 0",
+        "",
+        "* bandwidth at each end at the middle code",
+        f"let trim_code = {UNTRIMMED}",
+        *set_code("trim_code"),
+        *tester_pair("first", "trim_code"),
+        "",
+        "* the code that brings the ratio to the typical die's, from the DAC's step",
+        *first_code("trim_first_ratio"),
+        *set_code("trim_code"),
+        *tester_pair("confirm", "trim_code"),
+        "",
+        "* one code further where the confirming run is more than half a step off",
+        *confirmed_code("trim_confirm_ratio"),
+        "echo \"trim: chosen code $&trim_code\"",
+        "let trim_chosen = trim_code",
+        "",
+        "* back to the gm bench's own set-up",
+        "alter rsense = 1k",
+        f"alter rfeed = {OPEN}",
+        f"alter rreturn = {OPEN}",
+        "alter vin_ac acmag = 0.5",
+        "alter vdrive acmag = 0.5",
+    ]
+    for name, code in (("untrimmed", str(UNTRIMMED)), ("trimmed", "trim_chosen")):
+        control += ["", f"* gm(Vcm) at the {name} code", f"let trim_code = {code}",
+                    *set_code("trim_code")]
+        control += [line.replace("{curve}", f"gm_{name}.dat") for line in body]
+    control += [".endc", ".end"]
+
+    deck = ["* Clutchbuffer trim: the production procedure on one die, then gm(Vcm)",
+            f".include {header}", f".include {cells}", *netlist, "", *control]
+    path = Path(folder) / "trim.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+# figures
+
+def dc_flatness(path, supply):
+    curve = gm.read_curve(path)
+    gm.check_span(curve, supply)
+    return gm.flatness([point.gm_low for point in curve], "gm at DC")
+
+
+def read_log(log):
+    """The DAC's current at every code, the tester's bandwidths at each code it ran, and the
+    code it chose, from the trim lines of the log."""
+    name = Path(log).name
+    currents, runs, chosen = {}, [], None
+    for line in Path(log).read_text().splitlines():
+        line = line.strip()
+        if not line.startswith("trim:"):
+            continue
+        for pattern in (DAC_LINE, PROCEDURE_LINE, CHOSEN_LINE):
+            match = pattern.match(line)
+            if match:
+                break
+        else:
+            raise TrimError(f"{name}: unparsed line '{line}'")
+        try:
+            if pattern is DAC_LINE:
+                code, current = int(match.group(1)), float(match.group(2))
+                if code in currents or not 0 <= code < CODES:
+                    raise TrimError(f"{name}: DAC code {code} again or out of range")
+                if not math.isfinite(current) or current <= 0:
+                    raise TrimError(f"{name}: DAC current '{line}' is not positive")
+                currents[code] = current
+            elif pattern is PROCEDURE_LINE:
+                tag, code = match.group(1), int(match.group(2))
+                low, high = float(match.group(3)), float(match.group(4))
+                if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= 0:
+                    raise TrimError(f"{name}: bad bandwidth in '{line}'")
+                runs.append((tag, code, low, high))
+            else:
+                if chosen is not None:
+                    raise TrimError(f"{name}: a second chosen code in '{line}'")
+                chosen = int(match.group(1))
+        except ValueError:
+            raise TrimError(f"{name}: unparsed line '{line}'")
+    if sorted(currents) != list(range(CODES)):
+        raise TrimError(f"{name} holds the DAC current at {len(currents)} of {CODES} codes")
+    if [run[0] for run in runs] != ["first", "confirm"] or chosen is None:
+        raise TrimError(f"{name} lacks the procedure's runs or its chosen code")
+    if not 0 <= chosen < CODES:
+        raise TrimError(f"{name}: chosen code {chosen} is out of range")
+    return [currents[code] for code in range(CODES)], runs, chosen
+
+
+def dac_steps(currents):
+    """Each code's step in % of the current at the middle code."""
+    reference = currents[UNTRIMMED]
+    return [(later - earlier) / reference * 100 for earlier, later in zip(currents, currents[1:])]
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise TrimError(f"{error.args[0]} is not set")
+    except ValueError:
+        raise TrimError("SIGNOFF_VDD is not a number")
+    if not 1 < supply < 5:
+        raise TrimError(f"SIGNOFF_VDD is {supply:g} V")
+
+    for stale in ("gm_untrimmed.dat", "gm_trimmed.dat"):
+        (folder / stale).unlink(missing_ok=True)
+    log = spicerun.run(folder, write_deck(folder, header, cells, supply), TrimError)
+
+    currents, runs, chosen = read_log(log)
+    steps = dac_steps(currents)
+    try:
+        untrimmed = dc_flatness(folder / "gm_untrimmed.dat", supply)
+        trimmed = dc_flatness(folder / "gm_trimmed.dat", supply)
+    except gm.CurveError as error:
+        raise TrimError(str(error))
+
+    for tag, code, low, high in runs:
+        print(f"trim: {tag} run at code {code}, bandwidth {low / 1e3:.2f} kHz at "
+              f"{LEVEL_FROM_RAIL:g} V and {high / 1e3:.2f} kHz at VDD-{LEVEL_FROM_RAIL:g} V")
+    print("trim: DAC steps " + " ".join(f"{step:.3f}" for step in steps) + " %")
+    print(f"code = {chosen}")
+    print(f"untrimmed_pct = {untrimmed[0]:.4f}")
+    print(f"trimmed_pct = {trimmed[0]:.4f}")
+    print(f"dac_step_min_pct = {min(steps):.4f}")
+    print(f"dac_step_max_pct = {max(steps):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except TrimError as error:
+        print(f"trim.py: {error}", file=sys.stderr)
+        sys.exit(1)
