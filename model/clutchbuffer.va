@@ -95,6 +95,11 @@ module clutchbuffer(in, sense, out, en, pd, vdd, vss);
     parameter real supply_standby = 22.1e-6 from [0:inf);
     parameter real supply_off = 0.68e-9 from [0:inf);
 
+    // Trim code on TRIM[3:0], 8 untrimmed. Each code scales the p-pair's gm by
+    // trim_gain_step, the trim bench's 1.49 % per code at tt (2.44 % of tail current).
+    parameter integer trim_code = 8 from [0:15];
+    parameter real trim_gain_step = 0.0149 from [0:0.1);
+
     // width of the logic threshold of EN and PD
     parameter real logic_width = 0.05 from (0:inf);
 
@@ -135,7 +140,8 @@ module clutchbuffer(in, sense, out, en, pd, vdd, vss);
             gm_n9, gm_n10, gm_n11, gm_n12, gm_n13, gm_n14, gm_n15, gm_n16);
         gm_p = lookup(common_mode, `KNOTS,
             gm_p1, gm_p2, gm_p3, gm_p4, gm_p5, gm_p6, gm_p7, gm_p8,
-            gm_p9, gm_p10, gm_p11, gm_p12, gm_p13, gm_p14, gm_p15, gm_p16);
+            gm_p9, gm_p10, gm_p11, gm_p12, gm_p13, gm_p14, gm_p15, gm_p16)
+            * (1 + trim_gain_step * (trim_code - 8));
 
         // shifter
         I(shift1, vss) <+ V(shift1, vss) - difference

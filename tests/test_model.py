@@ -265,6 +265,52 @@ def test_model_output_is_off_unless_active(compiled, tmp_path, enable, power_dow
     assert current == pytest.approx(supply, rel=1e-3)
 
 
+def open_loop_gain(folder, osdi, code, level):
+    """|V(OUT)/(V(IN) - V(SENSE))| at 100 kHz, the follower closed at DC through 1 GH."""
+    deck = folder / f"trim_{code}.sp"
+    deck.write_text(f"""* model trim law
+.model fit clutchbuffer trim_code={code}
+ndut in sense out en pd vdd 0 fit
+vdd vdd 0 3.3
+ven en 0 3.3
+vpd pd 0 0
+vin src 0 {level} ac 1
+rin src in 1k
+rload out mid 10k
+vmid mid 0 1.65
+lclose out sense 1g
+csense sense 0 1
+.control
+pre_osdi {osdi}
+ac lin 1 100k 100k
+let gain = mag(v(out) / (v(in) - v(sense)))
+print gain
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = [float(line.split("=")[1]) for line in result.stdout.splitlines()
+              if line.strip().startswith("gain")]
+    assert len(values) == 1, result.stdout
+    return values[0]
+
+
+# Four codes up lift the p-pair's gm by 4 x 1.49 %, and the n-pair's not at all.
+@pytest.mark.parametrize("level, ratio", [(0.3, 1 + 4 * 0.0149), (2.9, 1.0)])
+def test_trim_code_scales_the_p_pair_alone(compiled, tmp_path, level, ratio):
+    middle = open_loop_gain(tmp_path, compiled, 8, level)
+    trimmed = open_loop_gain(tmp_path, compiled, 12, level)
+    assert trimmed / middle == pytest.approx(ratio, rel=1e-3)
+
+
+def test_trim_code_below_middle_lowers_the_p_pair(compiled, tmp_path):
+    middle = open_loop_gain(tmp_path, compiled, 8, 0.3)
+    assert open_loop_gain(tmp_path, compiled, 0, 0.3) / middle == pytest.approx(
+        1 - 8 * 0.0149, rel=1e-3)
+
+
 # mode currents
 
 def test_mode_currents_are_read_from_the_modes_log():
