@@ -10,7 +10,7 @@ CELLS := control reference input_core summing output_stage
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist gds model test follower signoff sim crossings sweep tracking datasheet check clean
+.PHONY: all netlist gds model test follower signoff sim crossings sweep tracking trim datasheet check clean
 
 all: netlist gds model
 
@@ -93,6 +93,16 @@ tracking: netlist gds model
 	$(TRACKING_RUN) --out build/tracking > build/tracking.log 2>&1 || { tail -20 build/tracking.log; exit 1; }
 	$(PYTHON) benches/tracking.py report build/tracking --expect 10 \
 	  --run "$(TRACKING_RUN)" --view "extracted core" > doc/shift_tracking.md
+
+# the trim procedure on 30 seeds at the five corners outside CI, recorded in doc/trim.md
+TRIM_RUN := signoff sim signoff/clutchbuffer.toml trim --corner tt,ss_cold,ff_hot,sf,fs --samples 30 -j 8
+
+trim: netlist gds model
+	@rm -rf build/trim
+	$(TRIM_RUN) --out build/trim > build/trim.log 2>&1; status=$$?; \
+	  $(PYTHON) benches/trim.py report build/trim "$(TRIM_RUN)" "extracted core" > build/trim.md; \
+	  report=$$?; cp build/trim.md doc/trim.md; tail -3 build/trim.log; \
+	  [ $$report -eq 0 ] || exit $$report; exit $$status
 
 # The datasheet runs outside CI, one bench at one corner at a time, then its plots in doc/.
 # doc/plots.py names the runs and needs matplotlib. A row missed at a corner that its

@@ -163,3 +163,61 @@ def test_script_needs_its_environment(tmp_path):
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "is not set" in result.stderr
+
+
+# records of many seeds
+
+def run_folder(tmp_path, samples):
+    """A signoff sim folder with one sample folder per (corner, seed, case)."""
+    for corner, seed, case in samples:
+        folder = tmp_path / "spec" / "trim" / f"{corner}_sample_{seed}"
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / f"trim_sample_{case}.log", folder / "command.log")
+        (folder / "header.spice").write_text(f"* {corner} sample {seed}\n"
+                                             f".option seed={seed + 100} klu\n")
+    return tmp_path
+
+
+def test_seeds_are_collected_with_their_failures(tmp_path):
+    samples = trim.collect(run_folder(tmp_path, [("tt", 1, "good"), ("tt", 2, "failed")]))
+    assert [(corner, seed) for corner, seed, _, _ in samples] == [("tt", 101), ("tt", 102)]
+    assert samples[0][2] == {"code": 10, "untrimmed_pct": 7.9599, "trimmed_pct": 6.4083,
+                             "dac_step_min_pct": 2.3251, "dac_step_max_pct": 2.6118}
+    assert samples[1][2] is None
+    assert "no convergence" in samples[1][3]
+
+
+# the worse seed first and last, at each of two corners
+@pytest.mark.parametrize("order", [("good", "worse"), ("worse", "good")])
+def test_summary_takes_the_worst_seed_either_way(tmp_path, order):
+    samples = trim.collect(run_folder(tmp_path, [("ss_cold", 1, order[0]),
+                                                 ("ss_cold", 2, order[1]), ("tt", 1, "good")]))
+    rows = trim.summary(samples)
+    cold = rows["ss_cold"]
+    assert cold["untrimmed_pct"] == (pytest.approx(12.5), pytest.approx((12.5 + 7.9599) / 2), 1)
+    assert cold["trimmed_pct"] == (pytest.approx(9.5), pytest.approx((9.5 + 6.4083) / 2), 0)
+    assert cold["dac_step_min_pct"] == pytest.approx(2.1)
+    assert cold["dac_step_max_pct"] == pytest.approx(2.9)
+    assert cold["codes"] == [6, 10]
+    assert rows["tt"]["trimmed_pct"][0] == pytest.approx(6.4083)
+
+
+def test_report_lists_a_failed_seed(tmp_path):
+    samples = trim.collect(run_folder(tmp_path, [("tt", 1, "good"), ("tt", 2, "failed")]))
+    text = trim.report(samples, "signoff sim ...", "extracted core")
+    assert "| tt | 2 | 102 | 7.96 | 7.96 | 0 | 6.41 | 6.41 | 0 | 2.325 | 2.612 |" in text
+    assert "| tt | 102 | failed: trim.py: ngspice reported" in text
+
+
+@pytest.mark.parametrize("case", ["partial", "garbled"])
+def test_incomplete_figures_fail(tmp_path, case):
+    with pytest.raises(trim.TrimError):
+        trim.collect(run_folder(tmp_path, [("tt", 1, case)]))
+
+
+def test_an_empty_run_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="does not exist"):
+        trim.collect(tmp_path)
+    (tmp_path / "spec" / "trim").mkdir(parents=True)
+    with pytest.raises(trim.TrimError, match="no samples"):
+        trim.collect(tmp_path)

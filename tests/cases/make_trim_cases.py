@@ -64,6 +64,25 @@ CASES = {
 }
 
 
+def sample(code, untrimmed, trimmed, smallest, largest):
+    return "\n".join([STAMP, "trim: first run at code 8, bandwidth 337.97 kHz at 0.3 V and "
+                       "374.80 kHz at VDD-0.3 V", f"code = {code}",
+                       f"untrimmed_pct = {untrimmed}", f"trimmed_pct = {trimmed}",
+                       f"dac_step_min_pct = {smallest}", f"dac_step_max_pct = {largest}"]) + "\n"
+
+
+# command.log of one seed each, as signoff keeps them
+SAMPLES = {
+    "good": sample(10, 7.9599, 6.4083, 2.3251, 2.6118),
+    "worse": sample(6, 12.5, 9.5, 2.1, 2.9),
+    "failed": STAMP + "\ntrim.py: ngspice reported in trim.err: Error: no convergence\n",
+    "partial": "\n".join([STAMP, "code = 10", "untrimmed_pct = 7.9"]) + "\n",
+    "garbled": "\n".join([STAMP, "code = 10", "untrimmed_pct = seven"]) + "\n",
+}
+
+
 if __name__ == "__main__":
     for name, text in CASES.items():
         (HERE / f"trim_{name}.log").write_text(text)
+    for name, text in SAMPLES.items():
+        (HERE / f"trim_sample_{name}.log").write_text(text)
