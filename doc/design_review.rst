@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation only, and a
-second reading of the plan followed later. Every finding below held for the plan as it
+The plan was reviewed before any design work, by reading and hand calculation only, and
+three more readings followed as the design grew. Every finding below held for the plan as it
 stood, and the plan was changed. No limit was eased. The last column says which bench or
 run covers each finding today and which are not covered yet.
 
@@ -89,7 +89,8 @@ First review
      - medium
      - A second configuration of kind analog for the input core, with its own limits,
        once the core is drawn.
-     - not covered yet (the core is not drawn, and the item is on the pending list).
+     - signoff/input_core.toml: DRC, LVS, extraction and the core's gm row at every
+       corner on the drawn core.
 
 Second review
 -------------
@@ -211,3 +212,80 @@ ss_cold and ff_hot.
        abs(gm) at 5 MHz. The README says that the gm rows are low-frequency figures, and
        that the layout shows in the loop rows and the 5 MHz figure.
      - gm bench in both configurations; loop bench on the extracted core.
+
+Fourth review
+-------------
+
+The fourth reading covered the trim, a DC path in every mode, the UGF over Vcm and the
+plan to draw every block, against the circuit as built. H1 and H2 came from runs on the
+drawn core made at the same time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A trim figure taken near the loop's crossover (rise time, -3 dB point) sees the p
+       path at about 0.8 of its DC gm at 5 MHz, so every die would be sent to the top
+       code and end flatter at 5 MHz but worse at DC.
+     - high
+     - The tester reads the closed-loop bandwidth in a noise gain of 20 (SENSE from OUT
+       through 19 kohm over 1 kohm), near 0.35 MHz, at 0.3 V from each rail. There the p
+       path delivers its DC gm, and the loop is near 90 deg at both ends.
+     - trim bench (trim_deviation_tt, trim_deviation_ss_cold), which runs the procedure
+       from pin figures on four seeds at tt and ss_cold; `make trim` on 30 seeds at five
+       corners.
+   * - U2
+     - A change of IBP alone moves both replica points (MRNS on VBP, MRPS on VBN), so the
+       trim only scales the p plateau, while the spread at ss_cold comes mostly from the
+       shift's alignment, set by about 6 to 7 mV sigma of replica offset.
+     - medium
+     - The replica's amplifier pair and MPASS against MSP are enlarged at the same W/L
+       for about 2 mV sigma, and the replica loop's margin is measured again.
+     - replica bench at every corner (replica_phase_margin); trim bench at ss_cold.
+   * - U3
+     - The p path delivers about 0.8 of its DC gm at 5 MHz, so the UGF spreads 16 to
+       21 % over Vcm while DC gm spreads 5 to 10 %. The bypass divides against the whole
+       SHIFT node (about 0.7 pF), not against the p-pair's gates alone.
+     - high
+     - The UGF budget is the DC deviation plus the p path's loss, and C_S is sized
+       against the whole SHIFT node.
+     - not covered yet: the gm bench prints |gm| at 5 MHz and the model bench the UGF
+       spread, and no row holds the UGF within 10 % of its mean.
+   * - U4
+     - A trim bench with two gm sweeps a seed at 30 seeds and five corners would take CI
+       to about 70 minutes.
+     - medium
+     - Four fixed seeds at tt and ss_cold in CI on a 50 mV grid, one ngspice run a seed.
+       The 30-seed run at five corners is `make trim`, recorded in the trim record.
+     - CI wall time.
+   * - U5
+     - A block's own row that its layout cannot move proves little.
+     - medium
+     - Each drawn block's configuration takes the row that its parasitics move or that
+       shows it still works: phase margin for the summing and output stages and the
+       assembly, start-up for the reference, wake-up for the control.
+     - the locked limits files of each block, which gate nothing until each block is
+       drawn; each is on the pending list.
+   * - H1
+     - Held in power-down from time zero, the buffer had no DC operating point at ss_cold,
+       because the replica island (REP_B, REP_F, REP_N, REP_P and their tails) had no DC
+       path once ACTIVE was low.
+     - high
+     - Every node has a DC path to a rail in power-down and standby.
+     - powerdown bench, whose cases held in power-down and standby from time zero start
+       from their DC operating point at every corner.
+   * - H2
+     - Under mismatch the gm bench's current-step quotient divided by almost zero at the
+       sweep's ends, where a seed's offset asks for SENSE beyond a rail, and read up to
+       11,995 %.
+     - high
+     - gm is the small-signal figure at each point's own operating point, and a point
+       that cannot give one fails the run.
+     - gm bench with samples, 30 seeds at tt and ss_cold in the design note; a seeded run
+       kept as a test case of the gm post script.
