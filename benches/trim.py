@@ -295,8 +295,17 @@ def read_sample(folder):
         text = log.read_text()
     except OSError as error:
         return None, f"no command.log ({error.strerror})"
-    figures = {}
+    figures, currents = {}, None
     for line in text.splitlines():
+        if line.startswith("trim: DAC currents "):
+            fields = line.split()[3:]
+            try:
+                currents = [float(field) for field in fields[:-1]]
+            except ValueError:
+                raise TrimError(f"{log}: unparsed line '{line.strip()}'")
+            if len(currents) != CODES or fields[-1] != "uA":
+                raise TrimError(f"{log}: unparsed line '{line.strip()}'")
+            continue
         match = FIGURE.match(line.strip())
         if match and match.group(1) in FIGURES:
             try:
@@ -308,6 +317,9 @@ def read_sample(folder):
         return None, errors[-1] if errors else "no figures and no error"
     if set(figures) != set(FIGURES) or any(not math.isfinite(value) for value in figures.values()):
         raise TrimError(f"{log}: figures {sorted(figures)} are incomplete or not finite")
+    if currents is None:
+        raise TrimError(f"{log} has figures but no DAC currents")
+    figures["currents"] = currents
     return figures, None
 
 
@@ -356,6 +368,8 @@ def summary(samples, limit=10.0):
             row["dac_step_min_pct"] = min(figures["dac_step_min_pct"] for figures in done)
             row["dac_step_max_pct"] = max(figures["dac_step_max_pct"] for figures in done)
             row["codes"] = sorted(int(figures["code"]) for figures in done)
+            row["currents"] = [sum(figures["currents"][code] for figures in done) / len(done)
+                               for code in range(CODES)]
         rows[corner] = row
     return rows
 
@@ -400,6 +414,22 @@ def report(samples, command, view):
         codes = rows[corner].get("codes", [])
         counts = ", ".join(f"{code} ({codes.count(code)})" for code in sorted(set(codes)))
         lines.append(f"- {corner}: {counts or 'none'}")
+    lines += ["", "## The DAC", "",
+              "Mean p-core current of the seeds at each code, and the step to the next code in % "
+              "of the current at code 8.", "",
+              "| code | " + " | ".join(f"{corner} (uA) | step (%)" for corner in corners) + " |",
+              "|---|" + "---|---|" * len(corners)]
+    for code in range(CODES):
+        cells = []
+        for corner in corners:
+            currents = rows[corner].get("currents")
+            if currents is None:
+                cells += ["", ""]
+                continue
+            step = "" if code == CODES - 1 else \
+                f"{(currents[code + 1] - currents[code]) / currents[UNTRIMMED] * 100:.2f}"
+            cells += [f"{currents[code]:.3f}", step]
+        lines.append(f"| {code} | " + " | ".join(cells) + " |")
     lines += ["", "## Every seed", "",
               "| corner | seed | code | untrimmed (%) | trimmed (%) | smallest DAC step (%) |",
               "|---|---|---|---|---|---|"]
@@ -444,6 +474,8 @@ def bench():
     for tag, code, low, high in runs:
         print(f"trim: {tag} run at code {code}, bandwidth {low / 1e3:.2f} kHz at "
               f"{LEVEL_FROM_RAIL:g} V and {high / 1e3:.2f} kHz at VDD-{LEVEL_FROM_RAIL:g} V")
+    print("trim: DAC currents " + " ".join(f"{current * 1e6:.4f}" for current in currents)
+          + " uA")
     print("trim: DAC steps " + " ".join(f"{step:.3f}" for step in steps) + " %")
     print(f"code = {chosen}")
     print(f"untrimmed_pct = {untrimmed[0]:.4f}")

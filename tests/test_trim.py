@@ -181,8 +181,10 @@ def run_folder(tmp_path, samples):
 def test_seeds_are_collected_with_their_failures(tmp_path):
     samples = trim.collect(run_folder(tmp_path, [("tt", 1, "good"), ("tt", 2, "failed")]))
     assert [(corner, seed) for corner, seed, _, _ in samples] == [("tt", 101), ("tt", 102)]
-    assert samples[0][2] == {"code": 10, "untrimmed_pct": 7.9599, "trimmed_pct": 6.4083,
-                             "dac_step_min_pct": 2.3251, "dac_step_max_pct": 2.6118}
+    figures = samples[0][2]
+    assert figures.pop("currents") == pytest.approx([8 + 0.25 * code for code in range(16)])
+    assert figures == {"code": 10, "untrimmed_pct": 7.9599, "trimmed_pct": 6.4083,
+                       "dac_step_min_pct": 2.3251, "dac_step_max_pct": 2.6118}
     assert samples[1][2] is None
     assert "no convergence" in samples[1][3]
 
@@ -199,6 +201,8 @@ def test_summary_takes_the_worst_seed_either_way(tmp_path, order):
     assert cold["dac_step_min_pct"] == pytest.approx(2.1)
     assert cold["dac_step_max_pct"] == pytest.approx(2.9)
     assert cold["codes"] == [6, 10]
+    assert cold["currents"][8] == pytest.approx(8 + 8 * 0.3)
+    assert cold["currents"][15] == pytest.approx(8 + 15 * 0.3)
     assert rows["tt"]["trimmed_pct"][0] == pytest.approx(6.4083)
 
 
@@ -207,9 +211,11 @@ def test_report_lists_a_failed_seed(tmp_path):
     text = trim.report(samples, "signoff sim ...", "extracted core")
     assert "| tt | 2 | 102 | 7.96 | 7.96 | 0 | 6.41 | 6.41 | 0 | 2.325 | 2.612 |" in text
     assert "| tt | 102 | failed: trim.py: ngspice reported" in text
+    assert "| 8 | 10.000 | 2.50 |" in text
+    assert "| 15 | 11.750 |  |" in text
 
 
-@pytest.mark.parametrize("case", ["partial", "garbled"])
+@pytest.mark.parametrize("case", ["partial", "garbled", "no_currents"])
 def test_incomplete_figures_fail(tmp_path, case):
     with pytest.raises(trim.TrimError):
         trim.collect(run_folder(tmp_path, [("tt", 1, case)]))

@@ -64,9 +64,11 @@ CASES = {
 }
 
 
-def sample(code, untrimmed, trimmed, smallest, largest):
+def sample(code, untrimmed, trimmed, smallest, largest, step=0.25):
+    currents = " ".join(f"{8 + step * index:.4f}" for index in range(16))
     return "\n".join([STAMP, "trim: first run at code 8, bandwidth 337.97 kHz at 0.3 V and "
-                       "374.80 kHz at VDD-0.3 V", f"code = {code}",
+                       "374.80 kHz at VDD-0.3 V", f"trim: DAC currents {currents} uA",
+                       f"code = {code}",
                        f"untrimmed_pct = {untrimmed}", f"trimmed_pct = {trimmed}",
                        f"dac_step_min_pct = {smallest}", f"dac_step_max_pct = {largest}"]) + "\n"
 
@@ -74,10 +76,12 @@ def sample(code, untrimmed, trimmed, smallest, largest):
 # command.log of one seed each, as signoff keeps them
 SAMPLES = {
     "good": sample(10, 7.9599, 6.4083, 2.3251, 2.6118),
-    "worse": sample(6, 12.5, 9.5, 2.1, 2.9),
+    "worse": sample(6, 12.5, 9.5, 2.1, 2.9, step=0.35),
     "failed": STAMP + "\ntrim.py: ngspice reported in trim.err: Error: no convergence\n",
     "partial": "\n".join([STAMP, "code = 10", "untrimmed_pct = 7.9"]) + "\n",
     "garbled": "\n".join([STAMP, "code = 10", "untrimmed_pct = seven"]) + "\n",
+    "no_currents": "\n".join(line for line in sample(10, 7.9, 6.4, 2.3, 2.6).splitlines()
+                             if "DAC currents" not in line) + "\n",
 }
 
 
