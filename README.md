@@ -57,6 +57,7 @@ blocks.
 | OUT | output | follower output, high impedance unless active |
 | EN | input | enable, CMOS level on VDD, active high |
 | PD | input | power-down, CMOS level on VDD, active high, overrides EN |
+| TRIM[3:0] | input | static trim code of the p tail current, CMOS levels on VDD, 8 (1000) untrimmed |
 | VDD, VSS | supply | 3.0 V to 3.6 V |
 
 | PD | EN | mode | OUT |
