@@ -592,18 +592,10 @@ def follower_thd(folder, header, card):
 # bench
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        supply = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as error:
-        raise ModelError(f"{error.args[0]} is not set")
-    except ValueError:
-        raise ModelError("SIGNOFF_VDD is not a number")
-    if not 1 < supply < 5:
-        raise ModelError(f"SIGNOFF_VDD is {supply:g} V")
+    folder, header, cells, supply = spicerun.signoff_environment(ModelError)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise ModelError("SIGNOFF_CORNER is not set")
     points = common_mode_points(supply)
 
     dc, used, blocks = block_runs(folder, header, cells, supply, points)

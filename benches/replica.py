@@ -3,7 +3,6 @@
 import argparse
 import cmath
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -310,17 +309,7 @@ def worst_point(folder, points):
 # run
 
 def run(break_name):
-    try:
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        raise ReplicaError(f"{error.args[0]} is not set")
-    except ValueError:
-        raise ReplicaError("SIGNOFF_VDD is not a number")
-    if not 1 < supply < 5:
-        raise ReplicaError(f"SIGNOFF_VDD is {supply:g} V")
+    folder, header, netlist, supply = spicerun.signoff_environment(ReplicaError)
 
     try:
         text = netlist.read_text()

@@ -1,5 +1,6 @@
 """ngspice runs, the trouble lines of their logs, and wrdata tables, for the bench scripts."""
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -17,6 +18,24 @@ TROUBLE = re.compile(r"\berror\b|fatal|timestep too small|aborted|"
 
 class SpiceError(Exception):
     pass
+
+
+# environment
+
+def signoff_environment(error=SpiceError):
+    """The run folder, header, cell netlist and supply that signoff gives a command bench."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise error(f"{missing.args[0]} is not set")
+    except ValueError:
+        raise error("SIGNOFF_VDD is not a number")
+    if not 1 < supply < 5:
+        raise error(f"SIGNOFF_VDD is {supply:g} V")
+    return folder, header, cells, supply
 
 
 # runs

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Production trim of the p tail current on one die, then gm(Vcm) at the chosen code."""
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -447,17 +446,7 @@ def report(samples, command, view):
 # bench
 
 def bench():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        raise TrimError(f"{error.args[0]} is not set")
-    except ValueError:
-        raise TrimError("SIGNOFF_VDD is not a number")
-    if not 1 < supply < 5:
-        raise TrimError(f"SIGNOFF_VDD is {supply:g} V")
+    folder, header, cells, supply = spicerun.signoff_environment(TrimError)
 
     for stale in ("gm_untrimmed.dat", "gm_trimmed.dat"):
         (folder / stale).unlink(missing_ok=True)

@@ -182,3 +182,35 @@ def test_a_headerless_row_is_parsed_or_refused():
         spicerun.parse_row("file", 7, ["1.5", "x"], BenchError)
     with pytest.raises(BenchError, match="file line 7: not finite"):
         spicerun.parse_row("file", 7, ["inf", "1"], BenchError)
+
+
+# the command bench's environment
+
+def signoff_variables(tmp_path, supply="3.3"):
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+            "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": supply}
+
+
+def test_environment_is_read(tmp_path, monkeypatch):
+    for name, value in signoff_variables(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(tmp_path)
+    folder, header, cells, supply = spicerun.signoff_environment()
+    assert folder == tmp_path
+    assert header == tmp_path.resolve() / "header.spice"
+    assert cells == tmp_path.resolve() / "cells.spice"
+    assert supply == 3.3
+
+
+@pytest.mark.parametrize("missing, supply, reason", [
+    ("SIGNOFF_HEADER", "3.3", "SIGNOFF_HEADER is not set"),
+    (None, "three", "not a number"),
+    (None, "33", "SIGNOFF_VDD is 33 V"),
+])
+def test_a_bad_environment_fails(tmp_path, monkeypatch, missing, supply, reason):
+    for name, value in signoff_variables(tmp_path, supply).items():
+        monkeypatch.setenv(name, value)
+    if missing:
+        monkeypatch.delenv(missing)
+    with pytest.raises(spicerun.SpiceError, match=reason):
+        spicerun.signoff_environment()
