@@ -5,11 +5,14 @@ import os
 import sys
 
 DATA_FILE = "gm.dat"
-COLUMNS = ("Vin", "V(IN)", "V(SENSE)", "Idiff pushed", "Idiff pulled",
-           "Vdiff pushed", "Vdiff pulled", "|gm| at 5 MHz")
+COLUMNS = ("Vin", "V(IN)", "V(SENSE)", "gm at 10 kHz", "|gm| at 5 MHz")
 
 # the ends of the sweep must put the pins' common mode this close to the rails
 RAIL_TOLERANCE = 0.005
+
+# The closed follower holds its pins apart by the input offset, which the offset row
+# bounds at 10 mV. Pins farther apart mean that the loop has lost the output.
+PIN_LIMIT = 0.015
 
 
 class CurveError(Exception):
@@ -17,20 +20,12 @@ class CurveError(Exception):
 
 
 class Point:
-    def __init__(self, setting, pin_in, pin_sense, idiff_up, idiff_down, vdiff_up,
-                 vdiff_down, gm_high):
+    def __init__(self, setting, pin_in, pin_sense, gm_low, gm_high):
         self.setting = setting
         self.pin_in = pin_in
         self.pin_sense = pin_sense
-        self.idiff_up = idiff_up
-        self.idiff_down = idiff_down
-        self.vdiff_up = vdiff_up
-        self.vdiff_down = vdiff_down
+        self.gm_low = gm_low
         self.gm_high = gm_high
-
-    @property
-    def gm_low(self):
-        return (self.idiff_up - self.idiff_down) / (self.vdiff_up - self.vdiff_down) * 1e6
 
     @property
     def common_mode(self):
@@ -39,6 +34,19 @@ class Point:
     @property
     def pin_error(self):
         return self.pin_in - self.pin_sense
+
+
+def check_point(point, where):
+    # the deck leaves both gm columns at zero where an AC run gave nothing
+    if point.gm_low == 0 or point.gm_high == 0:
+        raise CurveError(f"{where}: no AC result")
+    if point.gm_low < 0:
+        raise CurveError(f"{where}: gm at 10 kHz is {point.gm_low:g} uS, not positive")
+    if point.gm_high < 0:
+        raise CurveError(f"{where}: |gm| at 5 MHz is {point.gm_high:g} uS")
+    if abs(point.pin_error) > PIN_LIMIT:
+        raise CurveError(f"{where}: the pins are {point.pin_error * 1e3:.3f} mV apart, "
+                         f"so the loop has lost the output and gm is not read there")
 
 
 def read_curve(path):
@@ -63,9 +71,7 @@ def read_curve(path):
         if not all(math.isfinite(value) for value in values):
             raise CurveError(f"{path} line {number}: not finite")
         point = Point(*values)
-        if point.vdiff_up == point.vdiff_down:
-            raise CurveError(f"{path} line {number}: the current step left the pins' "
-                             f"difference unchanged")
+        check_point(point, f"{path} line {number}, Vin = {point.setting:.4f} V")
         curve.append(point)
 
     if any(later.setting <= earlier.setting for earlier, later in zip(curve, curve[1:])):
@@ -90,15 +96,32 @@ def flatness(values, label):
     return deviation, mean
 
 
+def checked_curve(path, supply):
+    curve = read_curve(path)
+    check_span(curve, supply)
+    return curve
+
+
+def dc_flatness(path, supply):
+    """DC gm deviation in % and mean gm in uS of one curve file."""
+    try:
+        supply = float(supply)
+    except (TypeError, ValueError):
+        raise CurveError(f"supply {supply!r} is not a number")
+    if not math.isfinite(supply) or supply <= 0:
+        raise CurveError(f"supply {supply:g} V is not a positive voltage")
+    curve = checked_curve(path, supply)
+    return flatness([point.gm_low for point in curve], "gm at 10 kHz")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         supply = os.environ.get("SIGNOFF_VDD")
         if not supply:
             raise CurveError("SIGNOFF_VDD is not set, so the span cannot be checked")
-        curve = read_curve(os.path.join(folder, DATA_FILE))
-        check_span(curve, float(supply))
-        deviation, mean = flatness([point.gm_low for point in curve], "gm at DC")
+        curve = checked_curve(os.path.join(folder, DATA_FILE), float(supply))
+        deviation, mean = flatness([point.gm_low for point in curve], "gm at 10 kHz")
         deviation_5mhz, mean_5mhz = flatness([point.gm_high for point in curve],
                                              "|gm| at 5 MHz")
         pin_error = max(abs(point.pin_error) for point in curve) * 1e3

@@ -1,5 +1,8 @@
 * Clutchbuffer gm: input-stage transconductance in the closed follower over Vcm 0 V to VDD
 
+* Vcm grid of the sweep and of the AC runs
+.param gm_step = 0.025
+
 * the top level, with ammeters at the core's drain ports
 xcontrol en pd active active_b ref_on ref_on_b vdd 0 control
 xreference ref_on ref_on_b trim3 trim2 trim1 trim0 ibn_core ibp_core ibn_sum ibp_sum ib_ab vdd 0 reference
@@ -56,21 +59,17 @@ rin in_src in 1k
 cload out 0 5p
 rload out in_dc 10k
 
-* The inductor closes the follower loop at DC and opens it at 5 MHz, where the
-* capacitor drives SENSE in antiphase to IN, so the pins see a pure differential signal.
+* The inductor closes the follower loop at DC and opens it at the AC runs' frequencies,
+* where the capacitor drives SENSE in antiphase to IN, so the pins see a pure
+* differential signal.
 lclose out sense_src 1g
 cdrive drive sense_src 1
 vdrive drive 0 dc 0 ac 0.5 180
 rsense sense_src sense 1k
 
-* The loop cancels a current pushed into a fold node with a core input difference
-* of about step/gm, which gives gm at DC. At the rails the loop has little room one
-* way, so the two steps move the pins unequally, and gm is the slope between them.
-* The source is off in the AC runs.
-istep 0 fold_dn_m dc 0
-
 .save v(in) v(sense) i(vam_dn_p) i(vam_dn_m) i(vam_dp_p) i(vam_dp_m)
 .csparam supply = {vdd}
+.csparam step = {gm_step}
 
 .control
 set num_threads=1
@@ -79,16 +78,23 @@ set wr_singlescale
 * each operating point and some never converge. KLU converges in about a second.
 option numdgt=8 klu
 
+* Every AC run solves its operating point from cold. Under mismatch a few of them
+* failed gmin and source stepping, and ngspice then fell back on a transient op,
+* which cannot close the loop through the 1 GH inductor and left SENSE near 0 V
+* with OUT at VDD. A 1 Tohm shunt on every node lets the stepping converge, and
+* with the fallback switched off a failed operating point is an error.
+option rshunt=1e12
+optran 1 1 1 0 1u 0
+
 * Results are made before the first analysis, so they live in the const plot.
 * The points come from an integer count so that VDD is always the last one.
-let step = 0.025
 let total = floor(supply / step + 1e-6) + 1
 let last = (total - 1) * step
 let setting = vector(total) * step
-let current_step = 0.25e-6
-let gm_high = vector(total)
+let gm_low = vector(total) * 0
+let gm_high = vector(total) * 0
 
-* DC points by continuation along the sweep, so only the first one starts cold
+* pins' positions, by continuation along the sweep so only the first point starts cold
 dc vin 0 $&last $&step
 set sweep_run = $curplot
 setplot const
@@ -101,45 +107,43 @@ if swept <> total
   quit 1
 end
 
-* gm at DC from one sweep with the current pushed in and one with it pulled out
-alter istep dc = $&current_step
-dc vin 0 $&last $&step
-set sweep_run = $curplot
-let idiff = i(vam_dn_p) - i(vam_dn_m) + i(vam_dp_m) - i(vam_dp_p)
-let vdiff = v(in) - v(sense)
-setplot const
-let idiff_up = {$sweep_run}.idiff
-let vdiff_up = {$sweep_run}.vdiff
-destroy $sweep_run
-
-let pulled = -current_step
-alter istep dc = $&pulled
-dc vin 0 $&last $&step
-set sweep_run = $curplot
-let idiff = i(vam_dn_p) - i(vam_dn_m) + i(vam_dp_m) - i(vam_dp_p)
-let vdiff = v(in) - v(sense)
-setplot const
-let idiff_down = {$sweep_run}.idiff
-let vdiff_down = {$sweep_run}.vdiff
-destroy $sweep_run
-alter istep dc = 0
-
-* |gm| near the unity-gain frequency. Each AC run solves its own operating point
-* from cold, about a second each on the extracted core.
+* gm at 10 kHz and |gm| at 5 MHz, both from one operating point per Vcm. With the
+* loop open below a few kHz, OUT and the Miller nodes fold_dn_p and fold_dp_p swing
+* by tens of volts per volt of input, and that swing reaches the core's drain
+* currents, so the reading falls by up to 4 %. From 10 kHz up the Miller
+* capacitors hold those nodes, and the reading stays within 0.25 % of the closed
+* follower's DC gm, so it stands for gm at DC.
+* ngspice 45 runs only the start frequency of an 'ac lin 2', so three points are
+* run and the middle one is not used. A point whose AC run fails keeps its zeros.
 let point = 0
 while point < total
   let vcm = setting[point]
   alter vin dc = $&vcm
-  ac lin 1 5meg 5meg
-  set ac_run = $curplot
-  let high = mag((i(vam_dn_p) - i(vam_dn_m) + i(vam_dp_m) - i(vam_dp_p)) / (v(in) - v(sense)))
   setplot const
-  let gm_high[$&point] = {$ac_run}.high * 1e6
-  destroy $ac_run
+  ac lin 3 10k 5meg
+  strcmp unchanged $curplot const
+  if $unchanged = 0
+    echo gm.sp: no AC result at Vin = $&vcm V
+  else
+    set ac_run = $curplot
+    let gm = (i(vam_dn_p) - i(vam_dn_m) + i(vam_dp_m) - i(vam_dp_p)) / (v(in) - v(sense))
+    let low = real(gm) * 1e6
+    let high = mag(gm) * 1e6
+    let frequencies = length(frequency)
+    if frequencies = 3
+      setplot const
+      let gm_low[$&point] = {$ac_run}.low[0]
+      let gm_high[$&point] = {$ac_run}.high[2]
+    else
+      echo gm.sp: the AC run at Vin = $&vcm V has $&frequencies points
+      setplot const
+    end
+    destroy $ac_run
+  end
   let point = point + 1
 end
 
 setscale setting
-wrdata gm.dat pin_in pin_sense idiff_up idiff_down vdiff_up vdiff_down gm_high
+wrdata gm.dat pin_in pin_sense gm_low gm_high
 .endc
 .end

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -27,19 +28,29 @@ def run_post(tmp_path, case=None, supply=None):
     return result.returncode, figures, result.stderr
 
 
+def load_module():
+    spec = importlib.util.spec_from_file_location("gm_bench", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+gm_bench = load_module()
+
+
 def test_cases_match_their_generator(tmp_path):
     generator = tmp_path / "make_gm_cases.py"
     shutil.copy(CASES / "make_gm_cases.py", generator)
     subprocess.run([sys.executable, str(generator)], check=True)
     made = sorted(path.name for path in tmp_path.glob("gm_*.dat"))
-    assert made == sorted(path.name for path in CASES.glob("gm_*.dat"))
+    kept = sorted(path.name for path in CASES.glob("gm_*.dat"))
+    assert made == kept
     for name in made:
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 
 
-# DC: one 130 uS point on a 100 uS floor, mean 103 uS, deviation 27/103
+# 10 kHz: one 130 uS point on a 100 uS floor, mean 103 uS, deviation 27/103
 # 5 MHz: one 50 uS point, mean 95 uS, deviation 45/95; SENSE 2 mV above IN once
-# The sweeps' offset current makes a one-sweep reading 79 uS, not 100 uS.
 def test_known_bump(tmp_path):
     code, figures, _ = run_post(tmp_path, "gm_bump.dat", supply=0.225)
     assert code == 0
@@ -48,6 +59,12 @@ def test_known_bump(tmp_path):
     assert figures["gm_5mhz_mean_us"] == pytest.approx(95.0, abs=1e-3)
     assert figures["deviation_5mhz_pct"] == pytest.approx(47.3684, abs=1e-3)
     assert figures["pin_error_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_dc_flatness_of_the_bump():
+    deviation, mean = gm_bench.dc_flatness(CASES / "gm_bump.dat", 0.225)
+    assert deviation == pytest.approx(26.2136, abs=1e-3)
+    assert mean == pytest.approx(103.0, abs=1e-3)
 
 
 # A low end point outweighs a high one at the other end, and the reverse, in each
@@ -79,25 +96,55 @@ def test_short_sweep_passes_at_its_own_supply(tmp_path):
     assert code == 0
 
 
-@pytest.mark.parametrize("case, supply, reason", [
+# pins 12 mV apart either way inside the sweep: an offset, not a lost loop
+def test_offset_inside_the_sweep_passes(tmp_path):
+    code, figures, _ = run_post(tmp_path, "gm_loop_held.dat", supply=0.25)
+    assert code == 0
+    assert figures["deviation_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["pin_error_mv"] == pytest.approx(12.0, abs=1e-3)
+
+
+BAD_CASES = [
     (None, 3.3, "cannot read"),
-    ("gm_span.dat", None, "SIGNOFF_VDD"),
     ("gm_empty.dat", 3.3, "holds 0 points"),
     ("gm_garbled.dat", 0.05, "line 3: not a number"),
-    ("gm_seven_columns.dat", 0.05, "line 3: expected 8 fields"),
-    ("gm_nan.dat", 0.05, "not finite"),
-    ("gm_unmoved.dat", 0.05, "line 3: the current step left"),
-    ("gm_negative.dat", 0.05, "not positive"),
+    ("gm_four_columns.dat", 0.05, "line 3: expected 5 fields"),
+    ("gm_six_columns.dat", 0.05, "line 3: expected 5 fields"),
+    ("gm_nan.dat", 0.05, "line 3: not finite"),
+    ("gm_infinite.dat", 0.05, "line 3: not finite"),
+    ("gm_missing.dat", 0.1, "line 5, Vin = 0.0750 V: no AC result"),
+    ("gm_missing_high.dat", 0.1, "line 5, Vin = 0.0750 V: no AC result"),
+    ("gm_negative.dat", 0.1, "line 4, Vin = 0.0500 V: gm at 10 kHz is -100 uS, not positive"),
+    ("gm_negative_high.dat", 0.1, "line 4, Vin = 0.0500 V: |gm| at 5 MHz is -100 uS"),
+    ("gm_loop_lost_low.dat", 0.25, "line 7, Vin = 0.1250 V: the pins are 18.000 mV apart"),
+    ("gm_loop_lost_high.dat", 0.25, "line 8, Vin = 0.1500 V: the pins are -18.000 mV apart"),
     ("gm_repeat.dat", 0.05, "does not rise"),
     ("gm_short.dat", 3.3, "common mode"),
     ("gm_apart_low.dat", 3.3, "common mode"),
     ("gm_apart_high.dat", 3.3, "common mode"),
+]
+
+
+@pytest.mark.parametrize("case, supply, reason", BAD_CASES + [
+    ("gm_span.dat", None, "SIGNOFF_VDD"),
+    ("gm_span.dat", "3.3x", "gm.py: could not convert"),
 ])
 def test_bad_input_fails_without_figures(tmp_path, case, supply, reason):
     code, figures, errors = run_post(tmp_path, case, supply)
     assert code != 0
     assert figures == {}
     assert reason in errors
+
+
+@pytest.mark.parametrize("case, supply, reason", BAD_CASES + [
+    ("gm_span.dat", "3.3x", "supply '3.3x' is not a number"),
+    ("gm_span.dat", 0, "not a positive voltage"),
+])
+def test_dc_flatness_refuses_bad_input(tmp_path, case, supply, reason):
+    path = tmp_path / "gm.dat" if case is None else CASES / case
+    with pytest.raises(gm_bench.CurveError) as caught:
+        gm_bench.dc_flatness(path, supply)
+    assert reason in str(caught.value)
 
 
 # The deck copies the top level to put ammeters at the core's drain ports, so its
@@ -126,3 +173,13 @@ def test_deck_wires_the_top_level():
     wires = {card for card in deck if card[0].startswith("cw_")}
     assert len(top) == 24
     assert instances | wires == top
+
+
+# The trim bench copies this deck and replaces these lines by their text.
+def test_deck_keeps_the_lines_that_the_trim_bench_replaces():
+    lines = (ROOT / "benches" / "gm.sp").read_text().splitlines()
+    assert lines.count(".param gm_step = 0.025") == 1
+    assert lines.count(".csparam step = {gm_step}") == 1
+    for line in ("rtrim3 vdd trim3 1k", "rtrim2 trim2 0 1k", "rtrim1 trim1 0 1k",
+                 "rtrim0 trim0 0 1k"):
+        assert lines.count(line) == 1, line

@@ -5,12 +5,6 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 STAMP = "# written by make_gm_cases.py in this folder"
 
-# The pins' difference moves unequally in the two sweeps and both carry the same offset
-# current, so a reading of one sweep alone misses gm by about 20 uS.
-VDIFF_PUSHED = -1.9e-3
-VDIFF_PULLED = 2.1e-3
-OFFSET_CURRENT = 4e-8
-
 
 def flat(count, spacing=0.025):
     return [[index * spacing, index * spacing, index * spacing, 100, 100]
@@ -27,9 +21,9 @@ def quarters():
     return [[value, value, value, 100, 100] for value in (0, 0.825, 1.65, 2.475, 3.3)]
 
 
-# points as (Vin, V(IN), V(SENSE), gm at DC, |gm| at 5 MHz)
+# points as (Vin, V(IN), V(SENSE), gm at 10 kHz, |gm| at 5 MHz)
 CASES = {
-    # one 130 uS point at DC, one 50 uS point at 5 MHz, SENSE 2 mV above IN once
+    # one 130 uS point at 10 kHz, one 50 uS point at 5 MHz, SENSE 2 mV above IN once
     "bump": changed(flat(10), [(2, 4, 50), (3, 2, 0.077), (5, 3, 130)]),
     "low_first": changed(flat(11), [(0, 3, 70), (0, 4, 90), (1, 2, 0.021), (9, 2, 0.226),
                                     (10, 3, 115), (10, 4, 130)]),
@@ -42,7 +36,15 @@ CASES = {
     "apart_low": changed(quarters(), [(0, 2, 0.012)]),
     "apart_high": changed(quarters(), [(4, 2, 3.288)]),
     "repeat": flat(2) + flat(3)[1:],
-    "negative": changed(flat(3), [(index, 3, -100) for index in range(3)]),
+    # pins 12 mV apart is an offset the loop still holds, 18 mV is a lost output
+    "loop_held": changed(flat(11), [(5, 2, 0.113), (6, 2, 0.162)]),
+    "loop_lost_low": changed(flat(11), [(5, 2, 0.107)]),
+    "loop_lost_high": changed(flat(11), [(6, 2, 0.168)]),
+    # an AC run that gave nothing leaves both gm columns at zero
+    "missing": changed(flat(5), [(3, 3, 0), (3, 4, 0)]),
+    "missing_high": changed(flat(5), [(3, 4, 0)]),
+    "negative": changed(flat(5), [(2, 3, -100)]),
+    "negative_high": changed(flat(5), [(2, 4, -100)]),
 }
 
 
@@ -50,10 +52,7 @@ def number(value):
     return f"{value: .8e}"
 
 
-def row(setting, pin_in, pin_sense, gm_low, gm_high):
-    pushed = OFFSET_CURRENT + gm_low * 1e-6 * VDIFF_PUSHED
-    pulled = OFFSET_CURRENT + gm_low * 1e-6 * VDIFF_PULLED
-    values = (setting, pin_in, pin_sense, pushed, pulled, VDIFF_PUSHED, VDIFF_PULLED, gm_high)
+def row(*values):
     return " ".join(number(value) for value in values)
 
 
@@ -68,12 +67,12 @@ def main():
     # damaged copies of three flat points
     rows = [row(*point) for point in flat(3)]
     write("empty", [])
-    write("seven_columns", [rows[0], " ".join(rows[1].split()[:7]), rows[2]])
+    write("four_columns", [rows[0], " ".join(rows[1].split()[:4]), rows[2]])
+    write("six_columns", [rows[0], rows[1] + " " + number(100), rows[2]])
     write("garbled", [rows[0], rows[1].replace("e", "x", 4), rows[2]])
-    write("nan", [rows[0], " ".join(rows[1].split()[:7] + ["nan"]), rows[2]])
-    unmoved = rows[1].split()
-    unmoved[6] = unmoved[5]
-    write("unmoved", [rows[0], " ".join(unmoved), rows[2]])
+    write("nan", [rows[0], " ".join(rows[1].split()[:4] + ["nan"]), rows[2]])
+    write("infinite", [rows[0], " ".join(rows[1].split()[:3] + ["inf"] + rows[1].split()[4:]),
+                       rows[2]])
 
 
 if __name__ == "__main__":
