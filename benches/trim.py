@@ -52,10 +52,14 @@ def split_gm_deck(text):
         raise TrimError("benches/gm.sp has no .control ... .endc block")
     netlist, body = lines[1:start], lines[start + 1:end]
 
-    replaced = {"trim": 0, "reference": 0, "rsense": 0, "wrdata": 0}
+    replaced = {"trim": 0, "reference": 0, "rsense": 0, "step": 0, "wrdata": 0}
     out = []
     for line in netlist:
         words = line.split()
+        if words[:2] == [".param", "gm_step"]:
+            out.append(f".param gm_step = {GM_STEP}")
+            replaced["step"] += 1
+            continue
         if re.match(r"rtrim[0-3]$", words[0] if words else ""):
             bit = words[0][-1]
             out += [f"vtrim{bit} trim{bit}_src 0 0", f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
@@ -83,9 +87,7 @@ def split_gm_deck(text):
         if line.startswith("wrdata gm.dat "):
             body[index] = line.replace("wrdata gm.dat ", "wrdata {curve} ")
             replaced["wrdata"] += 1
-        elif re.match(r"let step = [0-9.]+$", line.strip()):
-            body[index] = f"let step = {GM_STEP}"
-    if replaced != {"trim": 4, "reference": 1, "rsense": 1, "wrdata": 1}:
+    if replaced != {"trim": 4, "reference": 1, "rsense": 1, "step": 1, "wrdata": 1}:
         raise TrimError(f"benches/gm.sp no longer has the lines that the trim deck replaces "
                         f"({replaced})")
     return out, body
@@ -156,11 +158,12 @@ def write_deck(folder, header, cells, supply):
     netlist, body = split_gm_deck(GM_DECK.read_text())
     low = LEVEL_FROM_RAIL
     high = supply - LEVEL_FROM_RAIL
+    solver = [line for line in body if line.split()[:1] in (["option"], ["optran"])]
     control = [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "option numdgt=8 klu",
+        *solver,
         f"let trim_low_level = {low:.4f}",
         f"let trim_high_level = {high:.4f}",
         "",
@@ -222,12 +225,6 @@ def write_deck(folder, header, cells, supply):
 
 
 # figures
-
-def dc_flatness(path, supply):
-    curve = gm.read_curve(path)
-    gm.check_span(curve, supply)
-    return gm.flatness([point.gm_low for point in curve], "gm at DC")
-
 
 def read_log(log):
     """The DAC's current at every code, the tester's bandwidths at each code it ran, and the
@@ -455,8 +452,8 @@ def bench():
     currents, runs, chosen = read_log(log)
     steps = dac_steps(currents)
     try:
-        untrimmed = dc_flatness(folder / "gm_untrimmed.dat", supply)
-        trimmed = dc_flatness(folder / "gm_trimmed.dat", supply)
+        untrimmed = gm.dc_flatness(folder / "gm_untrimmed.dat", supply)
+        trimmed = gm.dc_flatness(folder / "gm_trimmed.dat", supply)
     except gm.CurveError as error:
         raise TrimError(str(error))
 

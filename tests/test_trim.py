@@ -144,6 +144,8 @@ def test_gm_deck_is_taken_apart():
         assert f"vtrim{bit} trim{bit}_src 0 0" in text
         assert f"rtrim{bit} trim{bit}_src trim{bit} 1k" in text
     assert "vam_dac ibp_core ibp_dac 0" in text
+    assert f".param gm_step = {trim.GM_STEP}" in text
+    assert ".param gm_step = 0.025" not in text
     reference = [line for line in netlist if line.startswith("xreference")]
     assert len(reference) == 1 and " ibp_dac " in reference[0] and " ibp_core " not in reference[0]
     assert sum("{curve}" in line for line in body) == 1
