@@ -332,6 +332,11 @@ set small_p_row [list [p $buffer_load_w $buffer_load_l VDD VDD VDD] \
     [p 6 2 VDD REP_N VBP] $bias_p $bias_p $bias_p $bias_p \
     [p 4 0.4 VBP IBP ACTIVE_B] [p 1 0.4 VDD VBP ACTIVE] [p 1 0.4 VDD VSHIFT ACTIVE]]
 
+# off clamps: every node that loses its DC path when ACTIVE is low goes to a rail
+foreach net {REP_PT REP_P OTA_T OTA_D TAIL_N} {
+    lappend small_p_row [p 1 0.4 VDD $net ACTIVE]
+}
+
 # the buffer pair sits right under R_R and MPASS, to keep REP_B short
 set buffer_row [list [n $buffer_pair_w $buffer_pair_l VSS VSS VSS] \
     [n $buffer_pair_w $buffer_pair_l OTA_D OTA_T REP_B] [n $buffer_pair_w $buffer_pair_l OTA_T VSHIFT REP_P] \
@@ -340,6 +345,9 @@ set buffer_row [list [n $buffer_pair_w $buffer_pair_l VSS VSS VSS] \
 set bias_n [n 4 2 VSS VBN VBN]
 set small_n_row [list $bias_n $bias_n $bias_n $bias_n [n 3 2 VSS REP_P VBN] \
     [n 4 0.45 VBN IBN ACTIVE] [n 1 0.45 VSS VBN ACTIVE_B]]
+foreach net {REP_NT REP_N REP_F TAIL_P FOLLOW_P FOLLOW_M} {
+    lappend small_n_row [n 1 0.45 VSS $net ACTIVE_B]
+}
 
 # followers: MFP and MFM, eight fingers each, and MRF, each in its own n-well
 set follower_w 12

@@ -145,3 +145,11 @@ C {lab_pin.sym} 380 780 0 0 {name=l4 lab=RUN}
 C {lab_pin.sym} 500 570 0 0 {name=l5 lab=STOP}
 C {lab_pin.sym} 160 440 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 160 840 0 0 {name=l7 lab=VSS}
+T {power-down clamp of the NAND's series node} 100 940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1060 0 0 {name=MPSTACK l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1060 0 0 {name=lk0g lab=RUN}
+C {lab_pin.sym} 420 1090 0 1 {name=lk0d lab=STACK}
+C {lab_pin.sym} 420 1030 0 1 {name=lk0s lab=VDD}
+C {lab_pin.sym} 420 1060 0 1 {name=lk0b lab=VDD}
+T {off clamp, minimum, L for leakage:
+STACK floats in power-down with EN low} 460 1080 0 0 0.2 0.2 {}

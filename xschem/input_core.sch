@@ -422,3 +422,71 @@ N 1150 -510 1300 -510 {lab=SHIFT_M}
 N 1150 -450 1300 -450 {lab=FOLLOW_M}
 C {sg13g2_pr/cap_cmim.sym} 500 -480 0 0 {name=CSP2 w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1300 -480 0 0 {name=CSM2 w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
+T {off clamps: when ACTIVE is low the replica, the buffer, the followers and the tails have
+no other DC path. Each node is held at the rail its neighbours are held at, so no branch conducts.} -100 1840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 1980 0 0 {name=MCRPT l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 0 1980 0 0 {name=lkp0g lab=ACTIVE}
+C {lab_pin.sym} 40 2010 0 1 {name=lkp0d lab=REP_PT}
+C {lab_pin.sym} 40 1950 0 1 {name=lkp0s lab=VDD}
+C {lab_pin.sym} 40 1980 0 1 {name=lkp0b lab=VDD}
+T {off clamp, minimum} 80 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 1980 0 0 {name=MCRP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 1980 0 0 {name=lkp1g lab=ACTIVE}
+C {lab_pin.sym} 340 2010 0 1 {name=lkp1d lab=REP_P}
+C {lab_pin.sym} 340 1950 0 1 {name=lkp1s lab=VDD}
+C {lab_pin.sym} 340 1980 0 1 {name=lkp1b lab=VDD}
+T {off clamp, minimum} 380 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 1980 0 0 {name=MCOTAT l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 600 1980 0 0 {name=lkp2g lab=ACTIVE}
+C {lab_pin.sym} 640 2010 0 1 {name=lkp2d lab=OTA_T}
+C {lab_pin.sym} 640 1950 0 1 {name=lkp2s lab=VDD}
+C {lab_pin.sym} 640 1980 0 1 {name=lkp2b lab=VDD}
+T {off clamp, minimum} 680 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 920 1980 0 0 {name=MCOTAD l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 1980 0 0 {name=lkp3g lab=ACTIVE}
+C {lab_pin.sym} 940 2010 0 1 {name=lkp3d lab=OTA_D}
+C {lab_pin.sym} 940 1950 0 1 {name=lkp3s lab=VDD}
+C {lab_pin.sym} 940 1980 0 1 {name=lkp3b lab=VDD}
+T {off clamp, minimum} 980 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 1980 0 0 {name=MCTAILN l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1200 1980 0 0 {name=lkp4g lab=ACTIVE}
+C {lab_pin.sym} 1240 2010 0 1 {name=lkp4d lab=TAIL_N}
+C {lab_pin.sym} 1240 1950 0 1 {name=lkp4s lab=VDD}
+C {lab_pin.sym} 1240 1980 0 1 {name=lkp4b lab=VDD}
+T {off clamp, minimum} 1280 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 2160 0 0 {name=MCRNT l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 0 2160 0 0 {name=lkn0g lab=ACTIVE_B}
+C {lab_pin.sym} 40 2130 0 1 {name=lkn0d lab=REP_NT}
+C {lab_pin.sym} 40 2190 0 1 {name=lkn0s lab=VSS}
+C {lab_pin.sym} 40 2160 0 1 {name=lkn0b lab=VSS}
+T {off clamp, minimum} 80 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 2160 0 0 {name=MCRN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 2160 0 0 {name=lkn1g lab=ACTIVE_B}
+C {lab_pin.sym} 340 2130 0 1 {name=lkn1d lab=REP_N}
+C {lab_pin.sym} 340 2190 0 1 {name=lkn1s lab=VSS}
+C {lab_pin.sym} 340 2160 0 1 {name=lkn1b lab=VSS}
+T {off clamp, minimum} 380 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 2160 0 0 {name=MCRF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 2160 0 0 {name=lkn2g lab=ACTIVE_B}
+C {lab_pin.sym} 640 2130 0 1 {name=lkn2d lab=REP_F}
+C {lab_pin.sym} 640 2190 0 1 {name=lkn2s lab=VSS}
+C {lab_pin.sym} 640 2160 0 1 {name=lkn2b lab=VSS}
+T {off clamp, minimum} 680 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 2160 0 0 {name=MCTAILP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 2160 0 0 {name=lkn3g lab=ACTIVE_B}
+C {lab_pin.sym} 940 2130 0 1 {name=lkn3d lab=TAIL_P}
+C {lab_pin.sym} 940 2190 0 1 {name=lkn3s lab=VSS}
+C {lab_pin.sym} 940 2160 0 1 {name=lkn3b lab=VSS}
+T {off clamp, minimum} 980 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 2160 0 0 {name=MCFP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 2160 0 0 {name=lkn4g lab=ACTIVE_B}
+C {lab_pin.sym} 1240 2130 0 1 {name=lkn4d lab=FOLLOW_P}
+C {lab_pin.sym} 1240 2190 0 1 {name=lkn4s lab=VSS}
+C {lab_pin.sym} 1240 2160 0 1 {name=lkn4b lab=VSS}
+T {off clamp, minimum} 1280 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 2160 0 0 {name=MCFM l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 2160 0 0 {name=lkn5g lab=ACTIVE_B}
+C {lab_pin.sym} 1540 2130 0 1 {name=lkn5d lab=FOLLOW_M}
+C {lab_pin.sym} 1540 2190 0 1 {name=lkn5s lab=VSS}
+C {lab_pin.sym} 1540 2160 0 1 {name=lkn5b lab=VSS}
+T {off clamp, minimum} 1580 2180 0 0 0.2 0.2 {}

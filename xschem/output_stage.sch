@@ -173,3 +173,10 @@ C {lab_pin.sym} 570 0 0 1 {name=l12 lab=VDD}
 C {lab_pin.sym} 790 0 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 800 -330 0 0 {name=l14 lab=ACTIVE}
 C {lab_pin.sym} 800 330 0 0 {name=l15 lab=ACTIVE_B}
+T {off clamp of the p diode stack's middle node} -420 560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 680 0 0 {name=MCLXB l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -420 680 0 0 {name=lkp0g lab=ACTIVE}
+C {lab_pin.sym} -380 710 0 1 {name=lkp0d lab=XB}
+C {lab_pin.sym} -380 650 0 1 {name=lkp0s lab=VDD}
+C {lab_pin.sym} -380 680 0 1 {name=lkp0b lab=VDD}
+T {off clamp, minimum} -340 700 0 0 0.2 0.2 {}

@@ -289,3 +289,65 @@ C {lab_pin.sym} 1260 700 0 1 {name=ll0 lab=LEG0}
 C {lab_pin.sym} 1500 700 0 1 {name=ll1 lab=LEG1}
 C {lab_pin.sym} 1740 700 0 1 {name=ll2 lab=LEG2}
 C {lab_pin.sym} 1980 700 0 1 {name=ll3 lab=LEG3}
+T {power-down clamps: with REF_ON low the outputs, the DAC legs whose switch
+is open and KILL have no other DC path} 1200 1230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1380 0 0 {name=MPCLIBNCORE l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1380 0 0 {name=lkp0g lab=REF_ON}
+C {lab_pin.sym} 1260 1410 0 1 {name=lkp0d lab=IBN_CORE}
+C {lab_pin.sym} 1260 1350 0 1 {name=lkp0s lab=VDD}
+C {lab_pin.sym} 1260 1380 0 1 {name=lkp0b lab=VDD}
+T {off clamp, minimum} 1300 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 1380 0 0 {name=MPCLIBNSUM l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 1380 0 0 {name=lkp1g lab=REF_ON}
+C {lab_pin.sym} 1500 1410 0 1 {name=lkp1d lab=IBN_SUM}
+C {lab_pin.sym} 1500 1350 0 1 {name=lkp1s lab=VDD}
+C {lab_pin.sym} 1500 1380 0 1 {name=lkp1b lab=VDD}
+T {off clamp, minimum} 1540 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 1380 0 0 {name=MPCLIBAB l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1380 0 0 {name=lkp2g lab=REF_ON}
+C {lab_pin.sym} 1740 1410 0 1 {name=lkp2d lab=IB_AB}
+C {lab_pin.sym} 1740 1350 0 1 {name=lkp2s lab=VDD}
+C {lab_pin.sym} 1740 1380 0 1 {name=lkp2b lab=VDD}
+T {off clamp, minimum} 1780 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1560 0 0 {name=MNCLIBPCORE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1560 0 0 {name=lkn0g lab=REF_ON_B}
+C {lab_pin.sym} 1260 1530 0 1 {name=lkn0d lab=IBP_CORE}
+C {lab_pin.sym} 1260 1590 0 1 {name=lkn0s lab=VSS}
+C {lab_pin.sym} 1260 1560 0 1 {name=lkn0b lab=VSS}
+T {off clamp, minimum} 1300 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 1560 0 0 {name=MNCLIBPSUM l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1560 0 0 {name=lkn1g lab=REF_ON_B}
+C {lab_pin.sym} 1500 1530 0 1 {name=lkn1d lab=IBP_SUM}
+C {lab_pin.sym} 1500 1590 0 1 {name=lkn1s lab=VSS}
+C {lab_pin.sym} 1500 1560 0 1 {name=lkn1b lab=VSS}
+T {off clamp, minimum} 1540 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1560 0 0 {name=MNCLKILL l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1560 0 0 {name=lkn2g lab=REF_ON_B}
+C {lab_pin.sym} 1740 1530 0 1 {name=lkn2d lab=KILL}
+C {lab_pin.sym} 1740 1590 0 1 {name=lkn2s lab=VSS}
+C {lab_pin.sym} 1740 1560 0 1 {name=lkn2b lab=VSS}
+T {off clamp, minimum} 1780 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1740 0 0 {name=MNCLLEG0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1740 0 0 {name=lkl0g lab=REF_ON_B}
+C {lab_pin.sym} 1260 1710 0 1 {name=lkl0d lab=LEG0}
+C {lab_pin.sym} 1260 1770 0 1 {name=lkl0s lab=VSS}
+C {lab_pin.sym} 1260 1740 0 1 {name=lkl0b lab=VSS}
+T {off clamp, minimum} 1300 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 1740 0 0 {name=MNCLLEG1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1740 0 0 {name=lkl1g lab=REF_ON_B}
+C {lab_pin.sym} 1500 1710 0 1 {name=lkl1d lab=LEG1}
+C {lab_pin.sym} 1500 1770 0 1 {name=lkl1s lab=VSS}
+C {lab_pin.sym} 1500 1740 0 1 {name=lkl1b lab=VSS}
+T {off clamp, minimum} 1540 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1740 0 0 {name=MNCLLEG2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1740 0 0 {name=lkl2g lab=REF_ON_B}
+C {lab_pin.sym} 1740 1710 0 1 {name=lkl2d lab=LEG2}
+C {lab_pin.sym} 1740 1770 0 1 {name=lkl2s lab=VSS}
+C {lab_pin.sym} 1740 1740 0 1 {name=lkl2b lab=VSS}
+T {off clamp, minimum} 1780 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 1740 0 0 {name=MNCLLEG3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1740 0 0 {name=lkl3g lab=REF_ON_B}
+C {lab_pin.sym} 1980 1710 0 1 {name=lkl3d lab=LEG3}
+C {lab_pin.sym} 1980 1770 0 1 {name=lkl3s lab=VSS}
+C {lab_pin.sym} 1980 1740 0 1 {name=lkl3b lab=VSS}
+T {off clamp, minimum} 2020 1760 0 0 0.2 0.2 {}

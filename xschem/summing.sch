@@ -301,3 +301,48 @@ C {lab_pin.sym} 2670 90 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 3160 90 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 2670 -90 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 2430 -90 0 0 {name=l41 lab=VSS}
+T {off clamps: the fold nodes, MA and the diode stacks' middle nodes, each held at the
+rail it sits near when active, so that no branch conducts and the Miller caps
+see no step at wake-up} 2400 500 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2420 680 0 0 {name=MCLDNP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 680 0 0 {name=lkp0g lab=ACTIVE}
+C {lab_pin.sym} 2440 710 0 1 {name=lkp0d lab=DN_P}
+C {lab_pin.sym} 2440 650 0 1 {name=lkp0s lab=VDD}
+C {lab_pin.sym} 2440 680 0 1 {name=lkp0b lab=VDD}
+T {off clamp, minimum} 2480 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2660 680 0 0 {name=MCLDNM l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2640 680 0 0 {name=lkp1g lab=ACTIVE}
+C {lab_pin.sym} 2680 710 0 1 {name=lkp1d lab=DN_M}
+C {lab_pin.sym} 2680 650 0 1 {name=lkp1s lab=VDD}
+C {lab_pin.sym} 2680 680 0 1 {name=lkp1b lab=VDD}
+T {off clamp, minimum} 2720 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 680 0 0 {name=MCLMA l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 680 0 0 {name=lkp2g lab=ACTIVE}
+C {lab_pin.sym} 2920 710 0 1 {name=lkp2d lab=MA}
+C {lab_pin.sym} 2920 650 0 1 {name=lkp2s lab=VDD}
+C {lab_pin.sym} 2920 680 0 1 {name=lkp2b lab=VDD}
+T {off clamp, minimum} 2960 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3140 680 0 0 {name=MCLXP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 680 0 0 {name=lkp3g lab=ACTIVE}
+C {lab_pin.sym} 3160 710 0 1 {name=lkp3d lab=XP}
+C {lab_pin.sym} 3160 650 0 1 {name=lkp3s lab=VDD}
+C {lab_pin.sym} 3160 680 0 1 {name=lkp3b lab=VDD}
+T {off clamp, minimum} 3200 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2420 860 0 0 {name=MCLDPP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 860 0 0 {name=lkn0g lab=ACTIVE_B}
+C {lab_pin.sym} 2440 830 0 1 {name=lkn0d lab=DP_P}
+C {lab_pin.sym} 2440 890 0 1 {name=lkn0s lab=VSS}
+C {lab_pin.sym} 2440 860 0 1 {name=lkn0b lab=VSS}
+T {off clamp, minimum} 2480 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2660 860 0 0 {name=MCLDPM l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2640 860 0 0 {name=lkn1g lab=ACTIVE_B}
+C {lab_pin.sym} 2680 830 0 1 {name=lkn1d lab=DP_M}
+C {lab_pin.sym} 2680 890 0 1 {name=lkn1s lab=VSS}
+C {lab_pin.sym} 2680 860 0 1 {name=lkn1b lab=VSS}
+T {off clamp, minimum} 2720 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 860 0 0 {name=MCLXN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 860 0 0 {name=lkn2g lab=ACTIVE_B}
+C {lab_pin.sym} 2920 830 0 1 {name=lkn2d lab=XN}
+C {lab_pin.sym} 2920 890 0 1 {name=lkn2s lab=VSS}
+C {lab_pin.sym} 2920 860 0 1 {name=lkn2b lab=VSS}
+T {off clamp, minimum} 2960 880 0 0 0.2 0.2 {}

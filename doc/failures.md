@@ -172,6 +172,68 @@ was fixed to 1.5 mV by holding the fold drop at about 0.2 V (MPCB).
 **GBW at ss_cold.** With Cc = 3 pF, GBW at ss_cold was 4.50 MHz, too close to the 4 MHz
 row. Cc was reduced to 2.4 pF, which gave 5.49 MHz (loop bench, ss_cold).
 
+## DC paths in power-down and standby
+
+**No operating point when held in power-down.** The powerdown bench gained three cases
+that sit on a steady supply from time zero: PD high with EN high and with EN low, and
+standby, each with the load returned to 0.1 V. At ss_cold the deck's operating point
+then failed on the extracted core, through gmin stepping, source stepping and the
+transient's own operating point, with a singular matrix inside the core
+(`signoff sim signoff/clutchbuffer.toml powerdown --corner ss_cold`). With `--schematic`
+gmin and source stepping failed too, the rppd R_R reported voltages over its vmax and a
+singular matrix at IBN_CORE, and only the transient operating point found a solution.
+
+The cause was two kinds of node. The first has every device on it held off by its gate
+once ACTIVE or REF_ON is low, so it keeps no DC path at all:
+
+| block | nodes |
+|---|---|
+| input core | REP_N, REP_NT, REP_P, REP_PT, REP_B, REP_F, OTA_T, TAIL_N, TAIL_P |
+| summing stage | DN_P, DN_M, DP_P, DP_M (shared with the core), MA |
+| reference (power-down only) | IBN_CORE, IBN_SUM, IB_AB, IBP_CORE, IBP_SUM, KILL, the DAC legs LEG0 to LEG3 whose switch is open |
+| control (power-down with EN low) | STACK |
+
+The second is reached only through a diode-connected device or a follower that carries
+no current in these modes: REP_N and REP_P through the replica diodes, OTA_D through MA3,
+SHIFT_P/M through R_S and the followers, XP and XN in the summing stage and XB in the
+output stage. At ss_cold such a path conducts almost nothing. An operating point of the
+schematic with a 1 Tohm shunt on every node put these nodes wherever the shunt pulled
+them, 0.03 to 1.1 V away from the transient's solution. A first fix that clamped only the
+first kind left the schematic without an operating point at ss_cold (singular matrix at
+an R_S unit in the standby case).
+
+Every node of both kinds now has a minimum off clamp to a rail, gated by ACTIVE or
+ACTIVE_B in the input core, the summing stage and the output stage, by REF_ON or REF_ON_B
+in the reference and by RUN in the control block. Each node goes to the rail that its
+neighbours sit on in that mode, so no branch conducts: the n-pair's drains and tail, the
+replica's p side, OTA_D, OTA_T, MA, XP and XB to VDD, and the p-pair's drains and tail,
+the replica's n side, REP_F (and REP_B through R_R), the followers' sources, XN, the
+reference's sink outputs, the DAC legs and KILL to VSS. The core's clamps sit in its bias
+and switch rows. The DAC itself is unchanged apart from the leg clamps. The deck's operating
+point now converges through dynamic gmin stepping at all five corners on the extracted
+core, and the supply current and the current into OUT are those of leakage.
+
+| corner | power-down supply (ivdd_ua) | into OUT (iout_ua) | standby supply, EN low |
+|---|---|---|---|
+| tt | 0.000245 uA | 0.000195 uA | 22.11 uA |
+| ss_cold | 0.0000015 uA | 0.000000021 uA | 16.82 uA |
+| ff_hot | 0.173 uA | 0.134 uA | 32.39 uA |
+| sf | 0.000829 uA | 0.000696 uA | 22.40 uA |
+| fs | 0.0000805 uA | 0.0000437 uA | 21.83 uA |
+
+(`signoff sim signoff/clutchbuffer.toml powerdown --corner tt,ss_cold,ff_hot,sf,fs -j 2`,
+extracted core.) The held cases read the same as the ramped ones. At ss_cold the current
+into OUT fell from about 0.9 nA to 21 fA, because the fold nodes no longer drift through
+the Miller caps during the measurement. Standby at ff_hot stays over the 30 uA target.
+
+**Wake-up slower by the fold clamps.** The wakeup bench read 0.859 us at tt and 1.101 us
+at ss_cold with the clamps, against 0.694 and 0.920 us before (extracted core). Runs on the
+schematic at ss_cold put the cost on the fold clamps alone: 1.079 us with every clamp,
+0.890 us without the four on DN_P, DN_M, DP_P and DP_M, and 0.968 us with the n side
+(DN_P, DN_M, TAIL_N) clamped to VSS instead. Before the clamps those nodes started from
+wherever leakage had left them. The fold nodes stay at the rails they sit near when
+active, and the wake-up row keeps 0.9 us of room.
+
 ## Attempts at offset_low
 
 The offset rows take the mean plus and minus 3 sigma of 100 fixed-seed mismatch samples
