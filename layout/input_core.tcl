@@ -308,10 +308,10 @@ set p_rows [list \
     [list $p_dummy $tail_l $tail_l $minus_l $plus_l $plus_r $minus_r $tail_r $tail_r $p_dummy $rep_pt $rep_pt [p 8 2 VDD VDD VDD]]]
 
 # shifter mirror: P = MSP, M = MSM, MPASS in the middle of the top row
-lassign [pair_slots p 8 6 VDD SHIFT_P VSHIFT] shift_plus_l shift_plus_r
-lassign [pair_slots p 8 6 VDD SHIFT_M VSHIFT] shift_minus_l shift_minus_r
-set mirror_dummy [p 8 6 VDD VDD VDD]
-set pass [p 7.85 6 VDD REP_B VSHIFT]
+lassign [pair_slots p 16 12 VDD SHIFT_P VSHIFT] shift_plus_l shift_plus_r
+lassign [pair_slots p 16 12 VDD SHIFT_M VSHIFT] shift_minus_l shift_minus_r
+set mirror_dummy [p 16 12 VDD VDD VDD]
+set pass [p 15.7 12 REP_B VDD VSHIFT]
 set mirror_rows [list \
     [list $mirror_dummy $shift_plus_l $shift_minus_l $shift_plus_l $shift_minus_l $pass \
          $shift_minus_r $shift_plus_r $shift_minus_r $shift_plus_r $mirror_dummy] \
@@ -319,10 +319,10 @@ set mirror_rows [list \
          $shift_plus_r $shift_minus_r $shift_plus_r $shift_minus_r $mirror_dummy]]
 
 # bias, switches and the replica buffer
-set buffer_load_w 4
-set buffer_load_l 2
-set buffer_pair_w 1
-set buffer_pair_l 4
+set buffer_load_w 12
+set buffer_load_l 6
+set buffer_pair_w 3
+set buffer_pair_l 12
 set buffer_tail [n 4 2 VSS OTA_T VBN]
 
 set bias_p [p 8 2 VDD VBP VBP]
@@ -340,7 +340,8 @@ foreach net {REP_PT REP_P OTA_T OTA_D TAIL_N} {
 # the buffer pair sits right under R_R and MPASS, to keep REP_B short
 set buffer_row [list [n $buffer_pair_w $buffer_pair_l VSS VSS VSS] \
     [n $buffer_pair_w $buffer_pair_l OTA_D OTA_T REP_B] [n $buffer_pair_w $buffer_pair_l OTA_T VSHIFT REP_P] \
-    [n $buffer_pair_w $buffer_pair_l VSS VSS VSS] $buffer_tail $buffer_tail $buffer_tail]
+    [n $buffer_pair_w $buffer_pair_l VSS VSS VSS] $buffer_tail $buffer_tail $buffer_tail \
+    $buffer_tail $buffer_tail $buffer_tail]
 
 set bias_n [n 4 2 VSS VBN VBN]
 set small_n_row [list $bias_n $bias_n $bias_n $bias_n [n 3 2 VSS REP_P VBN] \
@@ -481,7 +482,7 @@ proc ring_group {kind x0 x_rows y rows} {
 }
 
 # replica buffer pair and tail
-set y [ring_group substrate 28.0 30.2 [expr {$y - 1.0}] [list $buffer_row]]
+set y [ring_group substrate 48.0 50.2 [expr {$y - 1.0}] [list $buffer_row]]
 
 # PMOS well at VDD: shifter mirror, p-array, bias and buffer loads
 set y [ring_group well $x0 [expr {$x0 + 2.2}] $y [concat $mirror_rows $p_rows [list $small_p_row]]]
@@ -532,7 +533,7 @@ set y [ring_group substrate $x0 [expr {$x0 + 2.2}] $y [list $small_n_row]]
 
 set ports {IN SENSE DN_P DN_M DP_P DP_M IBN IBP ACTIVE ACTIVE_B VDD VSS}
 # REP_B is the replica loop's slow node, so it runs on its own short trunk
-set local_trunks [dict create REP_B 40.5]
+set local_trunks [dict create REP_B 69.3]
 set shifter_nets {SHIFT_P FOLLOW_P FOLLOW_M SHIFT_M}
 set trunk_order $shifter_nets
 foreach net [lsort [array names net_tracks]] {

@@ -4,13 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {8 x MPASS, long for matching} 240 -558 0 0 0.2 0.2 {}
+T {8 x MPASS, 16u x 12u fingers: area against
+the replica offset} 240 -558 0 0 0.2 0.2 {}
 T {bypass, two 30 um squares in parallel} 365 -434 0 0 0.2 0.2 {}
 T {8 fingers of MRF, wide for gm: 1/gm_f sets the shifter pole} 280 642 0 0 0.2 0.2 {}
 T {RSP1 to RSP8: R_S as eight units of R_R in parallel.
 The ratio of eight tracks with width bias,
 because every resistor is the same unit.} 365 380 0 0 0.2 0.2 {}
-T {8 x MPASS, long for matching} 1040 -558 0 0 0.2 0.2 {}
+T {8 x MPASS, 16u x 12u fingers: area against
+the replica offset} 1040 -558 0 0 0.2 0.2 {}
 T {bypass, two 30 um squares in parallel} 1165 -434 0 0 0.2 0.2 {}
 T {8 fingers of MRF, wide for gm: 1/gm_f sets the shifter pole} 1080 642 0 0 0.2 0.2 {}
 T {RSM1 to RSM8: R_S as eight units of R_R in parallel.
@@ -49,11 +51,15 @@ T {2 fingers at MPP's L; 8.4 um each,
 MPP's are now 10.5 um} 900 1362 0 0 0.2 0.2 {}
 T {1.9 uA, sets crossing} 900 1662 0 0 0.2 0.2 {}
 T {off clamp, minimum} 1160 1242 0 0 0.2 0.2 {}
-T {mirror load} 1400 1242 0 1 0.2 0.2 {}
-T {mirror load} 1720 1242 0 0 0.2 0.2 {}
-T {buffer pair, low gm, small gate on REP_B} 1440 1462 0 0 0.2 0.2 {}
-T {buffer pair, low gm, small gate on REP_B} 1750 1462 0 0 0.2 0.2 {}
-T {3 units, 7.5 uA for slew} 1540 1662 0 0 0.2 0.2 {}
+T {mirror load, 9x area at W/L 2} 1400 1242 0 1 0.2 0.2 {}
+T {mirror load, 9x area at W/L 2} 1720 1242 0 0 0.2 0.2 {}
+T {buffer pair, low gm; 9x area at W/L 0.25
+for offset, as much gate on REP_B as the
+replica margin allows} 1440 1462 0 0 0.2 0.2 {}
+T {buffer pair, low gm; 9x area at W/L 0.25
+for offset, as much gate on REP_B as the
+replica margin allows} 1750 1462 0 0 0.2 0.2 {}
+T {6 units, 15 uA: slews the larger VSHIFT} 1540 1662 0 0 0.2 0.2 {}
 T {one MSP finger, 2 % narrower: k = 8.15 from the ratio sweep} 2040 1242 0 0 0.2 0.2 {}
 T {one unit, 0.5 um x 474 um; each
 R_S is eight of it in parallel, so
@@ -317,7 +323,7 @@ C {ipin.sym} -100 1000 0 0 {name=p8 lab=ACTIVE}
 C {ipin.sym} -100 1040 0 0 {name=p9 lab=ACTIVE_B}
 C {iopin.sym} -100 -700 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -100 700 0 1 {name=p11 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=MSP w=64u l=6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=MSP w=128u l=12u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 350 -480 0 0 {name=CSP1 w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 350 -380 0 0 {name=RSP1 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 350 -280 0 0 {name=RSP2 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
@@ -328,7 +334,7 @@ C {sg13g2_pr/rppd.sym} 350 120 0 0 {name=RSP6 w=0.5e-6 l=474e-6 b=0 m=1 model=rp
 C {sg13g2_pr/rppd.sym} 350 220 0 0 {name=RSP7 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 350 320 0 0 {name=RSP8 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=MFP w=96u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MSM w=64u l=6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MSM w=128u l=12u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1150 -480 0 0 {name=CSM1 w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1150 -380 0 0 {name=RSM1 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1150 -280 0 0 {name=RSM2 w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
@@ -358,12 +364,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 860 1200 0 0 {name=MRPT w=16u l=2u ng=2 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 860 1320 0 0 {name=MRP w=16.8u l=1.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 1620 0 0 {name=MRPS w=3u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 1200 0 0 {name=MCS w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1200 0 1 {name=MA4 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MA3 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1420 0 0 {name=MA2 w=1u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1420 0 1 {name=MA1 w=1u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1620 0 0 {name=MAT w=12u l=2u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MPASS w=7.85u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1200 0 1 {name=MA4 w=12u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MA3 w=12u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1420 0 0 {name=MA2 w=3u l=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1420 0 1 {name=MA1 w=3u l=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1620 0 0 {name=MAT w=24u l=2u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MPASS w=15.7u l=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2020 1340 0 0 {name=RR w=0.5e-6 l=474e-6 b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1620 0 0 {name=MRF w=12u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -600 0 0 {name=l0 lab=VSHIFT}

@@ -39,7 +39,7 @@ current I_R through R_R into the follower copy MRF, whose gate sits on REP_N. He
     I_R R_R = X_R - Vsg_f'
 
 where X_R is the replica's X and Vsg_f' is the Vsg of MRF. MSP and MSM copy MPASS with
-k = 64/7.85 = 8.153, so each follower carries k I_R and
+k = 128/15.7 = 8.153, so each follower carries k I_R and
 
     dV = Vsg_f + k R_S I_R = X_R + (rho - 1)(X_R - Vsg_f') + (Vsg_f - Vsg_f')
 
@@ -50,7 +50,7 @@ at tt, 3.0 V and 1.12 V at tt, 3.6 V, and the rest of the 0.6 V goes into Vsg_f'
 I_R nearly doubles. A ratio that is 1 % off therefore moves the shift by 6 mV at 3.0 V and
 by 11 mV at 3.6 V. R_R and every R_S unit are the same 0.5 um x 474 um rppd, with R_S as eight
 units in parallel, so rho holds against sheet resistance and width bias alike. The
-product's rho is 1.019, set by MPASS at 7.85 um instead of 8 um (see the sweep below).
+product's rho is 1.019, set by MPASS at 15.7 um instead of 16 um (see the sweep below).
 
 ## What the square law misses
 

@@ -234,6 +234,36 @@ schematic at ss_cold put the cost on the fold clamps alone: 1.079 us with every 
 wherever leakage had left them. The fold nodes stay at the rails they sit near when
 active, and the wake-up row keeps 0.9 us of room.
 
+## Replica offset
+
+**The shift spread under mismatch.** The design review put about 6 to 7 mV sigma of the
+shift on the replica buffer's pair (MA1, MA2 at 1u/4u) and on MPASS against MSP. The
+shift bench reads dV = V(SHIFT_P) - V(IN) at IN = 0.3 V, where the p-pair works alone
+(`signoff sim benches/design.toml shift --corner tt,ss_cold --samples 30 --schematic`).
+
+| sizing | dV sigma, tt | dV sigma, ss_cold | V(R_R) sigma, tt | V(R_R) sigma, ss_cold |
+|---|---|---|---|---|
+| MA1/MA2 1u/4u, MA3/MA4 4u/2u, MPASS 7.85u/6u, MSP/MSM 64u/6u | 10.0 mV | 9.42 mV | 7.62 mV | 7.17 mV |
+| MA1/MA2 3u/12u, MA3/MA4 12u/6u, MPASS 15.7u/12u, MSP/MSM 128u/12u | 8.32 mV | 7.87 mV | 6.58 mV | 6.13 mV |
+
+The buffer's devices have nine times their area and the mirror four times, each at the
+same W/L, so k stays 8.153. If the buffer and the mirror are one term that fell by a
+factor of about three, the two rows give it 5.9 mV sigma before and 2.0 mV after, which
+matches the review's estimate. The other 8 mV of dV's spread is not theirs. In scratch runs
+of the same bench on netlist copies that were not kept, four times the buffer's devices
+again (m = 4 on MA1 to MA4) read 8.22 mV at tt, and four times the replica diodes, their
+tail copies and their feeds (MRN, MRNT, MRP, MRPT, MRNS, MRPS) read 7.45 mV. Where the rest
+comes from is not traced yet. Part of it is common to the replica and the real pairs (the
+reference's current moves both), and that part does not misalign the transitions.
+
+The buffer's tail MAT went from 3 to 6 units (15 uA), because VSHIFT now carries four times
+the mirror's gate and must slew as before. The costs, on the extracted core: the supply
+current at tt rose by 7.4 uA to 360.8 uA (supply bench), the replica loop's worst phase
+margin over the five corners fell from 70.9 deg to 64.3 deg, both at fs (replica bench), and
+wake-up went from 0.859 to 0.909 us at tt and from 1.101 to 1.168 us at ss_cold (wakeup
+bench). The input core grew to 67,158 um2 (`signoff run signoff/input_core.toml --only
+drc,lvs`, DRC and LVS clean).
+
 ## Attempts at offset_low
 
 The offset rows take the mean plus and minus 3 sigma of 100 fixed-seed mismatch samples
