@@ -67,6 +67,10 @@ cdrive drive sense_src 1
 vdrive drive 0 dc 0 ac 0.5 180
 rsense sense_src sense 1k
 
+* The search for each operating point starts from the reference's on state. These
+* are hints only, released before the solution converges.
+.nodeset v(xreference.ngate)=0.93 v(xreference.pgate)={vdd-1.08}
+
 .save v(in) v(sense) i(vam_dn_p) i(vam_dn_m) i(vam_dp_p) i(vam_dp_m)
 .csparam supply = {vdd}
 .csparam step = {gm_step}
@@ -78,11 +82,13 @@ set wr_singlescale
 * each operating point and some never converge. KLU converges in about a second.
 option numdgt=8 klu
 
-* Every AC run solves its operating point from cold. Under mismatch a few of them
-* failed gmin and source stepping, and ngspice then fell back on a transient op,
-* which cannot close the loop through the 1 GH inductor and left SENSE near 0 V
-* with OUT at VDD. A 1 Tohm shunt on every node lets the stepping converge, and
-* with the fallback switched off a failed operating point is an error.
+* Every AC run solves its operating point from cold. Under mismatch about one in
+* two thousand of them failed gmin and source stepping, most often with the
+* reference's beta multiplier stuck near its zero state, and ngspice then fell back
+* on a transient op. That cannot close the loop through the 1 GH inductor, so it
+* left SENSE near 0 V with OUT at VDD and a gm of about 1 uS. A 1 Tohm shunt on
+* every node covers the extracted core's capacitor-only nets, and the fallback is
+* switched off so that a failed operating point is an error, never a false gm.
 option rshunt=1e12
 optran 1 1 1 0 1u 0
 

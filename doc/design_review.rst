@@ -206,11 +206,12 @@ ss_cold and ff_hot.
      - A DC gm sweep on the extracted core reads the schematic's figure by construction,
        and the gm bench held GP and GN with ideal sources in place of the output stage.
      - medium
-     - The gm bench runs all five blocks with the follower loop closed at DC. gm is the
-       incremental DC figure on the core's side, from two closed-loop sweeps with a
-       0.25 uA step into a fold node, and an AC run at every point prints the deviation of
-       abs(gm) at 5 MHz. The README says that the gm rows are low-frequency figures, and
-       that the layout shows in the loop rows and the 5 MHz figure.
+     - The gm bench runs all five blocks with the follower loop closed at DC. At each
+       Vcm the loop is opened for AC only, and gm is the core's output current over the
+       pins' difference at 10 kHz, within 0.25 % of its DC value. The same AC run prints
+       the deviation of abs(gm) at 5 MHz. The README says that the gm rows are
+       low-frequency figures, and that the layout shows in the loop rows and the 5 MHz
+       figure.
      - gm bench in both configurations; loop bench on the extracted core.
 
 Fourth review

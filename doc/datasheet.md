@@ -97,9 +97,11 @@ fitted at the same corner to block runs of that circuit.
 | wide_metal_spacing (own row) | spaces below the wide-metal rules | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
 | DRC and LVS of the input core | kit's KLayout deck, Magic and Netgen | clean, match | clean, 51 devices and 12 ports match | layout | drawn GDS (signoff/input_core.toml) | drc, lvs |
 
-The gm rows are incremental gm at DC with the follower loop closed. Extraction adds only
-capacitance, so they read the same on the schematic and on the extracted core, while the
-layout shows in the loop rows and in |gm| at 5 MHz, which no row bounds.
+The gm rows are the input stage's incremental gm at the closed follower's operating point,
+read at 10 kHz with the loop opened for AC, where it lies within 0.25 % of the gm at DC
+(design note, measuring gm). Extraction adds only capacitance, so they read the same on the
+schematic and on the extracted core, while the layout shows in the loop rows and in |gm| at
+5 MHz, which no row bounds.
 
 ### Open items
 
@@ -128,9 +130,10 @@ for the same runs. The whole set takes about 30 minutes on two cores.
 
 Run: gm bench at tt, ss_cold, ff_hot, sf and fs. View: extracted core.
 
-The left plot is the incremental gm of the input stage at DC with the follower loop closed,
-against the common mode of the two pins from 0 V to VDD. The right plot is |gm| at 5 MHz
-from the same bench's AC runs, near the loop's unity-gain frequency. The mean gm at DC is
+The left plot is the incremental gm of the input stage against the common mode of the two
+pins from 0 V to VDD. At each point the follower loop is closed for the operating point and
+opened for an AC run, which reads gm at 10 kHz in place of DC. The right plot is |gm| at
+5 MHz from the same AC runs, near the loop's unity-gain frequency. The mean gm at DC is
 132 uS at tt, 121 uS at ss_cold and 145 uS at ff_hot, and its largest deviation from the
 mean is 5.4 % at tt and 9.7 % at ss_cold. The wiggle between 0.5 V and 1.0 V is where the
 n-pair takes over from the p-pair. At 5 MHz the low end, where the p-pair works alone,
