@@ -61,6 +61,21 @@ def test_known_bump(tmp_path):
     assert figures["pin_error_mv"] == pytest.approx(2.0, abs=1e-3)
 
 
+# one seed's curve from the bench itself: the figures that the run printed, and the ends
+# of the sweep on both rails although the seed's offset holds the pins 4.5 mV apart
+def test_seeded_run(tmp_path):
+    code, figures, _ = run_post(tmp_path, "seeded_gm_ss_cold.dat", supply=3.0)
+    assert code == 0
+    assert figures["deviation_pct"] == pytest.approx(15.7592, abs=1e-3)
+    assert figures["gm_mean_us"] == pytest.approx(123.4390, abs=1e-3)
+    assert figures["deviation_5mhz_pct"] == pytest.approx(10.8249, abs=1e-3)
+    assert figures["gm_5mhz_mean_us"] == pytest.approx(117.1886, abs=1e-3)
+    assert figures["pin_error_mv"] == pytest.approx(4.4692, abs=1e-3)
+    deviation, mean = gm_bench.dc_flatness(CASES / "seeded_gm_ss_cold.dat", 3.0)
+    assert deviation == pytest.approx(15.7592, abs=1e-3)
+    assert mean == pytest.approx(123.4390, abs=1e-3)
+
+
 def test_dc_flatness_of_the_bump():
     deviation, mean = gm_bench.dc_flatness(CASES / "gm_bump.dat", 0.225)
     assert deviation == pytest.approx(26.2136, abs=1e-3)
