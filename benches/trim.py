@@ -17,20 +17,16 @@ UNTRIMMED = 8
 # inside the CI budget.
 GM_STEP = 0.05
 # Tester set-up: SENSE from OUT through 19 k over 1 k (noise gain 20), the divider
-# returned to the input's own level, IN this far from each rail, where one pair works alone.
+# returned to the input's own level. The bandwidth is read at input levels 0.1 V apart,
+# from 0.3 V above VSS to 0.3 V below VDD, at code 8 and at the probe code, and once more
+# at the chosen code to confirm it.
 LEVEL_FROM_RAIL = 0.3
+LEVEL_STEP = 0.1
+PROBE_CODE = 4
 FEEDBACK = "19k"
 RETURN = "1k"
 OPEN = "1e12"
-# The typical die needs no trim, so the procedure brings each die's bandwidth ratio (low
-# end over high end) to the typical circuit's, 0.929 at code 8, rather than to one. The n
-# pair's gm still climbs by about 4 % from mid-rail to the top, so a ratio of one would
-# lift the p plateau above the curve's mean. Both numbers are from the procedure at tt on
-# the extracted core without mismatch: 342.2 over 368.4 kHz, and 1.49 % more bandwidth at
-# the low end per code between codes 4 and 12.
-TARGET_RATIO = 0.929
-GAIN_PER_CODE = 0.0149
-PROCEDURE_LINE = re.compile(r"^trim: (\w+) code (\d+), low (\S+) Hz, high (\S+) Hz$")
+PROFILE_LINE = re.compile(r"^trim: profile code (\d+) level (\S+) bandwidth (\S+) Hz$")
 CHOSEN_LINE = re.compile(r"^trim: chosen code (\d+)$")
 DAC_LINE = re.compile(r"^trim: dac code (\d+) current (\S+) A$")
 
@@ -105,67 +101,75 @@ def set_code(variable):
     return lines
 
 
-def bandwidth(level, name):
-    """One AC run of the tester's set-up at an input level; the -3 dB point goes to const."""
+def level_count(supply):
+    return int(math.floor((supply - 2 * LEVEL_FROM_RAIL) / LEVEL_STEP + 1e-6)) + 1
+
+
+def profile(name, count):
+    """Control lines that read the -3 dB point at every input level into the vector
+    trim_NAME, at the code that the pins hold."""
     return [
-        f"alter vin dc = {level}",
-        "ac dec 100 10k 30meg",
-        "set trim_run = $curplot",
-        "meas ac trim_flat find vdb(out) at=10k",
-        "let trim_target = trim_flat - 3.0103",
-        "meas ac trim_corner when vdb(out)=trim_target fall=1",
-        "setplot const",
-        f"let {name} = {{$trim_run}}.trim_corner",
-        "destroy $trim_run",
+        f"let trim_{name} = vector({count}) * 0",
+        "let trim_index = 0",
+        f"while trim_index < {count}",
+        f"  let trim_vin = {LEVEL_FROM_RAIL} + {LEVEL_STEP} * trim_index",
+        "  alter vin dc = $&trim_vin",
+        "  ac dec 50 10k 3meg",
+        "  set trim_run = $curplot",
+        "  meas ac trim_flat find vdb(out) at=10k",
+        "  let trim_target = trim_flat - 3.0103",
+        "  meas ac trim_corner when vdb(out)=trim_target fall=1",
+        "  setplot const",
+        "  let trim_bandwidth = {$trim_run}.trim_corner",
+        f"  let trim_{name}[trim_index] = trim_bandwidth",
+        "  echo \"trim: profile code $&trim_code level $&trim_vin bandwidth $&trim_bandwidth Hz\"",
+        "  destroy $trim_run",
+        "  let trim_index = trim_index + 1",
+        "end",
     ]
 
 
-def tester_pair(tag, code_variable):
-    return (bandwidth("$&trim_low_level", f"trim_{tag}_low")
-            + bandwidth("$&trim_high_level", f"trim_{tag}_high")
-            + [f"let trim_{tag}_ratio = trim_{tag}_low / trim_{tag}_high",
-               f"echo \"trim: {tag} code $&{code_variable}, low $&trim_{tag}_low Hz, "
-               f"high $&trim_{tag}_high Hz\""])
+def spread(vector):
+    return f"vecmax(abs({vector} - mean({vector}))) / mean({vector})"
 
 
-def first_code(ratio):
-    """Control lines that set trim_code from the first run's bandwidth ratio."""
-    step = math.log(1 + GAIN_PER_CODE)
-    return [f"let trim_exact = {UNTRIMMED} + ln({TARGET_RATIO} / {ratio}) / {step:.6f}",
-            "let trim_code = floor(trim_exact + 0.5)",
-            f"if trim_code > {CODES - 1}",
-            f"  let trim_code = {CODES - 1}",
-            "end",
-            "if trim_code < 0",
-            "  let trim_code = 0",
-            "end"]
+def choice(base, probe):
+    """Control lines that set trim_code to the code whose predicted profile is flattest.
+    Each level's bandwidth is taken as linear in the code, through the two measured codes.
+    Codes are tried outwards from code 8, so a tie keeps the code nearer to 8."""
+    lines = [f"let trim_slope = (trim_{probe} - trim_{base}) / ({PROBE_CODE} - {UNTRIMMED})",
+             "let trim_best = 1e9"]
+    for code in sorted(range(CODES), key=lambda code: (abs(code - UNTRIMMED), code)):
+        lines += [f"let trim_predicted = trim_{base} + trim_slope * ({code - UNTRIMMED})",
+                  f"let trim_spread = {spread('trim_predicted')}",
+                  "if trim_spread < trim_best",
+                  "  let trim_best = trim_spread",
+                  f"  let trim_code = {code}",
+                  "end"]
+    return lines
 
 
-def confirmed_code(ratio):
-    """Control lines that move trim_code by one where the confirming run is more than
-    half a step from the target."""
-    step = math.log(1 + GAIN_PER_CODE)
-    return [f"let trim_miss = ln({ratio} / {TARGET_RATIO}) / {step:.6f}",
-            "if trim_miss > 0.5 & trim_code > 0",
-            "  let trim_code = trim_code - 1",
-            "end",
-            f"if trim_miss < -0.5 & trim_code < {CODES - 1}",
-            "  let trim_code = trim_code + 1",
-            "end"]
+def confirmed(base, chosen):
+    """Control lines that fall back to code 8 where the confirming profile reads less flat
+    than the untrimmed one."""
+    return [
+        f"let trim_spread_base = {spread('trim_' + base)}",
+        f"let trim_spread_chosen = {spread('trim_' + chosen)}",
+        "if trim_spread_chosen > trim_spread_base",
+        f"  let trim_code = {UNTRIMMED}",
+        "end",
+    ]
 
 
 def write_deck(folder, header, cells, supply):
     netlist, body = split_gm_deck(GM_DECK.read_text())
-    low = LEVEL_FROM_RAIL
-    high = supply - LEVEL_FROM_RAIL
+    count = level_count(supply)
     solver = [line for line in body if line.split()[:1] in (["option"], ["optran"])]
     control = [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         *solver,
-        f"let trim_low_level = {low:.4f}",
-        f"let trim_high_level = {high:.4f}",
         "",
         "* DAC: the p-core current at every code, IN at mid-rail",
         "let trim_half = supply / 2",
@@ -189,18 +193,19 @@ def write_deck(folder, header, cells, supply):
         "alter vin_ac acmag = 1",
         "alter vdrive acmag = 0",
         "",
-        "* bandwidth at each end at the middle code",
+        "* bandwidth profile at the middle code and at the probe code",
         f"let trim_code = {UNTRIMMED}",
         *set_code("trim_code"),
-        *tester_pair("first", "trim_code"),
-        "",
-        "* the code that brings the ratio to the typical die's, from the DAC's step",
-        *first_code("trim_first_ratio"),
+        *profile("base", count),
+        f"let trim_code = {PROBE_CODE}",
         *set_code("trim_code"),
-        *tester_pair("confirm", "trim_code"),
+        *profile("probe", count),
         "",
-        "* one code further where the confirming run is more than half a step off",
-        *confirmed_code("trim_confirm_ratio"),
+        "* the code whose predicted profile is flattest, then its own profile",
+        *choice("base", "probe"),
+        *set_code("trim_code"),
+        *profile("chosen", count),
+        *confirmed("base", "chosen"),
         "echo \"trim: chosen code $&trim_code\"",
         "let trim_chosen = trim_code",
         "",
@@ -227,15 +232,15 @@ def write_deck(folder, header, cells, supply):
 # figures
 
 def read_log(log):
-    """The DAC's current at every code, the tester's bandwidths at each code it ran, and the
-    code it chose, from the trim lines of the log."""
+    """The DAC's current at every code, the tester's three bandwidth profiles as (code,
+    levels, bandwidths), and the code it chose, from the trim lines of the log."""
     name = Path(log).name
-    currents, runs, chosen = {}, [], None
+    currents, profiles, chosen = {}, [], None
     for line in Path(log).read_text().splitlines():
         line = line.strip()
         if not line.startswith("trim:"):
             continue
-        for pattern in (DAC_LINE, PROCEDURE_LINE, CHOSEN_LINE):
+        for pattern in (DAC_LINE, PROFILE_LINE, CHOSEN_LINE):
             match = pattern.match(line)
             if match:
                 break
@@ -249,12 +254,18 @@ def read_log(log):
                 if not math.isfinite(current) or current <= 0:
                     raise TrimError(f"{name}: DAC current '{line}' is not positive")
                 currents[code] = current
-            elif pattern is PROCEDURE_LINE:
-                tag, code = match.group(1), int(match.group(2))
-                low, high = float(match.group(3)), float(match.group(4))
-                if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= 0:
+            elif pattern is PROFILE_LINE:
+                code, level = int(match.group(1)), float(match.group(2))
+                bandwidth = float(match.group(3))
+                if not math.isfinite(bandwidth) or bandwidth <= 0:
                     raise TrimError(f"{name}: bad bandwidth in '{line}'")
-                runs.append((tag, code, low, high))
+                # a profile starts again at its lowest level
+                if not profiles or level <= profiles[-1][1][-1]:
+                    profiles.append((code, [], []))
+                if profiles[-1][0] != code:
+                    raise TrimError(f"{name}: code changes inside a profile at '{line}'")
+                profiles[-1][1].append(level)
+                profiles[-1][2].append(bandwidth)
             else:
                 if chosen is not None:
                     raise TrimError(f"{name}: a second chosen code in '{line}'")
@@ -263,11 +274,30 @@ def read_log(log):
             raise TrimError(f"{name}: unparsed line '{line}'")
     if sorted(currents) != list(range(CODES)):
         raise TrimError(f"{name} holds the DAC current at {len(currents)} of {CODES} codes")
-    if [run[0] for run in runs] != ["first", "confirm"] or chosen is None:
-        raise TrimError(f"{name} lacks the procedure's runs or its chosen code")
-    if not 0 <= chosen < CODES:
-        raise TrimError(f"{name}: chosen code {chosen} is out of range")
-    return [currents[code] for code in range(CODES)], runs, chosen
+    if len(profiles) != 3 or chosen is None:
+        raise TrimError(f"{name} lacks the procedure's three profiles or its chosen code")
+    if [profile[0] for profile in profiles[:2]] != [UNTRIMMED, PROBE_CODE]:
+        raise TrimError(f"{name}: the first two profiles are not at codes {UNTRIMMED} and "
+                        f"{PROBE_CODE}")
+    if any(profile[1] != profiles[0][1] for profile in profiles) or len(profiles[0][1]) < 3:
+        raise TrimError(f"{name}: the profiles do not share their levels")
+    if not 0 <= chosen < CODES or chosen not in (profiles[2][0], UNTRIMMED):
+        raise TrimError(f"{name}: chosen code {chosen} is neither the confirmed one nor "
+                        f"{UNTRIMMED}")
+    return [currents[code] for code in range(CODES)], profiles, chosen
+
+
+def profile_spread(bandwidths):
+    """Largest |bandwidth - mean| / mean of one profile, in %."""
+    mean = sum(bandwidths) / len(bandwidths)
+    return max(abs(value - mean) for value in bandwidths) / mean * 100
+
+
+def gain_step(profiles):
+    """Bandwidth gained per code at the lowest level, where the p-pair works alone, in %,
+    from the profiles at code 8 and at the probe code."""
+    base, probe = profiles[0][2][0], profiles[1][2][0]
+    return ((base / probe) ** (1 / (UNTRIMMED - PROBE_CODE)) - 1) * 100
 
 
 def dac_steps(currents):
@@ -279,7 +309,8 @@ def dac_steps(currents):
 # records of many seeds
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-FIGURES = ("code", "untrimmed_pct", "trimmed_pct", "dac_step_min_pct", "dac_step_max_pct")
+FIGURES = ("code", "untrimmed_pct", "trimmed_pct", "dac_step_min_pct", "dac_step_max_pct",
+           "gain_step_pct")
 SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
 SEED = re.compile(r"^\.option\s.*\bseed=(\d+)\b", re.IGNORECASE | re.MULTILINE)
 
@@ -363,6 +394,7 @@ def summary(samples, limit=10.0):
                              sum(value > limit for value in values))
             row["dac_step_min_pct"] = min(figures["dac_step_min_pct"] for figures in done)
             row["dac_step_max_pct"] = max(figures["dac_step_max_pct"] for figures in done)
+            row["gain_step_pct"] = sum(figures["gain_step_pct"] for figures in done) / len(done)
             row["codes"] = sorted(int(figures["code"]) for figures in done)
             row["currents"] = [sum(figures["currents"][code] for figures in done) / len(done)
                                for code in range(CODES)]
@@ -384,27 +416,29 @@ def report(samples, command, view):
         f"`{command}` ({view}). Do not edit by hand, run `make trim`.",
         "",
         "Each seed is one die. The production procedure (the datasheet's trim section) chose "
-        "its code from two bandwidth runs and one confirming run, and gm(Vcm) was then swept "
+        "its code from bandwidth profiles over the input range at two codes and confirmed it "
+        "with a third profile, and gm(Vcm) was then swept "
         f"at code {UNTRIMMED} (untrimmed) and at the chosen code, Vcm 0 V to VDD in "
         f"{GM_STEP * 1e3:.0f} mV steps. Deviations are the gm bench's DC figure, largest "
         "|gm - mean| / mean. The DAC steps are in % of the p-core current at code 8.",
         "",
         "| corner | seeds | failed | worst untrimmed (%) | mean untrimmed (%) | over 10 % untrimmed "
         "| worst trimmed (%) | mean trimmed (%) | over 10 % trimmed | smallest DAC step (%) "
-        "| largest DAC step (%) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| largest DAC step (%) | bandwidth gained a code at 0.3 V (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
         row = rows[corner]
         failed = ", ".join(str(seed) for seed in row["failed"]) or "none"
         if "codes" not in row:
-            lines.append(f"| {corner} | {row['seeds']} | {failed} | | | | | | | | |")
+            lines.append(f"| {corner} | {row['seeds']} | {failed} | | | | | | | | | |")
             continue
         worst_u, mean_u, over_u = row["untrimmed_pct"]
         worst_t, mean_t, over_t = row["trimmed_pct"]
         lines.append(f"| {corner} | {row['seeds']} | {failed} | {worst_u:.2f} | {mean_u:.2f} "
                      f"| {over_u} | {worst_t:.2f} | {mean_t:.2f} | {over_t} "
-                     f"| {row['dac_step_min_pct']:.3f} | {row['dac_step_max_pct']:.3f} |")
+                     f"| {row['dac_step_min_pct']:.3f} | {row['dac_step_max_pct']:.3f} "
+                     f"| {row['gain_step_pct']:.3f} |")
     lines += ["", "Codes chosen, per corner:", ""]
     for corner in corners:
         codes = rows[corner].get("codes", [])
@@ -449,7 +483,7 @@ def bench():
         (folder / stale).unlink(missing_ok=True)
     log = spicerun.run(folder, write_deck(folder, header, cells, supply), TrimError)
 
-    currents, runs, chosen = read_log(log)
+    currents, profiles, chosen = read_log(log)
     steps = dac_steps(currents)
     try:
         untrimmed = gm.dc_flatness(folder / "gm_untrimmed.dat", supply)
@@ -457,9 +491,10 @@ def bench():
     except gm.CurveError as error:
         raise TrimError(str(error))
 
-    for tag, code, low, high in runs:
-        print(f"trim: {tag} run at code {code}, bandwidth {low / 1e3:.2f} kHz at "
-              f"{LEVEL_FROM_RAIL:g} V and {high / 1e3:.2f} kHz at VDD-{LEVEL_FROM_RAIL:g} V")
+    for code, levels, bandwidths in profiles:
+        print(f"trim: profile at code {code}, {len(levels)} levels from {levels[0]:g} V to "
+              f"{levels[-1]:g} V, bandwidth {min(bandwidths) / 1e3:.2f} to "
+              f"{max(bandwidths) / 1e3:.2f} kHz, spread {profile_spread(bandwidths):.2f} %")
     print("trim: DAC currents " + " ".join(f"{current * 1e6:.4f}" for current in currents)
           + " uA")
     print("trim: DAC steps " + " ".join(f"{step:.3f}" for step in steps) + " %")
@@ -468,6 +503,7 @@ def bench():
     print(f"trimmed_pct = {trimmed[0]:.4f}")
     print(f"dac_step_min_pct = {min(steps):.4f}")
     print(f"dac_step_max_pct = {max(steps):.4f}")
+    print(f"gain_step_pct = {gain_step(profiles):.4f}")
     return 0
 
 

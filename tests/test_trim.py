@@ -26,12 +26,14 @@ def test_cases_match_their_generator(tmp_path):
 # log reading
 
 def test_known_log():
-    currents, runs, chosen = trim.read_log(CASES / "trim_even.log")
+    currents, profiles, chosen = trim.read_log(CASES / "trim_even.log")
     assert currents[0] == pytest.approx(8e-6)
     assert currents[8] == pytest.approx(10e-6)
     assert currents[15] == pytest.approx(11.75e-6)
-    assert runs == [("first", 8, 337215.0, 374096.0), ("confirm", 11, 360000.0, 374500.0)]
-    assert chosen == 11
+    assert profiles == [(8, [0.3, 0.4, 0.5], [337215.0, 380000.0, 374096.0]),
+                        (4, [0.3, 0.4, 0.5], [331000.0, 350000.0, 373000.0]),
+                        (6, [0.3, 0.4, 0.5], [334100.0, 365000.0, 373500.0])]
+    assert chosen == 6
     steps = trim.dac_steps(currents)
     assert len(steps) == 15
     assert steps == pytest.approx([2.5] * 15)
@@ -63,13 +65,41 @@ def test_swapped_legs_step_down():
     ("trim_garbled.log", "unparsed line"),
     ("trim_no_chosen.log", "chosen code"),
     ("trim_two_chosen.log", "second chosen code"),
-    ("trim_no_confirm.log", "procedure's runs"),
+    ("trim_no_confirm.log", "three profiles"),
     ("trim_bad_bandwidth.log", "bad bandwidth"),
-    ("trim_out_of_range.log", "out of range"),
+    ("trim_out_of_range.log", "neither"),
+    ("trim_not_confirmed.log", "neither"),
+    ("trim_code_inside.log", "code changes inside"),
+    ("trim_levels_differ.log", "share their levels"),
+    ("trim_wrong_order.log", "first two profiles"),
 ])
 def test_bad_logs_fail(case, reason):
     with pytest.raises(trim.TrimError, match=reason):
         trim.read_log(CASES / case)
+
+
+def test_fallback_to_the_middle_code_is_read():
+    assert trim.read_log(CASES / "trim_fallback.log")[2] == 8
+
+
+# the spread of a profile, with its worst point low or high and first or last
+@pytest.mark.parametrize("bandwidths, spread", [
+    ([90.0, 100.0, 110.0], 10.0),
+    ([80.0, 100.0, 105.0], 15 / 95 * 100),
+    ([105.0, 100.0, 80.0], 15 / 95 * 100),
+    ([95.0, 100.0, 120.0], 15 / 105 * 100),
+    ([120.0, 100.0, 95.0], 15 / 105 * 100),
+])
+def test_profile_spread(bandwidths, spread):
+    assert trim.profile_spread(bandwidths) == pytest.approx(spread)
+
+
+# 4 % more bandwidth at the lowest level over four codes: 0.985 % a code
+def test_gain_step():
+    profiles = [(8, [0.3, 0.4], [104.0, 50.0]), (4, [0.3, 0.4], [100.0, 60.0])]
+    assert trim.gain_step(profiles) == pytest.approx((1.04 ** 0.25 - 1) * 100)
+    profiles = [(8, [0.3, 0.4], [100.0, 50.0]), (4, [0.3, 0.4], [104.0, 60.0])]
+    assert trim.gain_step(profiles) == pytest.approx(((1 / 1.04) ** 0.25 - 1) * 100)
 
 
 def test_missing_log_fails(tmp_path):
@@ -114,25 +144,34 @@ def run_choice(tmp_path, lines):
     return int(codes[0])
 
 
-STEP = 1 + trim.GAIN_PER_CODE
+def vectors(base, probe):
+    return [f"let trim_base = vector({len(base)}) * 0", f"let trim_probe = vector({len(base)}) * 0",
+            *(f"let trim_base[{index}] = {value}" for index, value in enumerate(base)),
+            *(f"let trim_probe[{index}] = {value}" for index, value in enumerate(probe))]
 
 
-@pytest.mark.parametrize("steps_weak, code", [
-    (0, 8), (3, 11), (-2.4, 6), (2.6, 11), (30, 15), (-30, 0),
+# A bump or a dip at the middle level that the probe code moves by 2 a code (1 a code in the
+# clipped cases). The profile is flat at 3 and at 11, and would be at -22 and at 38.
+@pytest.mark.parametrize("base, probe, code", [
+    ([100, 110, 100], [100, 102, 100], 3),
+    ([100, 94, 100], [100, 86, 100], 11),
+    ([100, 130, 100], [100, 126, 100], 0),
+    ([100, 70, 100], [100, 66, 100], 15),
+    ([100, 100, 100], [96, 96, 96], 8),
 ])
-def test_first_code(tmp_path, steps_weak, code):
-    ratio = trim.TARGET_RATIO / STEP ** steps_weak
-    assert run_choice(tmp_path, [f"let trim_ratio = {ratio:.9f}",
-                                 *trim.first_code("trim_ratio")]) == code
+def test_choice(tmp_path, base, probe, code):
+    assert run_choice(tmp_path, [*vectors(base, probe), *trim.choice("base", "probe")]) == code
 
 
-@pytest.mark.parametrize("start, steps_strong, code", [
-    (10, 0.7, 9), (10, -0.7, 11), (10, 0.3, 10), (10, -0.3, 10), (15, -0.8, 15), (0, 0.8, 0),
+# the confirming profile against the untrimmed one's 6.45 % spread
+@pytest.mark.parametrize("chosen, code", [
+    ([100, 103, 100], 3), ([100, 112, 100], 8), ([100, 90, 100], 8), ([100, 97, 100], 3),
 ])
-def test_confirmed_code(tmp_path, start, steps_strong, code):
-    ratio = trim.TARGET_RATIO * STEP ** steps_strong
-    assert run_choice(tmp_path, [f"let trim_code = {start}", f"let trim_ratio = {ratio:.9f}",
-                                 *trim.confirmed_code("trim_ratio")]) == code
+def test_confirmed(tmp_path, chosen, code):
+    lines = [*vectors([100, 110, 100], [100, 102, 100]), "let trim_chosen = vector(3) * 0",
+             *(f"let trim_chosen[{index}] = {value}" for index, value in enumerate(chosen)),
+             "let trim_code = 3", *trim.confirmed("base", "chosen")]
+    assert run_choice(tmp_path, lines) == code
 
 
 # the deck
@@ -186,7 +225,8 @@ def test_seeds_are_collected_with_their_failures(tmp_path):
     figures = samples[0][2]
     assert figures.pop("currents") == pytest.approx([8 + 0.25 * code for code in range(16)])
     assert figures == {"code": 10, "untrimmed_pct": 7.9599, "trimmed_pct": 6.4083,
-                       "dac_step_min_pct": 2.3251, "dac_step_max_pct": 2.6118}
+                       "dac_step_min_pct": 2.3251, "dac_step_max_pct": 2.6118,
+                       "gain_step_pct": 1.7}
     assert samples[1][2] is None
     assert "no convergence" in samples[1][3]
 
@@ -205,13 +245,14 @@ def test_summary_takes_the_worst_seed_either_way(tmp_path, order):
     assert cold["codes"] == [6, 10]
     assert cold["currents"][8] == pytest.approx(8 + 8 * 0.3)
     assert cold["currents"][15] == pytest.approx(8 + 15 * 0.3)
+    assert cold["gain_step_pct"] == pytest.approx(1.5)
     assert rows["tt"]["trimmed_pct"][0] == pytest.approx(6.4083)
 
 
 def test_report_lists_a_failed_seed(tmp_path):
     samples = trim.collect(run_folder(tmp_path, [("tt", 1, "good"), ("tt", 2, "failed")]))
     text = trim.report(samples, "signoff sim ...", "extracted core")
-    assert "| tt | 2 | 102 | 7.96 | 7.96 | 0 | 6.41 | 6.41 | 0 | 2.325 | 2.612 |" in text
+    assert "| tt | 2 | 102 | 7.96 | 7.96 | 0 | 6.41 | 6.41 | 0 | 2.325 | 2.612 | 1.700 |" in text
     assert "| tt | 102 | failed: trim.py: ngspice reported" in text
     assert "| 8 | 10.000 | 2.50 |" in text
     assert "| 15 | 11.750 |  |" in text

@@ -7,6 +7,10 @@ STAMP = "* written by make_trim_cases.py in this folder"
 NOISE = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
          "trim_flat           =  2.596080e+01",
          "trim_corner         =  3.372154e+05"]
+LEVELS = ("0.3", "0.4", "0.5")
+# bandwidths at code 8, at the probe code 4 and at the chosen code 6, one per level
+PROFILES = ((8, ("337215", "380000", "374096")), (4, ("331000", "350000", "373000")),
+            (6, ("334100", "365000", "373500")))
 
 
 def even(step=0.25e-6):
@@ -20,13 +24,14 @@ def changed(currents, changes):
     return currents
 
 
-def log(currents, runs=(("first", 8, "337215", "374096"), ("confirm", 11, "360000", "374500")),
-        chosen="11", extra=()):
+def log(currents, profiles=PROFILES, levels=(LEVELS, LEVELS, LEVELS), chosen="6", extra=()):
     lines = [STAMP, *NOISE]
     lines += [f"trim: dac code {code} current {current:.6E} A"
               for code, current in enumerate(currents)]
-    lines += NOISE
-    lines += [f"trim: {tag} code {code}, low {low} Hz, high {high} Hz" for tag, code, low, high in runs]
+    for (code, bandwidths), profile_levels in zip(profiles, levels):
+        lines += NOISE
+        lines += [f"trim: profile code {code} level {level} bandwidth {bandwidth} Hz"
+                  for level, bandwidth in zip(profile_levels, bandwidths)]
     if chosen is not None:
         lines.append(f"trim: chosen code {chosen}")
     lines += list(extra)
@@ -57,26 +62,33 @@ CASES = {
     "garbled": log(even(), extra=["trim: chosen code eleven"]),
     "no_chosen": log(even(), chosen=None),
     "two_chosen": log(even(), extra=["trim: chosen code 12"]),
-    "no_confirm": log(even(), runs=(("first", 8, "337215", "374096"),)),
-    "bad_bandwidth": log(even(), runs=(("first", 8, "nan", "374096"),
-                                       ("confirm", 11, "360000", "374500"))),
+    "no_confirm": log(even(), profiles=PROFILES[:2]),
+    "bad_bandwidth": log(even(), profiles=((8, ("337215", "nan", "374096")), *PROFILES[1:])),
     "out_of_range": log(even(), chosen="16"),
+    # the confirming profile read worse, so the procedure fell back to code 8
+    "fallback": log(even(), chosen="8"),
+    "not_confirmed": log(even(), chosen="5"),
+    "code_inside": log(even()).replace("trim: profile code 4 level 0.4",
+                                       "trim: profile code 5 level 0.4"),
+    "levels_differ": log(even(), levels=(LEVELS, ("0.3", "0.45", "0.5"), LEVELS)),
+    "wrong_order": log(even(), profiles=(PROFILES[1], PROFILES[0], PROFILES[2])),
 }
 
 
-def sample(code, untrimmed, trimmed, smallest, largest, step=0.25):
+def sample(code, untrimmed, trimmed, smallest, largest, step=0.25, gain=1.5):
     currents = " ".join(f"{8 + step * index:.4f}" for index in range(16))
-    return "\n".join([STAMP, "trim: first run at code 8, bandwidth 337.97 kHz at 0.3 V and "
-                       "374.80 kHz at VDD-0.3 V", f"trim: DAC currents {currents} uA",
+    return "\n".join([STAMP, "trim: profile at code 8, 28 levels from 0.3 V to 3 V, "
+                       "bandwidth 331.43 to 384.54 kHz, spread 8.12 %", f"trim: DAC currents {currents} uA",
                        f"code = {code}",
                        f"untrimmed_pct = {untrimmed}", f"trimmed_pct = {trimmed}",
-                       f"dac_step_min_pct = {smallest}", f"dac_step_max_pct = {largest}"]) + "\n"
+                       f"dac_step_min_pct = {smallest}", f"dac_step_max_pct = {largest}",
+                       f"gain_step_pct = {gain}"]) + "\n"
 
 
 # command.log of one seed each, as signoff keeps them
 SAMPLES = {
-    "good": sample(10, 7.9599, 6.4083, 2.3251, 2.6118),
-    "worse": sample(6, 12.5, 9.5, 2.1, 2.9, step=0.35),
+    "good": sample(10, 7.9599, 6.4083, 2.3251, 2.6118, gain=1.7),
+    "worse": sample(6, 12.5, 9.5, 2.1, 2.9, step=0.35, gain=1.3),
     "failed": STAMP + "\ntrim.py: ngspice reported in trim.err: Error: no convergence\n",
     "partial": "\n".join([STAMP, "code = 10", "untrimmed_pct = 7.9"]) + "\n",
     "garbled": "\n".join([STAMP, "code = 10", "untrimmed_pct = seven"]) + "\n",

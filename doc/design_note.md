@@ -200,6 +200,45 @@ The planted R_S slip (eight R_S units become nine, rho = 0.906) lies on the stee
 every curve, at about 19 to 38 % in the six runs (interpolated between 0.90 and 0.92), well
 above the 15 % of the gm row at tt.
 
+## gm under mismatch
+
+The gm bench closes the follower loop at DC through a 1 GH inductor and opens it for AC,
+where a 1 F capacitor drives SENSE in antiphase to IN. At every Vcm on a 25 mV grid it
+solves that point's own operating point and reads gm as the core's differential output
+current over V(IN) - V(SENSE) at 10 kHz, where it lies within 0.25 % of the DC figure. An
+earlier form took gm at DC as the quotient of two closed-loop sweeps with a current step
+into a fold node. Under mismatch that quotient failed at the ends of the sweep. There the
+seed's offset asks for SENSE beyond a rail, the output stops, the pins' difference no
+longer moves with the step, and the quotient divided by almost zero (up to 11,995 % on 60
+seeded runs). The AC figure needs no such difference, so it holds at 0 V and at VDD. A
+point whose operating point fails is an error of the run, never a figure.
+
+Thirty fixed seeds at tt and at ss_cold on the extracted core (`signoff sim
+signoff/clutchbuffer.toml gm --corner tt,ss_cold --samples 30 -j 5`) give these
+deviations over the whole range, 0 V to VDD.
+
+| corner | seeds with a figure | deviation at DC | median | mean | deviation of abs(gm) at 5 MHz | circuit without mismatch |
+|---|---|---|---|---|---|---|
+| tt | 30 of 30 | 5.20 to 10.10 % | 5.91 % | 6.33 % | 15.08 to 19.77 % | 5.38 % |
+| ss_cold | 26 of 30 | 6.22 to 15.76 % | 9.24 % | 9.79 % | 10.82 to 16.32 % | 9.36 % |
+
+At ss_cold seeds 5, 6, 11 and 21 fail. In each, the AC run's operating point at the top of
+the sweep (2.975 V or 3.0 V) fails dynamic gmin stepping, true gmin stepping and source
+stepping, with a singular matrix at a PMOS's internal source node, and the run stops with
+ngspice's error. In scratch runs of seeds 5 and 11 the same points converged when the loop
+started two points from the end, so the failure depends on the state that the preceding AC
+runs leave behind. A higher DC iteration limit (itl1 = 500) left all four seeds failing. These four seeds give no figure rather than a false one. Seed 9 at
+ss_cold, the worst of the rest, is kept as a test case of the bench's post script.
+
+The spread at ss_cold comes mostly from the shift's alignment. Enlarging the replica
+buffer and the shifter mirror took about 2 mV sigma off the shift (section "Replica
+offset" of the design failures and attempts), but the shift still spreads by 7.9 mV sigma
+at ss_cold and 8.3 mV at tt at IN = 0.3 V (shift bench, schematic), and the buffer and
+mirror are no longer its main source. At ss_cold the deviation rises by about 2.1 to 2.5 %
+per 10 mV of missing shift (see the sweep above), so one sigma of shift is worth about
+2 % of deviation there. The per-die trim of the p tail restores the p plateau's height,
+which a shift error also moves, and its results are in the trim record.
+
 ## Runs behind the figures
 
 | figures | command | corner | view |
@@ -208,6 +247,8 @@ above the 15 % of the gm row at tt.
 | tracking over corners and supply | `make tracking` | tt, ss_cold, ff_hot, sf, fs at 3.0 V and 3.6 V | extracted core |
 | R_S/R_R sweep | `make sweep` | tt, ss_cold and ff_hot process at 3.0 V and 3.6 V | schematic |
 | rppd resistances | `signoff sim benches/rs_sweep.toml rppd` from `make sweep` | tt, ss_cold, ff_hot | kit model |
+| gm under mismatch | `signoff sim signoff/clutchbuffer.toml gm --corner tt,ss_cold --samples 30 -j 5` | tt, ss_cold, 30 seeds each | extracted core |
+| shift spread | `signoff sim benches/design.toml shift --corner tt,ss_cold --samples 30 --schematic` | tt, ss_cold, 30 seeds each | schematic |
 
 Extraction adds only wiring capacitance, so the DC figures of the sweep and of the tracking
 runs agree between the two views (V(R_R) at tt, 3.3 V reads 0.8715 V on the schematic and

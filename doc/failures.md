@@ -234,6 +234,22 @@ schematic at ss_cold put the cost on the fold clamps alone: 1.079 us with every 
 wherever leakage had left them. The fold nodes stay at the rails they sit near when
 active, and the wake-up row keeps 0.9 us of room.
 
+## gm bench under mismatch
+
+**End points divided by almost zero.** On 60 seeded runs of the extracted core (30 at tt,
+30 at ss_cold) the gm bench's current-step quotient read 116 % to 11,995 % on 14 runs, and
+5 runs did not converge. At the sweep's ends a seed's offset asks for SENSE beyond a rail,
+so the pins' difference stopped moving with the step. The bench now reads gm at 10 kHz
+from each point's own AC operating point (the design note's section on gm under
+mismatch). A first form of that let a failed operating point fall back on ngspice's
+transient op, which cannot close the loop through the 1 GH inductor and left SENSE near
+0 V with OUT at VDD and a gm of about 1 uS. A 1 Tohm shunt on every node and the fallback
+switched off (`optran 1 1 1 0 1u 0`) turned that into an error of the run, and a nodeset
+on the reference's two gates starts each search from its on state. The 30-seed run then
+gave a figure for 30 of 30 seeds at tt and 26 of 30 at ss_cold, where seeds 5, 6, 11 and
+21 still fail at the top point of the sweep and stop with ngspice's error (`signoff sim
+signoff/clutchbuffer.toml gm --corner tt,ss_cold --samples 30 -j 5`).
+
 ## Replica offset
 
 **The shift spread under mismatch.** The design review put about 6 to 7 mV sigma of the
@@ -263,6 +279,34 @@ margin over the five corners fell from 70.9 deg to 64.3 deg, both at fs (replica
 wake-up went from 0.859 to 0.909 us at tt and from 1.101 to 1.168 us at ss_cold (wakeup
 bench). The input core grew to 67,158 um2 (`signoff run signoff/input_core.toml --only
 drc,lvs`, DRC and LVS clean).
+
+## Trim procedure
+
+Attempts at trim_deviation_ss_cold, with trim_deviation_tt alongside. Each run is `signoff
+sim signoff/clutchbuffer.toml trim --corner tt,ss_cold -j 8` on the extracted core, four
+seeds a corner.
+
+**Attempt 1, two-point bandwidth ratio.** The tester read the bandwidth in a noise gain of
+20 at 0.3 V and at VDD-0.3 V at code 8 and moved the code until their ratio matched the
+typical die's 0.929, at 1.49 % of low-end bandwidth a code, with one confirming pair of
+runs. At tt the trimmed deviation read 5.53 to 7.51 % against 5.11 to 6.90 % untrimmed,
+worse on three of four seeds. At ss_cold it read 6.59 to 11.29 % against 8.57 to 10.82 %,
+and seed 1 went from 10.82 % at code 8 to 11.29 % at code 9. The two ends compare only the
+plateaus, while a die's worst point sits at the transitions (0.5 V at tt, 0.75 V at
+ss_cold), which a change of the p tail moves the other way. Interpolating each seed's
+gm(Vcm) between code 8 and its chosen code put the best codes at 1 to 3 at ss_cold (5.6 to
+8.9 %) and at 8 to 9 at tt, and the same interpolation on a 0.1 V grid of levels picked
+exactly those codes.
+
+**Attempt 2, bandwidth profile.** The tester reads the bandwidth at input levels 0.1 V
+apart from 0.3 V to VDD-0.3 V, at code 8 and at code 4, takes each level as linear in the
+code, and picks the code whose predicted profile has the smallest spread. A third profile
+at that code confirms it, and the die keeps code 8 where that profile reads less flat than
+the first. At tt the trimmed deviation read 5.04 to 6.62 % (codes 7 to 9) against 5.11 to
+6.90 %. At ss_cold seeds 2, 3 and 4 read 7.08, 5.65 and 6.57 % against 9.24, 8.57 and
+9.23 % (codes 3, 2, 2). Seed 1 chose code 3 and then gave no figure, because the gm sweep at
+that code failed its operating point at the top of the range (the fault of the gm bench in
+the design note's section on gm under mismatch).
 
 ## Attempts at offset_low
 
