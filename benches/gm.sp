@@ -89,7 +89,10 @@ option numdgt=8 klu
 * left SENSE near 0 V with OUT at VDD and a gm of about 1 uS. A 1 Tohm shunt on
 * every node covers the extracted core's capacitor-only nets, and the fallback is
 * switched off so that a failed operating point is an error, never a false gm.
-option rshunt=1e12
+* At ss_cold about one seed in seven still failed one operating point somewhere along
+* the sweep, through a singular matrix at a device's internal node in gmin stepping.
+* A pivot threshold of 1e-2 in place of 1e-3 lets KLU pivot past it.
+option rshunt=1e12 pivrel=1e-2
 optran 1 1 1 0 1u 0
 
 * Results are made before the first analysis, so they live in the const plot.

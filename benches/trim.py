@@ -161,7 +161,9 @@ def confirmed(base, chosen):
     ]
 
 
-def write_deck(folder, header, cells, supply):
+def write_deck(folder, header, cells, supply, procedure=True):
+    """The deck of one die: the DAC's currents, then, with the procedure, the tester's
+    profiles and the two gm sweeps."""
     netlist, body = split_gm_deck(GM_DECK.read_text())
     count = level_count(supply)
     solver = [line for line in body if line.split()[:1] in (["option"], ["optran"])]
@@ -185,6 +187,22 @@ def write_deck(folder, header, cells, supply):
         "  destroy $trim_run",
         "  let trim_index = trim_index + 1",
         "end",
+    ]
+    if procedure:
+        control += procedure_lines(body, count)
+    control += [".endc", ".end"]
+
+    title = "the production procedure on one die, then gm(Vcm)" if procedure else \
+        "the DAC's current at every code"
+    deck = [f"* Clutchbuffer trim: {title}",
+            f".include {header}", f".include {cells}", *netlist, "", *control]
+    path = Path(folder) / ("trim.sp" if procedure else "trim_dac.sp")
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def procedure_lines(body, count):
+    control = [
         "",
         "* tester set-up: divider on, the gm drive off",
         f"alter rsense = {OPEN}",
@@ -220,20 +238,15 @@ def write_deck(folder, header, cells, supply):
         control += ["", f"* gm(Vcm) at the {name} code", f"let trim_code = {code}",
                     *set_code("trim_code")]
         control += [line.replace("{curve}", f"gm_{name}.dat") for line in body]
-    control += [".endc", ".end"]
-
-    deck = ["* Clutchbuffer trim: the production procedure on one die, then gm(Vcm)",
-            f".include {header}", f".include {cells}", *netlist, "", *control]
-    path = Path(folder) / "trim.sp"
-    path.write_text("\n".join(deck) + "\n")
-    return path
+    return control
 
 
 # figures
 
-def read_log(log):
+def read_log(log, procedure=True):
     """The DAC's current at every code, the tester's three bandwidth profiles as (code,
-    levels, bandwidths), and the code it chose, from the trim lines of the log."""
+    levels, bandwidths), and the code it chose, from the trim lines of the log. Without
+    the procedure the log holds the DAC's currents alone."""
     name = Path(log).name
     currents, profiles, chosen = {}, [], None
     for line in Path(log).read_text().splitlines():
@@ -274,6 +287,10 @@ def read_log(log):
             raise TrimError(f"{name}: unparsed line '{line}'")
     if sorted(currents) != list(range(CODES)):
         raise TrimError(f"{name} holds the DAC current at {len(currents)} of {CODES} codes")
+    if not procedure:
+        if profiles or chosen is not None:
+            raise TrimError(f"{name} holds procedure lines in a DAC run")
+        return [currents[code] for code in range(CODES)], [], None
     if len(profiles) != 3 or chosen is None:
         raise TrimError(f"{name} lacks the procedure's three profiles or its chosen code")
     if [profile[0] for profile in profiles[:2]] != [UNTRIMMED, PROBE_CODE]:
@@ -476,28 +493,33 @@ def report(samples, command, view):
 
 # bench
 
-def bench():
+def bench(procedure=True):
     folder, header, cells, supply = spicerun.signoff_environment(TrimError)
 
     for stale in ("gm_untrimmed.dat", "gm_trimmed.dat"):
         (folder / stale).unlink(missing_ok=True)
-    log = spicerun.run(folder, write_deck(folder, header, cells, supply), TrimError)
+    deck = write_deck(folder, header, cells, supply, procedure)
+    log = spicerun.run(folder, deck, TrimError)
 
-    currents, profiles, chosen = read_log(log)
+    currents, profiles, chosen = read_log(log, procedure)
     steps = dac_steps(currents)
+    print("trim: DAC currents " + " ".join(f"{current * 1e6:.4f}" for current in currents)
+          + " uA")
+    print("trim: DAC steps " + " ".join(f"{step:.3f}" for step in steps) + " %")
+    if not procedure:
+        print(f"dac_step_min_pct = {min(steps):.4f}")
+        print(f"dac_step_max_pct = {max(steps):.4f}")
+        return 0
+
     try:
         untrimmed = gm.dc_flatness(folder / "gm_untrimmed.dat", supply)
         trimmed = gm.dc_flatness(folder / "gm_trimmed.dat", supply)
     except gm.CurveError as error:
         raise TrimError(str(error))
-
     for code, levels, bandwidths in profiles:
         print(f"trim: profile at code {code}, {len(levels)} levels from {levels[0]:g} V to "
               f"{levels[-1]:g} V, bandwidth {min(bandwidths) / 1e3:.2f} to "
               f"{max(bandwidths) / 1e3:.2f} kHz, spread {profile_spread(bandwidths):.2f} %")
-    print("trim: DAC currents " + " ".join(f"{current * 1e6:.4f}" for current in currents)
-          + " uA")
-    print("trim: DAC steps " + " ".join(f"{step:.3f}" for step in steps) + " %")
     print(f"code = {chosen}")
     print(f"untrimmed_pct = {untrimmed[0]:.4f}")
     print(f"trimmed_pct = {trimmed[0]:.4f}")
@@ -519,6 +541,8 @@ def main():
                   file=sys.stderr)
             return 1
         return 0
+    if len(sys.argv) > 1 and sys.argv[1] == "dac":
+        return bench(procedure=False)
     return bench()
 
 

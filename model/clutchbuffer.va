@@ -96,9 +96,9 @@ module clutchbuffer(in, sense, out, en, pd, vdd, vss);
     parameter real supply_off = 0.68e-9 from [0:inf);
 
     // Trim code on TRIM[3:0], 8 untrimmed. Each code scales the p-pair's gm by
-    // trim_gain_step, the trim bench's 1.49 % per code at tt (2.44 % of tail current).
+    // trim_gain_step, the trim bench's bandwidth gained per code at 0.3 V at tt.
     parameter integer trim_code = 8 from [0:15];
-    parameter real trim_gain_step = 0.0149 from [0:0.1);
+    parameter real trim_gain_step = 0.0157 from [0:0.1);
 
     // width of the logic threshold of EN and PD
     parameter real logic_width = 0.05 from (0:inf);

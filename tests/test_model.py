@@ -297,8 +297,8 @@ print gain
     return values[0]
 
 
-# Four codes up lift the p-pair's gm by 4 x 1.49 %, and the n-pair's not at all.
-@pytest.mark.parametrize("level, ratio", [(0.3, 1 + 4 * 0.0149), (2.9, 1.0)])
+# Four codes up lift the p-pair's gm by 4 x 1.57 %, and the n-pair's not at all.
+@pytest.mark.parametrize("level, ratio", [(0.3, 1 + 4 * 0.0157), (2.9, 1.0)])
 def test_trim_code_scales_the_p_pair_alone(compiled, tmp_path, level, ratio):
     middle = open_loop_gain(tmp_path, compiled, 8, level)
     trimmed = open_loop_gain(tmp_path, compiled, 12, level)
@@ -308,7 +308,7 @@ def test_trim_code_scales_the_p_pair_alone(compiled, tmp_path, level, ratio):
 def test_trim_code_below_middle_lowers_the_p_pair(compiled, tmp_path):
     middle = open_loop_gain(tmp_path, compiled, 8, 0.3)
     assert open_loop_gain(tmp_path, compiled, 0, 0.3) / middle == pytest.approx(
-        1 - 8 * 0.0149, rel=1e-3)
+        1 - 8 * 0.0157, rel=1e-3)
 
 
 # mode currents

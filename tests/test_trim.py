@@ -78,6 +78,16 @@ def test_bad_logs_fail(case, reason):
         trim.read_log(CASES / case)
 
 
+def test_dac_log():
+    currents, profiles, chosen = trim.read_log(CASES / "trim_dac.log", procedure=False)
+    assert currents[8] == pytest.approx(10e-6)
+    assert profiles == [] and chosen is None
+    with pytest.raises(trim.TrimError, match="three profiles"):
+        trim.read_log(CASES / "trim_dac.log")
+    with pytest.raises(trim.TrimError, match="procedure lines"):
+        trim.read_log(CASES / "trim_even.log", procedure=False)
+
+
 def test_fallback_to_the_middle_code_is_read():
     assert trim.read_log(CASES / "trim_fallback.log")[2] == 8
 
@@ -188,6 +198,17 @@ def test_gm_deck_is_taken_apart():
     reference = [line for line in netlist if line.startswith("xreference")]
     assert len(reference) == 1 and " ibp_dac " in reference[0] and " ibp_core " not in reference[0]
     assert sum("{curve}" in line for line in body) == 1
+
+
+def test_dac_deck_runs_no_procedure(tmp_path):
+    deck = trim.write_deck(tmp_path, "header.spice", "cells.spice", 3.3, procedure=False)
+    assert deck.name == "trim_dac.sp"
+    lines = deck.read_text().splitlines()
+    assert not [line for line in lines if line.split()[:1] in (["ac"], ["dc"], ["wrdata"])]
+    assert sum(line.strip() == "op" for line in lines) == 1
+    full = trim.write_deck(tmp_path, "header.spice", "cells.spice", 3.3).read_text()
+    assert full.count("ac dec 50 10k 3meg") == 3
+    assert "while trim_index < 28" in full
 
 
 def test_gm_deck_without_its_sense_resistor_fails():

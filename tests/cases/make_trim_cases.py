@@ -72,6 +72,8 @@ CASES = {
                                        "trim: profile code 5 level 0.4"),
     "levels_differ": log(even(), levels=(LEVELS, ("0.3", "0.45", "0.5"), LEVELS)),
     "wrong_order": log(even(), profiles=(PROFILES[1], PROFILES[0], PROFILES[2])),
+    # the DAC bench's log: the currents alone
+    "dac": log(even(), profiles=(), chosen=None),
 }
 
 

@@ -213,22 +213,27 @@ longer moves with the step, and the quotient divided by almost zero (up to 11,99
 seeded runs). The AC figure needs no such difference, so it holds at 0 V and at VDD. A
 point whose operating point fails is an error of the run, never a figure.
 
-Thirty fixed seeds at tt and at ss_cold on the extracted core (`signoff sim
-signoff/clutchbuffer.toml gm --corner tt,ss_cold --samples 30 -j 5`) give these
-deviations over the whole range, 0 V to VDD.
+Thirty fixed seeds at tt and at ss_cold on the extracted core give these deviations over
+the whole range, 0 V to VDD. The ss_cold row comes from `signoff sim
+signoff/clutchbuffer.toml gm --corner ss_cold --samples 30 -j 8` with the bench as it
+stands, and the tt row from `signoff sim signoff/clutchbuffer.toml gm --corner tt,ss_cold
+--samples 30 -j 5` one change earlier, before the pivot threshold below.
 
 | corner | seeds with a figure | deviation at DC | median | mean | deviation of abs(gm) at 5 MHz | circuit without mismatch |
 |---|---|---|---|---|---|---|
 | tt | 30 of 30 | 5.20 to 10.10 % | 5.91 % | 6.33 % | 15.08 to 19.77 % | 5.38 % |
-| ss_cold | 26 of 30 | 6.22 to 15.76 % | 9.24 % | 9.79 % | 10.82 to 16.32 % | 9.36 % |
+| ss_cold | 30 of 30 | 6.22 to 15.76 % | 9.11 % | 9.63 % | 10.82 to 16.32 % | 9.36 % |
 
-At ss_cold seeds 5, 6, 11 and 21 fail. In each, the AC run's operating point at the top of
-the sweep (2.975 V or 3.0 V) fails dynamic gmin stepping, true gmin stepping and source
-stepping, with a singular matrix at a PMOS's internal source node, and the run stops with
-ngspice's error. In scratch runs of seeds 5 and 11 the same points converged when the loop
-started two points from the end, so the failure depends on the state that the preceding AC
-runs leave behind. A higher DC iteration limit (itl1 = 500) left all four seeds failing. These four seeds give no figure rather than a false one. Seed 9 at
-ss_cold, the worst of the rest, is kept as a test case of the bench's post script.
+In the earlier run seeds 5, 6, 11 and 21 at ss_cold gave no figure. In each, one AC run's
+operating point failed dynamic gmin stepping, true gmin stepping and source stepping, with
+a singular matrix at a device's internal source node, and the run stopped with ngspice's
+error. Which point failed depended on the runs before it: in scratch runs the same seeds
+failed at other points when the sweep ran downwards, when a DC sweep or an operating point
+led up to each point, or with a higher DC iteration limit (itl1 = 500), and passed when
+the loop started two points from the end. A pivot threshold of 1e-2 in place of ngspice's
+1e-3 let every one of the 30 seeds converge, and moved the seeds that had converged before
+by less than 1e-6 of their gm. Seed 9 at ss_cold, the worst, is kept as a test case of the
+bench's post script.
 
 The spread at ss_cold comes mostly from the shift's alignment. Enlarging the replica
 buffer and the shifter mirror took about 2 mV sigma off the shift (section "Replica
@@ -247,7 +252,7 @@ which a shift error also moves, and its results are in the trim record.
 | tracking over corners and supply | `make tracking` | tt, ss_cold, ff_hot, sf, fs at 3.0 V and 3.6 V | extracted core |
 | R_S/R_R sweep | `make sweep` | tt, ss_cold and ff_hot process at 3.0 V and 3.6 V | schematic |
 | rppd resistances | `signoff sim benches/rs_sweep.toml rppd` from `make sweep` | tt, ss_cold, ff_hot | kit model |
-| gm under mismatch | `signoff sim signoff/clutchbuffer.toml gm --corner tt,ss_cold --samples 30 -j 5` | tt, ss_cold, 30 seeds each | extracted core |
+| gm under mismatch | `signoff sim signoff/clutchbuffer.toml gm --corner ss_cold --samples 30 -j 8`, and for tt the same with `--corner tt,ss_cold -j 5` before the pivot threshold | tt, ss_cold, 30 seeds each | extracted core |
 | shift spread | `signoff sim benches/design.toml shift --corner tt,ss_cold --samples 30 --schematic` | tt, ss_cold, 30 seeds each | schematic |
 
 Extraction adds only wiring capacitance, so the DC figures of the sweep and of the tracking

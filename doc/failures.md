@@ -247,8 +247,13 @@ transient op, which cannot close the loop through the 1 GH inductor and left SEN
 switched off (`optran 1 1 1 0 1u 0`) turned that into an error of the run, and a nodeset
 on the reference's two gates starts each search from its on state. The 30-seed run then
 gave a figure for 30 of 30 seeds at tt and 26 of 30 at ss_cold, where seeds 5, 6, 11 and
-21 still fail at the top point of the sweep and stop with ngspice's error (`signoff sim
-signoff/clutchbuffer.toml gm --corner tt,ss_cold --samples 30 -j 5`).
+21 stopped with ngspice's error (`signoff sim signoff/clutchbuffer.toml gm --corner
+tt,ss_cold --samples 30 -j 5`). Each had one operating point that failed every stepping
+method with a singular matrix at a device's internal node. Scratch runs that swept
+downwards, walked to each point by a DC sweep, ran an operating point first or raised itl1
+to 500 still failed, at other points. KLU's pivot threshold at 1e-2 in place of 1e-3 made
+all 30 seeds at ss_cold converge (`signoff sim signoff/clutchbuffer.toml gm --corner
+ss_cold --samples 30 -j 8`).
 
 ## Replica offset
 

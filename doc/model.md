@@ -28,6 +28,23 @@ outside. OpenVAF has neither parameter arrays nor $table_model, so each table is
 parameters and the lookup is a sum of ramps. The gm tables are indexed by the input common
 mode and the stage tables by V(OUT), which is the same voltage in a follower.
 
+## Trim
+
+The model has no TRIM pins. The code is the parameter trim_code (0 to 15, 8 untrimmed),
+which scales the p-pair's table by
+
+    gm_p -> gm_p (1 + trim_gain_step (trim_code - 8))
+
+so code 8 gives the fitted curves unchanged and the n-pair never moves. trim_gain_step is
+0.0157, the bandwidth that the trim bench's tester reads gained per code at IN = 0.3 V,
+where the p-pair works alone, between its profiles at codes 4 and 8 (mean of four seeds at
+tt on the extracted core, `signoff sim signoff/clutchbuffer.toml trim --corner tt,ss_cold`).
+At ss_cold the same figure is 1.45 %. The bench measures codes 4 and 8 only, so the law at
+the other codes is a straight-line extension. The DAC's current steps are nearly equal
+(2.1 to 2.6 % of the current at code 8), and the p-pair's gm grows more slowly than its
+tail current, so the straight line is the simplest law that matches the bench near code 8.
+A model card for a trimmed die sets trim_code to the die's code.
+
 ## Fit
 
 benches/model.py is the command bench `model` of signoff/clutchbuffer.toml. At each corner
