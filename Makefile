@@ -94,8 +94,10 @@ tracking: netlist gds model
 	$(PYTHON) benches/tracking.py report build/tracking --expect 10 \
 	  --run "$(TRACKING_RUN)" --view "extracted core" > doc/shift_tracking.md
 
-# the trim procedure on 30 seeds at the five corners outside CI, recorded in doc/trim.md
-TRIM_RUN := signoff sim signoff/clutchbuffer.toml trim --corner tt,ss_cold,ff_hot,sf,fs --samples 30 -j 8
+# the trim procedure on 30 seeds at the five corners outside CI, recorded in doc/trim.md;
+# a seed takes 5 to 10 minutes with eight running, so TRIM_SEEDS=10 is the short form
+TRIM_SEEDS ?= 30
+TRIM_RUN := signoff sim signoff/clutchbuffer.toml trim --corner tt,ss_cold,ff_hot,sf,fs --samples $(TRIM_SEEDS) -j 8
 
 trim: netlist gds model
 	@rm -rf build/trim

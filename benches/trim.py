@@ -26,6 +26,22 @@ PROBE_CODE = 4
 FEEDBACK = "19k"
 RETURN = "1k"
 OPEN = "1e12"
+# At ss_cold about one operating point in a thousand fails every stepping method at KLU's
+# pivot threshold of 1e-2 and converges at 0.1. The trim deck retries such a gm point once,
+# and the script accepts the failed try's error lines only when each has its retry.
+def retry_lines(level, analysis):
+    return ["if $unchanged = 0",
+            f"  echo \"trim: retry at Vin = $&{level} V\"",
+            "  option pivrel=0.1",
+            f"  {analysis}",
+            "  option pivrel=1e-2",
+            "  strcmp unchanged $curplot const",
+            "end"]
+
+
+RETRIED_ERRORS = ("Error: The operating point could not be simulated successfully.",
+                  "ac simulation(s) aborted")
+RETRY_LINE = re.compile(r"^trim: retry at Vin = (\S+) V$")
 PROFILE_LINE = re.compile(r"^trim: profile code (\d+) level (\S+) bandwidth (\S+) Hz$")
 CHOSEN_LINE = re.compile(r"^trim: chosen code (\d+)$")
 DAC_LINE = re.compile(r"^trim: dac code (\d+) current (\S+) A$")
@@ -48,7 +64,7 @@ def split_gm_deck(text):
         raise TrimError("benches/gm.sp has no .control ... .endc block")
     netlist, body = lines[1:start], lines[start + 1:end]
 
-    replaced = {"trim": 0, "reference": 0, "rsense": 0, "step": 0, "wrdata": 0}
+    replaced = {"trim": 0, "reference": 0, "rsense": 0, "step": 0, "wrdata": 0, "retry": 0}
     out = []
     for line in netlist:
         words = line.split()
@@ -79,11 +95,19 @@ def split_gm_deck(text):
         f"rreturn sense in_dc {OPEN}",
         ".save i(vam_dac) v(out)",
     ]
-    for index, line in enumerate(body):
+    retried = []
+    for line in body:
         if line.startswith("wrdata gm.dat "):
-            body[index] = line.replace("wrdata gm.dat ", "wrdata {curve} ")
+            line = line.replace("wrdata gm.dat ", "wrdata {curve} ")
             replaced["wrdata"] += 1
-    if replaced != {"trim": 4, "reference": 1, "rsense": 1, "step": 1, "wrdata": 1}:
+        retried.append(line)
+        if line.strip() == "strcmp unchanged $curplot const" and len(retried) > 1 and \
+                retried[-2].strip().startswith("ac lin"):
+            indent = line[:len(line) - len(line.lstrip())]
+            retried += [indent + retry for retry in retry_lines("vcm", "ac lin 3 10k 5meg")]
+            replaced["retry"] += 1
+    body = retried
+    if replaced != {"trim": 4, "reference": 1, "rsense": 1, "step": 1, "wrdata": 1, "retry": 1}:
         raise TrimError(f"benches/gm.sp no longer has the lines that the trim deck replaces "
                         f"({replaced})")
     return out, body
@@ -114,7 +138,10 @@ def profile(name, count):
         f"while trim_index < {count}",
         f"  let trim_vin = {LEVEL_FROM_RAIL} + {LEVEL_STEP} * trim_index",
         "  alter vin dc = $&trim_vin",
+        "  setplot const",
         "  ac dec 50 10k 3meg",
+        "  strcmp unchanged $curplot const",
+        *("  " + line for line in retry_lines("trim_vin", "ac dec 50 10k 3meg")),
         "  set trim_run = $curplot",
         "  meas ac trim_flat find vdb(out) at=10k",
         "  let trim_target = trim_flat - 3.0103",
@@ -166,7 +193,7 @@ def write_deck(folder, header, cells, supply, procedure=True):
     profiles and the two gm sweeps."""
     netlist, body = split_gm_deck(GM_DECK.read_text())
     count = level_count(supply)
-    solver = [line for line in body if line.split()[:1] in (["option"], ["optran"])]
+    solver = [line for line in body if line.startswith(("option ", "optran "))]
     control = [
         ".control",
         "set num_threads=1",
@@ -251,7 +278,8 @@ def read_log(log, procedure=True):
     currents, profiles, chosen = {}, [], None
     for line in Path(log).read_text().splitlines():
         line = line.strip()
-        if not line.startswith("trim:"):
+        # retries are read by retried_points
+        if not line.startswith("trim:") or RETRY_LINE.match(line):
             continue
         for pattern in (DAC_LINE, PROFILE_LINE, CHOSEN_LINE):
             match = pattern.match(line)
@@ -302,6 +330,28 @@ def read_log(log, procedure=True):
         raise TrimError(f"{name}: chosen code {chosen} is neither the confirmed one nor "
                         f"{UNTRIMMED}")
     return [currents[code] for code in range(CODES)], profiles, chosen
+
+
+def retried_points(log, found):
+    """The input levels whose operating point was retried. The trouble lines may hold only
+    the failed tries' two lines, once for each retry."""
+    retries = []
+    for line in Path(log).read_text().splitlines():
+        match = RETRY_LINE.match(line.strip())
+        if match:
+            try:
+                retries.append(float(match.group(1)))
+            except ValueError:
+                raise TrimError(f"{Path(log).name}: unparsed line '{line.strip()}'")
+    lines = [line.split(": ", 1)[1] for line in found]
+    unexpected = [line for line in lines if line not in RETRIED_ERRORS]
+    if unexpected:
+        raise TrimError(f"ngspice reported: {unexpected[0]}")
+    for expected in RETRIED_ERRORS:
+        if lines.count(expected) != len(retries):
+            raise TrimError(f"{lines.count(expected)} lines '{expected}' for {len(retries)} "
+                            f"retried points")
+    return retries
 
 
 def profile_spread(bandwidths):
@@ -499,7 +549,8 @@ def bench(procedure=True):
     for stale in ("gm_untrimmed.dat", "gm_trimmed.dat"):
         (folder / stale).unlink(missing_ok=True)
     deck = write_deck(folder, header, cells, supply, procedure)
-    log = spicerun.run(folder, deck, TrimError)
+    log, found = spicerun.run(folder, deck, TrimError, tolerate=True)
+    retries = retried_points(log, found)
 
     currents, profiles, chosen = read_log(log, procedure)
     steps = dac_steps(currents)
@@ -516,6 +567,9 @@ def bench(procedure=True):
         trimmed = gm.dc_flatness(folder / "gm_trimmed.dat", supply)
     except gm.CurveError as error:
         raise TrimError(str(error))
+    if retries:
+        print(f"trim: operating points retried at a pivot threshold of 0.1 at Vin = "
+              + ", ".join(f"{level:g}" for level in retries) + " V")
     for code, levels, bandwidths in profiles:
         print(f"trim: profile at code {code}, {len(levels)} levels from {levels[0]:g} V to "
               f"{levels[-1]:g} V, bandwidth {min(bandwidths) / 1e3:.2f} to "

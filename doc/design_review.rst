@@ -236,8 +236,11 @@ drawn core made at the same time.
        code and end flatter at 5 MHz but worse at DC.
      - high
      - The tester reads the closed-loop bandwidth in a noise gain of 20 (SENSE from OUT
-       through 19 kohm over 1 kohm), near 0.35 MHz, at 0.3 V from each rail. There the p
-       path delivers its DC gm, and the loop is near 90 deg at both ends.
+       through 19 kohm over 1 kohm), near 0.35 MHz, where the p path delivers its DC gm.
+       A first procedure compared only the two ends (0.3 V from each rail) and made most
+       dies worse, because their worst point is at the transitions. The tester now reads
+       the bandwidth at levels 0.1 V apart at two codes and picks the flattest predicted
+       profile (the trim attempts in the failure record).
      - trim bench (trim_deviation_tt, trim_deviation_ss_cold), which runs the procedure
        from pin figures on four seeds at tt and ss_cold; `make trim` on 30 seeds at five
        corners.
@@ -247,8 +250,11 @@ drawn core made at the same time.
        shift's alignment, set by about 6 to 7 mV sigma of replica offset.
      - medium
      - The replica's amplifier pair and MPASS against MSP are enlarged at the same W/L
-       for about 2 mV sigma, and the replica loop's margin is measured again.
-     - replica bench at every corner (replica_phase_margin); trim bench at ss_cold.
+       (nine and four times the area), which takes their share of the shift's spread
+       from about 5.9 to 2.0 mV sigma. The rest of the spread, about 8 mV sigma, is not
+       theirs and is not traced yet. The replica loop's margin was measured again.
+     - replica bench at every corner (replica_phase_margin); shift bench with 30 seeds
+       (benches/design.toml); trim bench at ss_cold.
    * - U3
      - The p path delivers about 0.8 of its DC gm at 5 MHz, so the UGF spreads 16 to
        21 % over Vcm while DC gm spreads 5 to 10 %. The bypass divides against the whole
@@ -263,7 +269,9 @@ drawn core made at the same time.
        to about 70 minutes.
      - medium
      - Four fixed seeds at tt and ss_cold in CI on a 50 mV grid, one ngspice run a seed.
-       The 30-seed run at five corners is `make trim`, recorded in the trim record.
+       The DAC's monotonic row reads a DAC-only run of the same script (trim_dac), so
+       the planted DAC fault does not rerun the procedure. The seeds at five corners are
+       `make trim`, recorded in the trim record.
      - CI wall time.
    * - U5
      - A block's own row that its layout cannot move proves little.

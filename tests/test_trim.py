@@ -88,6 +88,30 @@ def test_dac_log():
         trim.read_log(CASES / "trim_even.log", procedure=False)
 
 
+FAILED_TRY = ["trim.err: Error: The operating point could not be simulated successfully.",
+              "trim.err: ac simulation(s) aborted"]
+
+
+def test_retried_points():
+    assert trim.read_log(CASES / "trim_retry_once.log")[2] == 6
+    assert trim.retried_points(CASES / "trim_even.log", []) == []
+    assert trim.retried_points(CASES / "trim_retry_once.log", FAILED_TRY) == [1.25]
+    assert trim.retried_points(CASES / "trim_retry_twice.log", FAILED_TRY * 2) == [1.25, 2.95]
+
+
+@pytest.mark.parametrize("case, found, reason", [
+    ("trim_even.log", FAILED_TRY, "for 0 retried"),
+    ("trim_retry_once.log", [], "0 lines"),
+    ("trim_retry_once.log", FAILED_TRY * 2, "2 lines"),
+    ("trim_retry_twice.log", FAILED_TRY, "for 2 retried"),
+    ("trim_retry_once.log", FAILED_TRY + ["trim.err: Error: no such vector x"], "no such"),
+    ("trim_retry_garbled.log", [], "unparsed"),
+])
+def test_retries_that_do_not_add_up_fail(case, found, reason):
+    with pytest.raises(trim.TrimError, match=reason):
+        trim.retried_points(CASES / case, found)
+
+
 def test_fallback_to_the_middle_code_is_read():
     assert trim.read_log(CASES / "trim_fallback.log")[2] == 8
 
@@ -198,6 +222,7 @@ def test_gm_deck_is_taken_apart():
     reference = [line for line in netlist if line.startswith("xreference")]
     assert len(reference) == 1 and " ibp_dac " in reference[0] and " ibp_core " not in reference[0]
     assert sum("{curve}" in line for line in body) == 1
+    assert sum(line.strip() == 'echo "trim: retry at Vin = $&vcm V"' for line in body) == 1
 
 
 def test_dac_deck_runs_no_procedure(tmp_path):
@@ -207,7 +232,9 @@ def test_dac_deck_runs_no_procedure(tmp_path):
     assert not [line for line in lines if line.split()[:1] in (["ac"], ["dc"], ["wrdata"])]
     assert sum(line.strip() == "op" for line in lines) == 1
     full = trim.write_deck(tmp_path, "header.spice", "cells.spice", 3.3).read_text()
-    assert full.count("ac dec 50 10k 3meg") == 3
+    # each profile's AC run and its retry
+    assert full.count("ac dec 50 10k 3meg") == 6
+    assert full.count("option pivrel=0.1") == 5
     assert "while trim_index < 28" in full
 
 

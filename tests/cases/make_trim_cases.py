@@ -74,6 +74,11 @@ CASES = {
     "wrong_order": log(even(), profiles=(PROFILES[1], PROFILES[0], PROFILES[2])),
     # the DAC bench's log: the currents alone
     "dac": log(even(), profiles=(), chosen=None),
+    # a gm point whose operating point was retried, once and twice, and a garbled retry
+    "retry_once": log(even(), extra=["trim: retry at Vin = 1.25 V"]),
+    "retry_twice": log(even(), extra=["trim: retry at Vin = 1.25 V",
+                                      "trim: retry at Vin = 2.95 V"]),
+    "retry_garbled": log(even(), extra=["trim: retry at Vin = high V"]),
 }
 
 

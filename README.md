@@ -66,6 +66,15 @@ blocks.
 | 0 | 0 | standby, only the reference runs | high impedance |
 | 0 | 1 | active | drives |
 
+TRIM[3:0] is a static code that the chip sets once per die after a production test. It
+scales the p-pair's tail current in 16 nearly equal steps of about 2.4 % of the current at
+code 8, which is the untrimmed buffer, so each code moves the p-pair's gm by about 1.6 %.
+The code restores gm flatness on a die whose mismatch has moved the p-pair's plateau or
+the transitions against the n-pair. The tester's procedure reads the closed-loop
+bandwidth in a noise gain of 20 at input levels 0.1 V apart, at code 8 and at code 4,
+picks the code whose predicted bandwidth profile is flattest, and confirms it with one
+more profile (the datasheet's Trim section). Every figure below is taken at code 8.
+
 SENSE must be tied directly to OUT. A series resistor between OUT and SENSE (for example
 at the far end of an ADC's input resistor) adds to 1/gm_out inside the loop and moves the
 output pole down, and no bench covers that connection. With 1 kohm and 5 pF the phase
@@ -162,6 +171,7 @@ PDK_ROOT (default /opt/pdk).
 | `make sweep` | the R_S/R_R sweep outside CI on patched schematic netlists, recorded in doc/rs_rr_sweep.md and doc/rs_rr_sweep.png |
 | `make tracking` | the shift-tracking runs outside CI on the extracted core, recorded in doc/shift_tracking.md |
 | `make datasheet` | the datasheet runs outside CI (benches/datasheet.toml) and the plots in doc/, which need matplotlib |
+| `make trim` | the trim procedure outside CI on 30 seeds at the five corners (TRIM_SEEDS sets another count), recorded in doc/trim.md |
 
 There are two configurations. signoff/clutchbuffer.toml holds every row of the buffer and
 simulates the drawn input core from its extraction (wiring capacitance, parasitics "c")
@@ -170,6 +180,15 @@ drawn core alone: DRC, LVS, the gm row on the extracted core at every corner, an
 rule script (benches/rules.py), which counts LU.b and wide-metal spacing violations on the
 GDS. Every simulation uses the KLU solver, because the extracted core made the default
 solver about twelve times slower.
+
+Four benches of signoff/clutchbuffer.toml are commands rather than decks (model, replica,
+trim and trim_dac), and so is the rule script of signoff/input_core.toml. The first four,
+and the tracking and sweep scripts outside CI, run ngspice and read its tables through one
+module, benches/spicerun.py. The trim bench runs the production
+procedure on four fixed seeds at tt and at ss_cold, one ngspice run a seed, then sweeps
+gm(Vcm) at code 8 and at the chosen code. trim_dac runs the same script for the DAC's
+current at all 16 codes alone, which is what the DAC's monotonic row and its planted fault
+need.
 
 The model bench (benches/model.py) is a command bench of signoff/clutchbuffer.toml. At
 each corner it runs the blocks, fits the Verilog-A model to them, and runs the loop bench

@@ -227,7 +227,7 @@ stands, and the tt row from `signoff sim signoff/clutchbuffer.toml gm --corner t
 In the earlier run seeds 5, 6, 11 and 21 at ss_cold gave no figure. In each, one AC run's
 operating point failed dynamic gmin stepping, true gmin stepping and source stepping, with
 a singular matrix at a device's internal source node, and the run stopped with ngspice's
-error. Which point failed depended on the runs before it: in scratch runs the same seeds
+error. Which point failed depended on the runs before it: in scratch runs seeds 5 and 11
 failed at other points when the sweep ran downwards, when a DC sweep or an operating point
 led up to each point, or with a higher DC iteration limit (itl1 = 500), and passed when
 the loop started two points from the end. A pivot threshold of 1e-2 in place of ngspice's
