@@ -295,6 +295,7 @@ drawn core made at the same time.
        11,995 %.
      - high
      - gm is the small-signal figure at each point's own operating point, and a point
-       that cannot give one fails the run.
+       that cannot give one fails the run. KLU pivots at 1e-2, which converged all 30
+       seeds at ss_cold, and the trim deck retries a failed point once at 0.1.
      - gm bench with samples, 30 seeds at tt and ss_cold in the design note; a seeded run
        kept as a test case of the gm post script.

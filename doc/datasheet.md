@@ -43,6 +43,100 @@ wake-up from standby (EN rising) only has to start the bias lines and the amplif
 A wake-up from power-down (PD falling with EN high) also starts the reference, and both
 settle within the same 2 us.
 
+## Trim
+
+Mismatch moves the p-pair's gm plateau and the transitions between the two pairs from die
+to die, so an untrimmed die's gm deviation spreads from 5.2 to 10.1 % at tt and from 6.2
+to 15.8 % at ss_cold over 30 seeds (design note, gm under mismatch). TRIM[3:0] scales the
+p-pair's tail current through a 4-bit DAC in the reference, and a production test sets the
+code once per die. Code 8 (1000) is the untrimmed buffer, and every other figure in this
+datasheet is taken there. The pins drive CMOS inverters and draw no current once settled.
+In power-down the DAC carries nothing, because the reference's p core that feeds it is off
+(powerdown bench at code 8; the other codes are not run in power-down).
+
+### Test set-up
+
+| item | setting |
+|---|---|
+| supply and modes | VDD of the test, EN high, PD low |
+| IN | tester source through 1 kohm, at the level of the step below, with a small AC signal |
+| SENSE | from OUT through 19 kohm, and through 1 kohm to the input's DC level, a noise gain of 20 |
+| OUT | 5 pF in parallel with 10 kohm to the input's DC level |
+| reading | -3 dB frequency of OUT against the 10 kHz gain, 264 to 388 kHz on the trim bench's seeds |
+
+In a noise gain of 20 the loop's bandwidth is about 1/20 of its unity-gain frequency, and
+there the p path still delivers its gm at DC, so the bandwidth at each input level is
+proportional to the input stage's gm at that common mode.
+
+### Procedure
+
+1. Set code 8 and read the bandwidth at input levels from 0.3 V to VDD - 0.3 V in 0.1 V
+   steps (28 levels at 3.3 V).
+2. Set code 4 and read the same levels again.
+3. For every code c from 0 to 15, predict each level's bandwidth as
+   f8 + (f4 - f8)(c - 8)/(4 - 8), and take the code whose predicted profile has the
+   smallest largest deviation from its own mean. Codes are tried outwards from 8, so a tie
+   keeps the code nearer to 8.
+4. Set that code and read the profile once more. If it is less flat than the profile at
+   code 8, the die keeps code 8.
+
+Each step of the code moves the bandwidth at 0.3 V, where the p-pair works alone, by
+1.57 % at tt and 1.45 % at ss_cold (trim bench, mean of four seeds).
+
+### Code table
+
+The p-core current at each code, as a mean of the trim bench's four seeds on the extracted
+core (`signoff sim signoff/clutchbuffer.toml trim --corner tt,ss_cold -j 8`), and the step
+to the next code in % of the current at code 8.
+
+| code | tt (uA) | step (%) | ss_cold (uA) | step (%) |
+|---|---|---|---|---|
+| 0 | 8.498 | 2.47 | 6.407 | 2.33 |
+| 1 | 8.759 | 2.50 | 6.590 | 2.36 |
+| 2 | 9.023 | 2.47 | 6.775 | 2.33 |
+| 3 | 9.285 | 2.50 | 6.958 | 2.36 |
+| 4 | 9.549 | 2.47 | 7.144 | 2.33 |
+| 5 | 9.810 | 2.50 | 7.327 | 2.35 |
+| 6 | 10.074 | 2.47 | 7.512 | 2.33 |
+| 7 | 10.336 | 2.22 | 7.695 | 2.03 |
+| 8 | 10.571 | 2.47 | 7.855 | 2.33 |
+| 9 | 10.832 | 2.50 | 8.038 | 2.35 |
+| 10 | 11.096 | 2.47 | 8.223 | 2.33 |
+| 11 | 11.357 | 2.50 | 8.406 | 2.36 |
+| 12 | 11.621 | 2.47 | 8.591 | 2.33 |
+| 13 | 11.883 | 2.50 | 8.775 | 2.35 |
+| 14 | 12.147 | 2.47 | 8.960 | 2.33 |
+| 15 | 12.408 | | 9.143 | |
+
+The range is -19.6 % to +17.4 % of the current at code 8 at tt. The smallest step is that
+from code 7 to code 8, where the three small legs hand over to the largest, so it carries
+their mismatch against it. Over the eight seeds the smallest step is 1.85 % and the
+largest 2.59 % (trim_dac bench, `signoff sim signoff/clutchbuffer.toml trim_dac --corner
+tt,ss_cold -j 8`).
+
+### Results
+
+The trim bench runs the procedure on four fixed seeds at tt and at ss_cold, on the
+extracted core, and then sweeps gm(Vcm) from 0 V to VDD in 50 mV steps at code 8 and at
+the chosen code (same run as the code table).
+
+| corner | seed | code | deviation at code 8 | deviation trimmed |
+|---|---|---|---|---|
+| tt | 1 | 9 | 6.90 % | 6.62 % |
+| tt | 2 | 9 | 5.93 % | 5.04 % |
+| tt | 3 | 8 | 5.11 % | 5.11 % |
+| tt | 4 | 7 | 5.17 % | 5.53 % |
+| ss_cold | 1 | 3 | 10.82 % | 9.29 % |
+| ss_cold | 2 | 3 | 9.24 % | 7.08 % |
+| ss_cold | 3 | 2 | 8.57 % | 5.65 % |
+| ss_cold | 4 | 2 | 9.23 % | 6.57 % |
+
+The worst trimmed die reads 6.62 % at tt and 9.29 % at ss_cold, against the 10 % of the
+trim rows. The bandwidth profile is a close but not exact stand-in for gm, so a die can end
+a little worse than untrimmed (tt, seed 4). At ss_cold every die wants a low code, because
+the transitions overlap there and less p-pair gm lowers the bump where both pairs conduct.
+The record over 30 seeds at the five corners is doc/trim.md (`make trim`).
+
 ## Operating conditions
 
 The figures are taken at the five corners of the specification, or at tt and the two

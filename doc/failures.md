@@ -309,9 +309,12 @@ code, and picks the code whose predicted profile has the smallest spread. A thir
 at that code confirms it, and the die keeps code 8 where that profile reads less flat than
 the first. At tt the trimmed deviation read 5.04 to 6.62 % (codes 7 to 9) against 5.11 to
 6.90 %. At ss_cold seeds 2, 3 and 4 read 7.08, 5.65 and 6.57 % against 9.24, 8.57 and
-9.23 % (codes 3, 2, 2). Seed 1 chose code 3 and then gave no figure, because the gm sweep at
-that code failed its operating point at the top of the range (the fault of the gm bench in
-the design note's section on gm under mismatch).
+9.23 % (codes 3, 2, 2). Seed 1 chose code 3 and then gave no figure, because one operating
+point of the gm sweep at that code (Vin = 1.25 V) failed every stepping method, even at the
+gm bench's pivot threshold of 1e-2. The trim deck now retries such a point once at a pivot
+threshold of 0.1, and the script accepts the failed try only together with its retry.
+Seed 1 then read 9.29 % at code 3 against 10.82 % untrimmed, so both trim rows are met
+(trim_deviation_tt 6.62 %, trim_deviation_ss_cold 9.29 %).
 
 ## Attempts at offset_low
 
