@@ -217,8 +217,8 @@ def test_script_fails_before_simulating(tmp_path, netlist, supply):
     assert not (tmp_path / "replica.sp").exists()
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_script_fails_when_ngspice_fails(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     # the core alone: the top level's other cells are missing, so ngspice cannot run
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=3.3\n")
