@@ -57,7 +57,8 @@ def ngspice(folder, deck, log, errors=None, error=SpiceError):
     except OSError as failure:
         raise error(f"cannot run ngspice: {failure.strerror}")
     if code != 0:
-        raise error(f"ngspice exited with {code}, see {log}")
+        where = f"{log}" if errors is None else f"{log} and {errors}"
+        raise error(f"ngspice exited with {code}, see {where}")
 
 
 def trouble_lines(path):

@@ -85,11 +85,12 @@ def test_a_clean_run_tolerated_has_no_trouble(folder):
     assert log.exists() and found == []
 
 
-def test_a_failed_run_names_its_exit_and_log(folder):
+def test_a_failed_run_names_its_exit_log_and_errors(folder):
     with pytest.raises(BenchError) as raised:
         spicerun.run(folder, folder / "spicerun_no_include.sp", BenchError, tolerate=True)
     assert str(raised.value) == (f"ngspice exited with 1, see "
-                                 f"{folder / 'spicerun_no_include.log'}")
+                                 f"{folder / 'spicerun_no_include.log'} and "
+                                 f"{folder / 'spicerun_no_include.err'}")
 
 
 def test_stderr_can_join_the_log(folder):
