@@ -39,8 +39,16 @@ def retry_lines(level, analysis):
             "end"]
 
 
-RETRIED_ERRORS = ("Error: The operating point could not be simulated successfully.",
-                  "ac simulation(s) aborted")
+# A DC sweep whose first operating point fails leaves a plot of one point.
+SWEEP_RETRY = ["if length(v(in)) < total",
+               "  echo \"trim: retry at Vin = 0 V\"",
+               "  destroy $curplot",
+               "  option pivrel=0.1",
+               "  dc vin 0 $&last $&step",
+               "  option pivrel=1e-2",
+               "end"]
+FAILED_TRY = "Error: The operating point could not be simulated successfully."
+ABORTED = ("ac simulation(s) aborted", "dc simulation(s) aborted")
 RETRY_LINE = re.compile(r"^trim: retry at Vin = (\S+) V$")
 PROFILE_LINE = re.compile(r"^trim: profile code (\d+) level (\S+) bandwidth (\S+) Hz$")
 CHOSEN_LINE = re.compile(r"^trim: chosen code (\d+)$")
@@ -64,7 +72,8 @@ def split_gm_deck(text):
         raise TrimError("benches/gm.sp has no .control ... .endc block")
     netlist, body = lines[1:start], lines[start + 1:end]
 
-    replaced = {"trim": 0, "reference": 0, "rsense": 0, "step": 0, "wrdata": 0, "retry": 0}
+    replaced = {"trim": 0, "reference": 0, "rsense": 0, "step": 0, "wrdata": 0, "retry": 0,
+                "sweep": 0}
     out = []
     for line in netlist:
         words = line.split()
@@ -101,13 +110,17 @@ def split_gm_deck(text):
             line = line.replace("wrdata gm.dat ", "wrdata {curve} ")
             replaced["wrdata"] += 1
         retried.append(line)
+        if line.strip() == "dc vin 0 $&last $&step":
+            retried += SWEEP_RETRY
+            replaced["sweep"] += 1
         if line.strip() == "strcmp unchanged $curplot const" and len(retried) > 1 and \
                 retried[-2].strip().startswith("ac lin"):
             indent = line[:len(line) - len(line.lstrip())]
             retried += [indent + retry for retry in retry_lines("vcm", "ac lin 3 10k 5meg")]
             replaced["retry"] += 1
     body = retried
-    if replaced != {"trim": 4, "reference": 1, "rsense": 1, "step": 1, "wrdata": 1, "retry": 1}:
+    if replaced != {"trim": 4, "reference": 1, "rsense": 1, "step": 1, "wrdata": 1, "retry": 1,
+                    "sweep": 1}:
         raise TrimError(f"benches/gm.sp no longer has the lines that the trim deck replaces "
                         f"({replaced})")
     return out, body
@@ -344,13 +357,14 @@ def retried_points(log, found):
             except ValueError:
                 raise TrimError(f"{Path(log).name}: unparsed line '{line.strip()}'")
     lines = [line.split(": ", 1)[1] for line in found]
-    unexpected = [line for line in lines if line not in RETRIED_ERRORS]
+    unexpected = [line for line in lines if line != FAILED_TRY and line not in ABORTED]
     if unexpected:
         raise TrimError(f"ngspice reported: {unexpected[0]}")
-    for expected in RETRIED_ERRORS:
-        if lines.count(expected) != len(retries):
-            raise TrimError(f"{lines.count(expected)} lines '{expected}' for {len(retries)} "
-                            f"retried points")
+    failed = lines.count(FAILED_TRY)
+    aborted = sum(line in ABORTED for line in lines)
+    if failed != len(retries) or aborted != len(retries):
+        raise TrimError(f"{failed} failed operating points and {aborted} aborted analyses "
+                        f"for {len(retries)} retried points")
     return retries
 
 
@@ -533,6 +547,7 @@ def report(samples, command, view):
     for corner, seed, figures, reason in sorted(samples, key=lambda sample: (
             corners.index(sample[0]), sample[1])):
         if figures is None:
+            reason = reason.replace(f"{ROOT}/", "")
             lines.append(f"| {corner} | {seed} | failed: {reason} | | | |")
         else:
             lines.append(f"| {corner} | {seed} | {int(figures['code'])} "

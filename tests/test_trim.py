@@ -97,12 +97,16 @@ def test_retried_points():
     assert trim.retried_points(CASES / "trim_even.log", []) == []
     assert trim.retried_points(CASES / "trim_retry_once.log", FAILED_TRY) == [1.25]
     assert trim.retried_points(CASES / "trim_retry_twice.log", FAILED_TRY * 2) == [1.25, 2.95]
+    # a gm sweep whose first point was retried
+    sweep = [FAILED_TRY[0], "trim.err: dc simulation(s) aborted"]
+    assert trim.retried_points(CASES / "trim_retry_once.log", sweep) == [1.25]
 
 
 @pytest.mark.parametrize("case, found, reason", [
     ("trim_even.log", FAILED_TRY, "for 0 retried"),
-    ("trim_retry_once.log", [], "0 lines"),
-    ("trim_retry_once.log", FAILED_TRY * 2, "2 lines"),
+    ("trim_retry_once.log", [], "0 failed operating points"),
+    ("trim_retry_once.log", FAILED_TRY * 2, "2 failed operating points"),
+    ("trim_retry_once.log", FAILED_TRY[:1], "0 aborted"),
     ("trim_retry_twice.log", FAILED_TRY, "for 2 retried"),
     ("trim_retry_once.log", FAILED_TRY + ["trim.err: Error: no such vector x"], "no such"),
     ("trim_retry_garbled.log", [], "unparsed"),
@@ -232,9 +236,10 @@ def test_dac_deck_runs_no_procedure(tmp_path):
     assert not [line for line in lines if line.split()[:1] in (["ac"], ["dc"], ["wrdata"])]
     assert sum(line.strip() == "op" for line in lines) == 1
     full = trim.write_deck(tmp_path, "header.spice", "cells.spice", 3.3).read_text()
-    # each profile's AC run and its retry
+    # each profile's AC run and its retry, and a retry for each gm sweep and its AC runs
     assert full.count("ac dec 50 10k 3meg") == 6
-    assert full.count("option pivrel=0.1") == 5
+    assert full.count("option pivrel=0.1") == 7
+    assert full.count("if length(v(in)) < total") == 2
     assert "while trim_index < 28" in full
 
 

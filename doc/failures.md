@@ -316,6 +316,28 @@ threshold of 0.1, and the script accepts the failed try only together with its r
 Seed 1 then read 9.29 % at code 3 against 10.82 % untrimmed, so both trim rows are met
 (trim_deviation_tt 6.62 %, trim_deviation_ss_cold 9.29 %).
 
+**Thirty seeds at five corners.** `make trim` ran the procedure of attempt 2 on 30 seeds
+at each corner (doc/trim.md). The worst trimmed deviation is 7.61 % at tt, 7.95 % at sf and
+7.87 % at fs, against 9.92, 10.53 and 9.92 % untrimmed. Two corners still miss 10 % on two
+seeds each:
+
+- ss_cold: 12.02 % on seed 9 (15.49 % untrimmed) and 10.35 % on seed 22 (13.27 %). The
+  codes pile up at the low end (code 0 on three seeds, 1 on six), and seed 9 would go lower.
+  The DAC's range is centred on tt, while at ss_cold the transitions overlap more and every
+  die wants less p-pair gm.
+- ff_hot: 10.46 % on seed 8 (7.57 % untrimmed, code 5) and 10.09 % on seed 9 (6.20 %,
+  code 4), and seven seeds ended worse than untrimmed, by up to 3.9 %. The profile stops
+  0.3 V from each rail, and at ff_hot the dip at 0.37 V and the ends of the range weigh
+  more than the profile can see.
+
+Two seeds gave no figure (ss_cold seed 6, fs seed 23). In each, the first operating point
+of a gm sweep failed every stepping method. The trim deck now retries such a sweep once at
+a pivot threshold of 0.1, as it does for a single point. The 30-seed record predates that
+retry and was not run again. Both seeds were rerun alone with it (trim.py in a copy of each
+seed's run folder, with signoff's header and netlist of that run). Each retried the first
+point of the sweep and one AC point after it, and each then gave a figure: ss_cold seed 6
+read 6.24 % at code 4 (7.87 % untrimmed) and fs seed 23 read 6.10 % at code 10 (7.70 %).
+
 ## Attempts at offset_low
 
 The offset rows take the mean plus and minus 3 sigma of 100 fixed-seed mismatch samples
