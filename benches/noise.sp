@@ -36,8 +36,12 @@ icheck_plain 0 check_plain dc 1u ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* KLU breaks .noise, so every noise run here uses Sparse 1.3.
+* KLU breaks .noise, so every noise run here uses Sparse 1.3. With the off clamps and
+* the larger replica, Sparse found no operating point at tt (singular matrix on the
+* extracted core's capacitor-only nets), so every node has a 1 Tohm shunt, as in the
+* gm bench.
 option sparse
+option rshunt=1e12
 
 * the rppd check at 1 MHz, above its flicker corner
 op
