@@ -131,6 +131,9 @@ def write_block_deck(folder, header, cells, supply, points, name="blocks", sweep
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
+        # as in the gm bench: the planted R_S slip left the sweep's first operating point
+        # without a solution until every node had a shunt and KLU pivoted at 1e-2
+        "option rshunt=1e12 pivrel=1e-2",
     ]
     if sweep:
         lines += [

@@ -119,8 +119,9 @@ small systematic error that this adds is part of every gm figure below.
 
 The datasheet, doc/datasheet.md, holds every row with its limit, value, worst corner, view
 and run, and the curves that a user of the buffer looks for. The short table below gives
-the main rows, each with the bench that measured it. The figures come from `signoff run --release` on both configurations of
-this commit, each bench at every corner its row names. Corners are those of the
+the main rows, each with the bench that measured it. The figures come from `signoff run`
+on both configurations as CI runs them (`.ci/run` on a clean clone), at code 8 except for
+the trim rows, each bench at every corner its row names. Corners are those of the
 specification: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs passives), ff_hot (ff,
 3.6 V, 125 C, bcs passives), sf and fs (3.3 V, 27 C). In signoff/clutchbuffer.toml the
 input core is its extracted layout (wiring capacitance) and the other four blocks are
@@ -128,28 +129,35 @@ schematics, which the view column calls "extracted core".
 
 | row | limit | value at the worst corner | corner | view | run |
 |---|---|---|---|---|---|
-| gm_deviation | at most 20 % | 9.66 % | ss_cold | extracted core | gm bench |
+| gm_deviation | at most 20 % | 9.36 % | ss_cold | extracted core | gm bench |
 | gm_deviation_tt | at most 15 % | 5.38 % | tt | extracted core | gm bench |
-| phase_margin | at least 55 deg | 63.98 deg | ff_hot | extracted core | loop bench |
-| gain_bandwidth | at least 4 MHz | 4.73 MHz | ss_cold | extracted core | loop bench |
+| phase_margin | at least 55 deg | 63.82 deg | ff_hot | extracted core | loop bench |
+| gain_bandwidth | at least 4 MHz | 4.63 MHz | ss_cold | extracted core | loop bench |
 | follower_error | at most 10 mV | 0.78 mV | ff_hot | extracted core | follower bench |
-| wake_up | at most 2 us | 0.92 us | ss_cold | extracted core | wakeup bench |
-| supply_current | at most 400 uA at tt | 353 uA | tt | extracted core | supply bench |
-| power_down_current | at most 1 uA | 0.17 uA | ff_hot | extracted core | powerdown bench |
-| offset_low, offset_mid, offset_high | within 10 mV at tt | -7.69, +6.26, +6.13 mV | tt | extracted core | offset bench, 100 seeds |
-| model_ugf_agreement | at most 10 % | 1.61 % | ff_hot | model against extracted core | model bench |
-| follower_thd (stretch) | at most -70 dB at tt | -88.7 dB | tt | model | model bench |
+| wake_up | at most 2 us | 1.17 us | ss_cold | extracted core | wakeup bench |
+| supply_current | at most 400 uA at tt | 361 uA | tt | extracted core | supply bench |
+| power_down_current | at most 1 uA | 0.18 uA | ff_hot | extracted core | powerdown bench |
+| offset_low, offset_mid, offset_high | within 10 mV at tt | -5.71, +5.38, -5.88 mV | tt | extracted core | offset bench, 100 seeds |
+| model_ugf_agreement | at most 10 % | 1.57 % | tt | model against extracted core | model bench |
+| follower_thd (stretch) | at most -70 dB at tt | -88.6 dB | tt | model | model bench |
+| trim_deviation_tt (own row) | at most 10 % | 6.62 % | tt, four seeds | extracted core | trim bench |
+| trim_deviation_ss_cold (own row) | at most 10 % | 9.29 % | ss_cold, four seeds | extracted core | trim bench |
 
-Every row of both configurations is met. At the corner crossings that CI does not run
-(doc/crossings.md) one row misses: offset_low at ff, 125 C, 3.0 V reads +10.88 mV against
-10 mV. It is listed in signoff/pending with the architecture's targets that are not met
-(output-stage gain, shifter pole, DC gain at the rails at ff_hot and standby current at
-ff_hot), each with its best figure. Design failures and the
+Every row of both configurations is met at code 8, and the trim rows on their four seeds.
+At the corner crossings that CI does not run (doc/crossings.md) one row misses: offset_low
+at ff, 125 C, 3.0 V reads +10.88 mV against 10 mV. It is listed in signoff/pending with the
+architecture's targets that are not met (output-stage gain, shifter pole, DC gain at the
+rails at ff_hot and standby current at ff_hot) and the trim over 30 seeds, which leaves two
+seeds over 10 % at ss_cold and two at ff_hot (doc/trim.md), each with its best figure. The
+blocks still to be drawn and the assembly are on the same list. Design failures and the
 attempts at missed limits are in doc/failures.md, and the review findings with what covers
 each are in doc/design_review.rst.
 
 The input core is explained in doc/design_note.md, which also holds the R_S/R_R sweep
-(doc/rs_rr_sweep.md) and the residual tracking error of the shift (doc/shift_tracking.md).
+(doc/rs_rr_sweep.md), the residual tracking error of the shift (doc/shift_tracking.md) and
+gm under mismatch. The sweep and the tracking record were made before the replica buffer
+and the shifter mirror were enlarged and were not run again. The trim over 30 seeds at the
+five corners is doc/trim.md.
 The behavioural model and its fit are described in doc/model.md.
 
 ## Running
@@ -196,20 +204,22 @@ on the model and on the transistors, so the model's rows always compare against 
 circuit as it is. Its fitted model card is left in the run folder
 (build/signoff/clutchbuffer/spec/model/CORNER/model_card.spice).
 
-Three planted faults in tests/faults/ are deliberate test bugs. One cuts the reference's
+Four planted faults in tests/faults/ are deliberate test bugs. One cuts the reference's
 start-up branch (reference_start_up must fail). One wires the two dummy resistor units in
 as a ninth R_S unit on each side, in the schematic and the layout alike, so that k R_S is
 8/9 of R_R. It must fail gm_deviation_tt on the transistors and, through the model fitted
 to the slipped circuit, the own row model_ugf_spread (the model's UGF spread over Vcm, at
 most 30 %, against 24.4 % on the good circuit at ff_hot). One wires the gate of one p-pair
-finger to the other shifter in the layout script (LVS of the core must fail). `signoff
-run` applies each to a copy.
+finger to the other shifter in the layout script (LVS of the core must fail). One swaps
+the weights of the trim DAC's 2-unit and 4-unit legs, so that the codes fall out of order
+(trim_dac_monotonic must fail). `signoff run` applies each to a copy.
 
 .ci/run installs what CI needs and calls `make check`. Only the last line of `signoff
 run`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item is on the
-pending list. `signoff run --release` ended in SIGNOFF PASS on both configurations of
-this commit's circuit. The pending list still holds the corner crossing and the
-architecture targets above, which no check of either configuration judges.
+pending list. In CI, `signoff run` ended in SIGNOFF PASS on both configurations, in about
+17 minutes on 8 cores. `signoff run --release` was not run on this commit. The pending list
+still holds the corner crossing, the architecture targets, the trim over 30 seeds and the
+blocks still to be drawn, which no check of either configuration judges.
 
 ## Layout of the repository
 

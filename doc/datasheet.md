@@ -34,9 +34,9 @@ and pulls the output pole down, and no testbench covers that connection.
 
 | PD | EN | mode | OUT | supply current, worst corner |
 |---|---|---|---|---|
-| 1 | x | power-down, every branch and resistor path cut | high impedance | 0.17 uA (ff_hot) |
+| 1 | x | power-down, every branch and resistor path cut | high impedance | 0.18 uA (ff_hot) |
 | 0 | 0 | standby, only the reference runs | high impedance | 32.4 uA (ff_hot) |
-| 0 | 1 | active | drives | 353 uA at tt, 553 uA at ff_hot |
+| 0 | 1 | active | drives | 361 uA at tt, 565 uA at ff_hot |
 
 The currents are those of the supply and powerdown runs under Supply current below. A
 wake-up from standby (EN rising) only has to start the bias lines and the amplifier.
@@ -158,9 +158,9 @@ the passives against the transistors) are covered in Corner crossings.
 
 This table holds every row of the sign-off: the specification's rows, the own rows of
 signoff/clutchbuffer.toml, and the drawn core's rows of signoff/input_core.toml. The values
-come from `signoff run --release` on both configurations (build/signoff/NAME/report.json),
-with each bench at every corner that its row names, and the value is the one at the worst
-corner. In the view column, "extracted core" means the input core as extracted from its
+come from `signoff run` on both configurations as CI runs them (`.ci/run` on a clean clone,
+build/signoff/NAME/report.json), at code 8 except for the trim rows, with each bench at every
+corner that its row names, and the value is the one at the worst corner. In the view column, "extracted core" means the input core as extracted from its
 layout with wiring capacitance and the other four blocks as schematics, which is how
 signoff/clutchbuffer.toml simulates the buffer. "Model" rows come from the Verilog-A model
 fitted at the same corner to block runs of that circuit.
@@ -169,27 +169,30 @@ fitted at the same corner to block runs of that circuit.
 |---|---|---|---|---|---|---|
 | follower_error_tt | follower error, IN 0.1 V to VDD-0.1 V | at most 5 mV at tt | 0.19 mV, met | tt | extracted core | follower bench |
 | follower_error | follower error, IN 0.1 V to VDD-0.1 V | at most 10 mV | 0.78 mV, met | ff_hot | extracted core | follower bench |
-| gm_deviation | input gm deviation, Vcm 0 V to VDD | at most 20 % | 9.66 %, met | ss_cold | extracted core | gm bench |
+| gm_deviation | input gm deviation, Vcm 0 V to VDD | at most 20 % | 9.36 %, met | ss_cold | extracted core | gm bench |
 | gm_deviation_tt | input gm deviation at tt | at most 15 % | 5.38 %, met | tt | extracted core | gm bench |
 | gm_deviation_stretch | input gm deviation at tt (stretch) | at most 10 % | 5.38 %, met | tt | extracted core | gm bench |
-| core_gm_deviation | gm deviation of the drawn core, other blocks as schematics | at most 20 % | 9.66 %, met | ss_cold | extracted core (signoff/input_core.toml) | gm bench |
-| phase_margin | follower loop phase margin, Vcm 0.1 V to VDD-0.1 V | at least 55 deg | 63.98 deg, met | ff_hot | extracted core | loop bench |
-| gain_bandwidth | loop gain-bandwidth, Vcm 0.1 V to VDD-0.1 V | at least 4 MHz | 4.73 MHz, met | ss_cold | extracted core | loop bench |
-| replica_phase_margin | replica buffer loop phase margin | at least 55 deg | 70.89 deg, met | fs | extracted core | replica bench |
-| wake_up | settling to 1 mV after EN or PD | at most 2 us | 0.92 us, met | ss_cold | extracted core | wakeup bench |
-| supply_current | active quiescent current | at most 400 uA at tt | 353 uA, met | tt | extracted core | supply bench |
-| power_down_current | supply current in power-down | at most 1 uA | 0.17 uA, met | ff_hot | extracted core | powerdown bench |
-| output_off_leakage (own row) | current into OUT in power-down and standby | at most 1 uA | 0.14 uA, met | ff_hot | extracted core | powerdown bench |
+| core_gm_deviation | gm deviation of the drawn core, other blocks as schematics | at most 20 % | 9.36 %, met | ss_cold | extracted core (signoff/input_core.toml) | gm bench |
+| phase_margin | follower loop phase margin, Vcm 0.1 V to VDD-0.1 V | at least 55 deg | 63.82 deg, met | ff_hot | extracted core | loop bench |
+| gain_bandwidth | loop gain-bandwidth, Vcm 0.1 V to VDD-0.1 V | at least 4 MHz | 4.63 MHz, met | ss_cold | extracted core | loop bench |
+| replica_phase_margin | replica buffer loop phase margin | at least 55 deg | 64.28 deg, met | fs | extracted core | replica bench |
+| wake_up | settling to 1 mV after EN or PD | at most 2 us | 1.17 us, met | ss_cold | extracted core | wakeup bench |
+| supply_current | active quiescent current | at most 400 uA at tt | 361 uA, met | tt | extracted core | supply bench |
+| power_down_current | supply current in power-down | at most 1 uA | 0.18 uA, met | ff_hot | extracted core | powerdown bench |
+| output_off_leakage (own row) | current into OUT in power-down and standby | at most 1 uA | 0.13 uA, met | ff_hot | extracted core | powerdown bench |
 | reference_start_up | reference current after a 100 us supply ramp | at least 1 uA | 7.53 uA, met | ss_cold | extracted core | startup bench |
-| offset_low | offset at 0.1 V, mean and 3 sigma of 100 seeds | within 10 mV at tt | -7.69 mV, met | tt | extracted core | offset bench |
-| offset_mid | offset at VDD/2, mean and 3 sigma of 100 seeds | within 10 mV at tt | +6.26 mV, met | tt | extracted core | offset bench |
-| offset_high | offset at VDD-0.1 V, mean and 3 sigma of 100 seeds | within 10 mV at tt | +6.13 mV, met | tt | extracted core | offset bench |
-| model_ugf_agreement | largest UGF difference, model against transistors, over Vcm | at most 10 % | 1.61 %, met | ff_hot | model against extracted core | model bench |
-| model_ugf_spread (own row) | (largest - smallest UGF) / mean of the model over Vcm | at most 30 % | 24.39 %, met | ff_hot | model | model bench |
-| follower_thd | THD at 10 kHz, 2.8 Vpp, 3.3 V (stretch) | at most -70 dB at tt | -88.7 dB, met | tt | model | model bench |
+| offset_low | offset at 0.1 V, mean and 3 sigma of 100 seeds | within 10 mV at tt | -5.71 mV, met | tt | extracted core | offset bench |
+| offset_mid | offset at VDD/2, mean and 3 sigma of 100 seeds | within 10 mV at tt | +5.38 mV, met | tt | extracted core | offset bench |
+| offset_high | offset at VDD-0.1 V, mean and 3 sigma of 100 seeds | within 10 mV at tt | -5.88 mV, met | tt | extracted core | offset bench |
+| model_ugf_agreement | largest UGF difference, model against transistors, over Vcm | at most 10 % | 1.57 %, met | tt | model against extracted core | model bench |
+| model_ugf_spread (own row) | (largest - smallest UGF) / mean of the model over Vcm | at most 30 % | 25.44 %, met | ff_hot | model | model bench |
+| follower_thd | THD at 10 kHz, 2.8 Vpp, 3.3 V (stretch) | at most -70 dB at tt | -88.6 dB, met | tt | model | model bench |
 | latch_up_ties (own row) | N+ areas farther than 20 um from a substrate tie | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
 | wide_metal_spacing (own row) | spaces below the wide-metal rules | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
-| DRC and LVS of the input core | kit's KLayout deck, Magic and Netgen | clean, match | clean, 51 devices and 12 ports match | layout | drawn GDS (signoff/input_core.toml) | drc, lvs |
+| trim_dac_monotonic (own row) | smallest step of the trim DAC over its 16 codes, four seeds each | at least 1 % | 1.85 %, met | ss_cold | extracted core | trim_dac bench |
+| trim_deviation_tt (own row) | gm deviation at the code the trim procedure chose, four seeds | at most 10 % at tt | 6.62 %, met | tt | extracted core | trim bench |
+| trim_deviation_ss_cold (own row) | the same at ss_cold, four seeds | at most 10 % at ss_cold | 9.29 %, met | ss_cold | extracted core | trim bench |
+| DRC and LVS of the input core | kit's KLayout deck, Magic and Netgen | clean, match | clean, 62 devices and 12 ports match | layout | drawn GDS (signoff/input_core.toml) | drc, lvs |
 
 The gm rows are the input stage's incremental gm at the closed follower's operating point,
 read at 10 kHz with the loop opened for AC, where it lies within 0.25 % of the gm at DC
@@ -207,6 +210,7 @@ design failures document.
 | offset at ff, 125 C, 3.0 V | At this crossing, which CI does not run, offset_low reads +10.88 mV against 10 mV. Near VSS the fold's MPC1 and MPC2 run in triode and the low-end gain falls. |
 | output-stage gain | At 0.1 V from a rail under the load the output stage's gain is 4.0 (NMOS) and 4.7 (PMOS) at ff_hot, against the 10 that the architecture asks for. The loop gain at DC falls to about 42 dB at Vcm = 0.1 V at ff_hot, which sets the follower error and the low-frequency PSRR there. Every follower row is met with it. |
 | shifter pole | The shifter's -3 dB point at Vcm = 0.1 V is 12.5 to 17.5 MHz, below the 5 x GBW (40 MHz) that the architecture asks for. The phase margin row is met at every corner. |
+| trim over 30 seeds | The procedure leaves two of 30 seeds over 10 % at ss_cold (worst 12.0 %, at code 0, the end of the DAC's range) and two at ff_hot (worst 10.5 %), where seven seeds end worse than untrimmed (doc/trim.md). The trim rows on four seeds are met. |
 
 ## Figures
 
@@ -229,9 +233,10 @@ pins from 0 V to VDD. At each point the follower loop is closed for the operatin
 opened for an AC run, which reads gm at 10 kHz in place of DC. The right plot is |gm| at
 5 MHz from the same AC runs, near the loop's unity-gain frequency. The mean gm at DC is
 132 uS at tt, 121 uS at ss_cold and 145 uS at ff_hot, and its largest deviation from the
-mean is 5.4 % at tt and 9.7 % at ss_cold. The wiggle between 0.5 V and 1.0 V is where the
+mean is 5.4 % at tt and 9.4 % at ss_cold. The wiggle between 0.5 V and 1.0 V is where the
 n-pair takes over from the p-pair. At 5 MHz the low end, where the p-pair works alone,
-reads about 20 % below the high end at tt. In the p path alone, the p-pair's gate
+reads below the high end, and |gm| deviates by 17.9 % from its mean at tt (gm bench at tt
+on the extracted core). In the p path alone, the p-pair's gate
 capacitance divides against the bypass capacitors across R_S (to about 0.86), and the
 followers' own 1/gm_f adds a pole at 12 to 18 MHz (design failures document, shifter
 pole).
@@ -243,9 +248,9 @@ pole).
 Run: follower bench at tt, ss_cold, ff_hot, sf and fs. View: extracted core.
 
 OUT - IN over IN from 0.1 V to VDD-0.1 V, with the 10 kohm load returned to VDD/2. The
-error stays within 0.23 mV at every corner but ff_hot, where it reaches 0.78 mV near
-0.3 V. At ff_hot the loop gain falls at the low end (53 dB at Vcm = 0.3 V and 41.8 dB
-at 0.1 V, see below), which is the output stage's low gain near the rails listed among
+error stays within 0.23 mV at every corner but ff_hot, where it reaches 0.78 mV. At
+ff_hot the loop gain falls at the low end (53 dB at Vcm = 0.3 V and 41.8 dB at 0.1 V, see
+below), which is the output stage's low gain near the rails listed among
 the open items.
 
 ### Loop gain and phase margin
@@ -257,8 +262,8 @@ core.
 
 The loop is broken between OUT and SENSE by double injection, at common-mode points from
 0.1 V to VDD-0.1 V, 0.1 V apart near the rails and 50 mV apart from 0.7 V to VDD-0.7 V
-(51 points at 3.3 V). The lowest UGF is 4.73 MHz at ss_cold and 5.37 MHz at tt, both at
-Vcm = 0.1 V, where the p-pair works alone. The lowest phase margin is 64.0 deg at ff_hot,
+(51 points at 3.3 V). The lowest UGF is 4.63 MHz at ss_cold and 5.29 MHz at tt, both at
+Vcm = 0.1 V, where the p-pair works alone. The lowest phase margin is 63.8 deg at ff_hot,
 at Vcm = 0.7 V, in the hand-over region. The DC loop gain is at least 68.6 dB at every Vcm at the other four
 corners. At ff_hot it falls to 41.8 dB at 0.1 V and to 65.2 dB at 3.5 V.
 
@@ -271,17 +276,20 @@ Run: wakeup bench at tt, ss_cold and ff_hot. View: extracted core.
 Each case starts with OUT at high impedance, resting at VDD/2 through the load. Solid lines
 start from standby (EN rising, PD low) and dashed lines from power-down (PD falling, EN
 high), with IN held at 0.1 V (left) or VDD-0.1 V (right). Just after the edge OUT is pulled
-down to between 25 mV (ss_cold) and 165 mV (ff_hot) for 0.16 to 0.6 us, before the loop
-takes over. It then overshoots IN by up to 0.27 V at IN = 0.1 V and by up to 90 mV at
-VDD-0.1 V. The ADC must therefore not sample before the settling time
+down for a fraction of a microsecond before the loop takes over, and it then overshoots IN
+(the plot). The ADC must therefore not sample before the settling time
 below, which is measured from the edge to the last exit from a 1 mV band around the
 output of a buffer that has been enabled all along.
 
 | corner | EN edge, 0.1 V | PD edge, 0.1 V | EN edge, VDD-0.1 V | PD edge, VDD-0.1 V |
 |---|---|---|---|---|
-| tt | 0.69 us | 0.67 us | 0.70 us | 0.66 us |
-| ss_cold | 0.92 us | 0.90 us | 0.89 us | 0.87 us |
-| ff_hot | 0.51 us | 0.52 us | 0.54 us | 0.52 us |
+| tt | 0.90 us | 0.87 us | 0.91 us | 0.87 us |
+| ss_cold | 1.17 us | 1.14 us | 1.08 us | 1.04 us |
+| ff_hot | 0.65 us | 0.65 us | 0.75 us | 0.72 us |
+
+The off clamps hold the fold nodes at a rail until the edge, and the larger replica mirror
+slews VSHIFT from there, which costs about 0.2 us against the unclamped buffer (design
+failures document, DC paths in power-down and standby, and replica offset).
 
 ### Slew rate and large-step settling
 
@@ -296,9 +304,9 @@ settled level.
 
 | corner | slew, rising | slew, falling | settling to 1 mV, rising | settling to 1 mV, falling |
 |---|---|---|---|---|
-| tt | 9.6 V/us | 16.4 V/us | 0.38 us | 0.32 us |
-| ss_cold | 6.8 V/us | 11.1 V/us | 0.47 us | 0.68 us |
-| ff_hot | 15.3 V/us | 26.7 V/us | 0.30 us | 0.46 us |
+| tt | 9.5 V/us | 16.3 V/us | 0.39 us | 0.38 us |
+| ss_cold | 6.7 V/us | 11.0 V/us | 0.47 us | 0.70 us |
+| ff_hot | 15.1 V/us | 25.6 V/us | 0.30 us | 0.41 us |
 
 ### Noise
 
@@ -311,18 +319,22 @@ the 1 kohm source (4.1 nV/rtHz) and the 10 kohm load. It is plotted up to 10 MHz
 above the loop's bandwidth an input-referred density loses its meaning. The integrated
 figure is the output noise from 10 Hz to 100 MHz, which the ADC samples in full unless its
 own input filter cuts it. The bench runs its noise analyses on Sparse 1.3, because KLU
-cannot run .noise. It also checks that the kit's rppd resistor makes thermal noise. One
+cannot run .noise, with a 1 Tohm shunt on every node for its operating point. It also checks that the kit's rppd resistor makes thermal noise. One
 rppd strip of the R_S array's size (0.5 um x 118.5 um) beside the buffer reads 1.00 of the
 noise of a plain resistor of the same value at 1 MHz.
 
 | Vcm | 1 kHz | 10 kHz | 100 kHz | 1 MHz | output, 10 Hz to 100 MHz |
 |---|---|---|---|---|---|
-| 0.1 V | 315 nV/rtHz | 123 nV/rtHz | 93 nV/rtHz | 85 nV/rtHz | 373 uV rms |
-| VDD/2 | 183 nV/rtHz | 66 nV/rtHz | 40 nV/rtHz | 36 nV/rtHz | 290 uV rms |
+| 0.1 V | 237 nV/rtHz | 110 nV/rtHz | 92 nV/rtHz | 85 nV/rtHz | 374 uV rms |
+| VDD/2 | 183 nV/rtHz | 66 nV/rtHz | 40 nV/rtHz | 36 nV/rtHz | 291 uV rms |
 | VDD-0.1 V | 183 nV/rtHz | 66 nV/rtHz | 38 nV/rtHz | 35 nV/rtHz | 233 uV rms |
 
 Flicker noise dominates below about 100 kHz. At 0.1 V the p-pair carries the signal alone,
-through its shifters and R_S, and the noise is about 2.3 times that at mid-rail.
+through its shifters and R_S, and from 100 kHz up the noise is about 2.3 times that at
+mid-rail. At 0.1 V and 1 kHz the previous datasheet run read 315 nV/rtHz, before the
+shifter mirror (MSP, MSM) got four times its area. We expect the mirror's flicker noise,
+which reaches SHIFT_P and SHIFT_M directly, to be the difference, though no run has
+separated it.
 
 ### Supply rejection
 
@@ -353,32 +365,35 @@ with EN low and PD low. The current into OUT is the worst of power-down and stan
 
 | corner | active | standby | power-down | into OUT, not active |
 |---|---|---|---|---|
-| tt | 353 uA | 22.1 uA | 0.7 nA | 1.0 nA |
-| ss_cold | 225 uA | 16.8 uA | 0.4 nA | 0.9 nA |
-| ff_hot | 553 uA | 32.4 uA | 172 nA | 137 nA |
-| sf | 362 uA | 22.4 uA | 1.3 nA | 1.0 nA |
-| fs | 345 uA | 21.8 uA | 0.6 nA | 1.1 nA |
+| tt | 361 uA | 22.1 uA | 0.25 nA | 0.20 nA |
+| ss_cold | 231 uA | 16.8 uA | 1.5 pA | 21 fA |
+| ff_hot | 565 uA | 32.4 uA | 175 nA | 134 nA |
+| sf | 369 uA | 22.4 uA | 0.86 nA | 0.70 nA |
+| fs | 353 uA | 21.8 uA | 0.08 nA | 0.04 nA |
+
+The power-down cases include three that sit on a steady supply in their mode from time
+zero, so the deck's operating point must find the buffer powered down and in standby.
 
 The specification bounds the active current at tt only (400 uA).
 
 ### Behavioural model
 
-Run: model bench of `signoff run signoff/clutchbuffer.toml --release` at tt, ss_cold,
-ff_hot, sf and fs. View: the Verilog-A model (model/clutchbuffer.va) fitted at each corner
+Run: model bench of `signoff run signoff/clutchbuffer.toml` in CI at tt, ss_cold, ff_hot,
+sf and fs. View: the Verilog-A model (model/clutchbuffer.va) fitted at each corner
 to block runs of the extracted-core circuit, against the transistors' own loop run.
 
 | corner | UGF, model against transistors, worst over Vcm | model UGF spread over Vcm |
 |---|---|---|
-| tt | 1.43 % | 20.3 % |
-| ss_cold | 1.37 % | 16.4 % |
-| ff_hot | 1.61 % | 24.4 % |
-| sf | 1.32 % | 18.3 % |
-| fs | 1.42 % | 22.3 % |
+| tt | 1.57 % | 21.7 % |
+| ss_cold | 1.49 % | 17.9 % |
+| ff_hot | 0.70 % | 25.4 % |
+| sf | 1.44 % | 19.8 % |
+| fs | 1.54 % | 23.6 % |
 
 The model carries gm(Vcm) of both pairs as tables, the shifter's response in the p path,
 the stages' gain, Miller capacitance, second pole and zero as tables over V(OUT), the
 output swing, the slew limit and the three modes with their supply currents. As a
-follower at tt (3.3 V) it gives a THD of -88.7 dB for 10 kHz at 2.8 Vpp, from ten periods
+follower at tt (3.3 V) it gives a THD of -88.6 dB for 10 kHz at 2.8 Vpp, from ten periods
 after one to settle and harmonics 2 to 10. Its phase margin reads up to 7 deg above the
 transistors', its wake-up is instant, and it carries no noise or offset. doc/model.md
 describes its equations and fit.
@@ -387,7 +402,7 @@ describes its equations and fit.
 
 ![input core layout](input_core_layout.png)
 
-View: the drawn GDS, 160 um x 350 um, written by Magic from layout/input_core.tcl (`make
+View: the drawn GDS, 174 um x 386 um, written by Magic from layout/input_core.tcl (`make
 gds`) and drawn by layout/render.py (`make doc/input_core_layout.png`).
 
 From top to bottom the core holds the four bypass capacitors, the rppd array (R_R in the
