@@ -425,3 +425,14 @@ from 60 to 580 MHz over the range. Both became tables over V(OUT).
 SENSE and the probe, and with no capacitance at SENSE the probe took all of it, so Tian's
 formula divided by zero. The model's inputs carry the gate capacitance of IN taken from the
 block runs at 1 MHz (about 0.26 pF at tt).
+
+**The slipped circuit without an operating point.** With the off clamps and the larger
+replica, the first CI run of the planted R_S slip through the model ended in an error, not
+in a miss: the block runs' DC sweep at tt found no first operating point on the slipped
+circuit (gmin stepping, source stepping and the transient operating point all failed), so
+dc.dat was never written and the fault check found no row that went from pass to fail. The
+block runs' deck now shunts every node with 1 Tohm and lets KLU pivot at 1e-2, as the gm
+bench does. The slipped circuit then read a UGF spread of 31.7 to 43.3 % over the five
+corners (`signoff sim signoff/clutchbuffer.toml model --corner tt,ss_cold,ff_hot,sf,fs -j 5`
+on a patched copy), and the good circuit read the same as before at tt and ff_hot (21.66
+and 25.44 %, `signoff sim signoff/clutchbuffer.toml model --corner tt,ff_hot -j 2`).

@@ -78,23 +78,26 @@ taken from numpy's FFT. The defaults in the Verilog-A file are the tt fit.
 
 ## Agreement
 
-These figures come from the model bench in `signoff run signoff/clutchbuffer.toml
---release` (the same run as the results table of the datasheet), the model against the
+These figures come from the model bench in `signoff run signoff/clutchbuffer.toml` as CI
+runs it (the same run as the results table of the datasheet), the model against the
 transistors with the extracted input core.
 
 | corner | UGF error, worst over Vcm | UGF spread, model | UGF spread, transistors | lowest margin, model | lowest margin, transistors |
 |---|---|---|---|---|---|
-| tt | 1.43 % | 20.3 % | 20.3 % | 72.0 deg | 66.0 deg |
-| ss_cold | 1.37 % | 16.4 % | 17.0 % | 71.3 deg | 65.9 deg |
-| ff_hot | 1.61 % | 24.4 % | 24.3 % | 70.0 deg | 64.0 deg |
-| sf | 1.32 % | 18.3 % | 18.4 % | 72.2 deg | 66.2 deg |
-| fs | 1.42 % | 22.3 % | 22.3 % | 71.8 deg | 65.9 deg |
+| tt | 1.57 % | 21.7 % | 21.7 % | 71.6 deg | 65.8 deg |
+| ss_cold | 1.49 % | 17.9 % | 18.2 % | 70.6 deg | 65.6 deg |
+| ff_hot | 0.70 % | 25.4 % | 25.4 % | 70.0 deg | 63.8 deg |
+| sf | 1.44 % | 19.8 % | 19.8 % | 71.7 deg | 66.0 deg |
+| fs | 1.54 % | 23.6 % | 23.7 % | 71.6 deg | 65.7 deg |
 
-The follower THD of the model at tt is -88.7 dB. With the R_S slip of
+The follower THD of the model at tt is -88.6 dB. With the R_S slip of
 tests/faults/shifter_ratio_slip.patch the model fitted to the slipped circuit reads a UGF
-spread of 31.2 % (ss_cold) to 43.1 % (ff_hot), which fails the own row model_ugf_spread
-(at most 30 %) at every corner (`signoff sim signoff/clutchbuffer.toml model --corner C`
-on a patched copy, and the fault run of `signoff run`).
+spread of 31.7 % (ss_cold) to 43.3 % (ff_hot), which fails the own row model_ugf_spread
+(at most 30 %) at every corner (`signoff sim signoff/clutchbuffer.toml model --corner
+tt,ss_cold,ff_hot,sf,fs -j 5` on a patched copy, and the fault run of `signoff run`). The
+block runs' deck shunts every node with 1 Tohm and lets KLU pivot at 1e-2, as the gm bench
+does. Without that, the slipped circuit's DC sweep at tt found no first operating point
+and the fault run ended in an error instead of a miss.
 
 In the slipped circuit at sf and ss_cold one AC operating point of the block runs settled
 away from the follower, and the bench ran that point again 5 mV away, as it does for any
@@ -109,5 +112,5 @@ block run that fails or shows a loop gain under 20 dB.
 - The stage tables hold for the bench load of 5 pF || 10 kohm to VDD/2. The second pole
   and the gain move with another load, so refit with that load in the block runs.
 - Wake-up is instant in the model. The bias start-up and settling of the transistors
-  (0.92 us at ss_cold, wakeup bench) are not modelled.
+  (1.17 us at ss_cold, wakeup bench) are not modelled.
 - Noise, offset and mismatch are not modelled.
