@@ -229,7 +229,7 @@ blocks still to be drawn, which no check of either configuration judges.
 | model/ | the Verilog-A model |
 | layout/ | the input core's Magic script, the EXTBlock post-step and the picture script |
 | spice/ | hand-written top level |
-| benches/ | ngspice testbenches, the gm, shifter, replica, model, tracking and sweep scripts, the module that runs ngspice and reads its tables for the last four, the own rule script, and the configurations outside CI |
+| benches/ | ngspice testbenches, the gm, shifter, replica, model, trim, tracking and sweep scripts, the module that runs ngspice and reads its tables for the last five, the own rule script, and the configurations outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet with its plots and plot script, design note of the input core, model note, design review, design failures, corner crossings, the R_S/R_R sweep, the shift tracking and the layout picture |
+| doc/ | datasheet with its plots and plot script, design note of the input core, model note, design review, design failures, corner crossings, the R_S/R_R sweep, the shift tracking, the trim record and the layout picture |
