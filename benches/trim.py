@@ -26,9 +26,13 @@ PROBE_CODE = 4
 FEEDBACK = "19k"
 RETURN = "1k"
 OPEN = "1e12"
+PROFILE_ANALYSIS = "ac dec 50 10k 3meg"
+
+
 # At ss_cold about one operating point in a thousand fails every stepping method at KLU's
-# pivot threshold of 1e-2 and converges at 0.1. The trim deck retries such a gm point once,
-# and the script accepts the failed try's error lines only when each has its retry.
+# pivot threshold of 1e-2 and converges at 0.1. The trim deck retries such a profile point,
+# gm point or gm sweep once, and the script accepts the failed try's error lines only when
+# each has its retry.
 def retry_lines(level, analysis):
     return ["if $unchanged = 0",
             f"  echo \"trim: retry at Vin = $&{level} V\"",
@@ -39,14 +43,18 @@ def retry_lines(level, analysis):
             "end"]
 
 
-# A DC sweep whose first operating point fails leaves a plot of one point.
-SWEEP_RETRY = ["if length(v(in)) < total",
-               "  echo \"trim: retry at Vin = 0 V\"",
-               "  destroy $curplot",
-               "  option pivrel=0.1",
-               "  dc vin 0 $&last $&step",
-               "  option pivrel=1e-2",
-               "end"]
+def sweep_retry(analysis):
+    """A DC sweep whose first operating point fails leaves a plot of one point."""
+    return ["if length(v(in)) < total",
+            "  echo \"trim: retry at Vin = 0 V\"",
+            "  destroy $curplot",
+            "  option pivrel=0.1",
+            f"  {analysis}",
+            "  option pivrel=1e-2",
+            "end"]
+
+
+
 FAILED_TRY = "Error: The operating point could not be simulated successfully."
 ABORTED = ("ac simulation(s) aborted", "dc simulation(s) aborted")
 RETRY_LINE = re.compile(r"^trim: retry at Vin = (\S+) V$")
@@ -111,12 +119,12 @@ def split_gm_deck(text):
             replaced["wrdata"] += 1
         retried.append(line)
         if line.strip() == "dc vin 0 $&last $&step":
-            retried += SWEEP_RETRY
+            retried += sweep_retry(line.strip())
             replaced["sweep"] += 1
         if line.strip() == "strcmp unchanged $curplot const" and len(retried) > 1 and \
                 retried[-2].strip().startswith("ac lin"):
             indent = line[:len(line) - len(line.lstrip())]
-            retried += [indent + retry for retry in retry_lines("vcm", "ac lin 3 10k 5meg")]
+            retried += [indent + retry for retry in retry_lines("vcm", retried[-2].strip())]
             replaced["retry"] += 1
     body = retried
     if replaced != {"trim": 4, "reference": 1, "rsense": 1, "step": 1, "wrdata": 1, "retry": 1,
@@ -152,9 +160,9 @@ def profile(name, count):
         f"  let trim_vin = {LEVEL_FROM_RAIL} + {LEVEL_STEP} * trim_index",
         "  alter vin dc = $&trim_vin",
         "  setplot const",
-        "  ac dec 50 10k 3meg",
+        f"  {PROFILE_ANALYSIS}",
         "  strcmp unchanged $curplot const",
-        *("  " + line for line in retry_lines("trim_vin", "ac dec 50 10k 3meg")),
+        *("  " + line for line in retry_lines("trim_vin", PROFILE_ANALYSIS)),
         "  set trim_run = $curplot",
         "  meas ac trim_flat find vdb(out) at=10k",
         "  let trim_target = trim_flat - 3.0103",
