@@ -145,7 +145,7 @@ schematics, which the view column calls "extracted core".
 
 Every row of both configurations is met at code 8, and the trim rows on their four seeds.
 At the corner crossings that CI does not run (doc/crossings.md) one row misses: offset_low
-at ff, 125 C, 3.0 V reads +10.88 mV against 10 mV. It is listed in signoff/pending with the
+at ff, 125 C, 3.0 V reads +10.11 mV against 10 mV. It is listed in signoff/pending with the
 architecture's targets that are not met (output-stage gain, shifter pole, DC gain at the
 rails at ff_hot and standby current at ff_hot) and the trim over 30 seeds, which leaves two
 seeds over 10 % at ss_cold and two at ff_hot (doc/trim.md), each with its best figure. The

@@ -207,9 +207,9 @@ design failures document.
 
 | item | reason |
 |---|---|
-| offset at ff, 125 C, 3.0 V | At this crossing, which CI does not run, offset_low reads +10.88 mV against 10 mV. Near VSS the fold's MPC1 and MPC2 run in triode and the low-end gain falls. |
+| offset at ff, 125 C, 3.0 V | At this crossing, which CI does not run, offset_low reads +10.11 mV against 10 mV (+10.88 mV before the replica resize). Near VSS the fold's MPC1 and MPC2 run in triode and the low-end gain falls. |
 | output-stage gain | At 0.1 V from a rail under the load the output stage's gain is 4.0 (NMOS) and 4.7 (PMOS) at ff_hot, against the 10 that the architecture asks for. The loop gain at DC falls to about 42 dB at Vcm = 0.1 V at ff_hot, which sets the follower error and the low-frequency PSRR there. Every follower row is met with it. |
-| shifter pole | The shifter's -3 dB point at Vcm = 0.1 V is 12.5 to 17.5 MHz, below the 5 x GBW (40 MHz) that the architecture asks for. The phase margin row is met at every corner. |
+| shifter pole | The shifter's -3 dB point at Vcm = 0.1 V is 11.1 to 15.2 MHz (12.5 to 17.5 MHz before the larger shifter mirror), below the 5 x GBW (40 MHz) that the architecture asks for. The phase margin row is met at every corner. |
 | trim over 30 seeds | The procedure leaves two of 30 seeds over 10 % at ss_cold (worst 12.0 %, at code 0, the end of the DAC's range) and two at ff_hot (worst 10.5 %), where seven seeds end worse than untrimmed (doc/trim.md). The trim rows on four seeds are met. |
 
 ## Figures
@@ -238,7 +238,7 @@ n-pair takes over from the p-pair. At 5 MHz the low end, where the p-pair works 
 reads below the high end, and |gm| deviates by 17.9 % from its mean at tt (gm bench at tt
 on the extracted core). In the p path alone, the p-pair's gate
 capacitance divides against the bypass capacitors across R_S (to about 0.86), and the
-followers' own 1/gm_f adds a pole at 12 to 18 MHz (design failures document, shifter
+followers' own 1/gm_f adds a pole at 11 to 15 MHz (design failures document, shifter
 pole).
 
 ### Follower error

@@ -283,7 +283,11 @@ current at tt rose by 7.4 uA to 360.8 uA (supply bench), the replica loop's wors
 margin over the five corners fell from 70.9 deg to 64.3 deg, both at fs (replica bench), and
 wake-up went from 0.859 to 0.909 us at tt and from 1.101 to 1.168 us at ss_cold (wakeup
 bench). The input core grew to 67,158 um2 (`signoff run signoff/input_core.toml --only
-drc,lvs`, DRC and LVS clean).
+drc,lvs`, DRC and LVS clean). The mirror's larger drains lowered the shifter's -3 dB point
+at Vcm = 0.1 V from 12.46 to 11.12 MHz at ss_cold and from 17.48 to 15.25 MHz at ff_hot
+(`signoff sim benches/design.toml shifter --corner ss_cold,ff_hot -j 2`), still met by the
+phase margin row (63.8 deg worst), and offset_low at ff, 125 C, 3.0 V moved from +10.88 to
++10.11 mV (`signoff sim benches/crossings.toml offset --corner ff_hot_low -j 4`).
 
 ## Trim procedure
 
