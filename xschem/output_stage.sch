@@ -13,8 +13,10 @@ T {1.25x MPAB, trims Iq} 280 -168 0 0 0.2 0.2 {}
 T {minimum} -290 192 0 0 0.2 0.2 {}
 T {minimum} -160 372 0 0 0.2 0.2 {}
 T {minimum} 480 -288 0 0 0.2 0.2 {}
-T {half the drive branch} 560 42 0 0 0.2 0.2 {}
-T {half the drive branch} 780 42 0 0 0.2 0.2 {}
+T {weak inversion, keeps MP's
+minimum current near Iq/2} 560 42 0 0 0.2 0.2 {}
+T {weak inversion, keeps MN's
+minimum current near Iq/2} 780 42 0 0 0.2 0.2 {}
 T {weak inversion at full load} 1020 -158 0 0 0.2 0.2 {}
 T {weak inversion at full load} 1020 242 0 0 0.2 0.2 {}
 T {holds MP off} 860 -288 0 0 0.2 0.2 {}
@@ -141,16 +143,16 @@ C {ipin.sym} -420 -240 0 0 {name=p7 lab=ACTIVE_B}
 C {iopin.sym} -420 -420 0 1 {name=p8 lab=VDD}
 C {iopin.sym} -420 420 0 1 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -170 0 0 {name=MSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 90 0 0 {name=MNAD2 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 90 0 0 {name=MNAD2 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 330 0 0 {name=MNAD1 l=0.45u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 330 0 0 {name=MNAM l=0.45u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -330 0 0 {name=MPAD1 l=0.4u w=270u ng=27 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -210 0 0 {name=MPAD2 l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -210 0 0 {name=MPAD2 l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -330 150 0 0 {name=MCLVN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 330 0 0 {name=MCLXA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -330 0 0 {name=MCLVP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MPAB l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 0 0 0 {name=MNAB l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MPAB l=0.4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 0 0 0 {name=MNAB l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 -200 0 0 {name=MP l=0.4u w=960u ng=96 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 200 0 0 {name=MN l=0.45u w=320u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 -330 0 0 {name=MCLGP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

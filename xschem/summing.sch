@@ -30,9 +30,11 @@ T {minimum} 2180 -348 0 0 0.2 0.2 {}
 T {minimum} 2220 372 0 0 0.2 0.2 {}
 T {3.5x MPB current; L=4u halves its
 share of the offset} 2700 -348 0 1 0.2 0.2 {}
-T {wide, small Vsd} 2700 -228 0 1 0.2 0.2 {}
+T {wide, so the fold fits under GP
+at ff_hot} 2700 -228 0 1 0.2 0.2 {}
 T {2x MPFD2} 2700 -48 0 1 0.2 0.2 {}
-T {wide, small Vds} 2700 132 0 1 0.2 0.2 {}
+T {wide, so the fold fits over GN
+at ff_hot} 2700 132 0 1 0.2 0.2 {}
 T {up to 50 uA; long for offset, W/L
 40 to stay out of triode at 0.25
 V, ff_hot} 2700 372 0 1 0.2 0.2 {}
@@ -238,7 +240,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 480 -390 0 0 {name=MPCB l=1.5u w=3.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 330 0 0 {name=MNCP l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -390 0 0 {name=MCLCP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 -390 0 0 {name=MPCN l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 330 0 0 {name=MNCB l=2u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 330 0 0 {name=MNCB l=2u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 330 0 0 {name=MCLCN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -390 0 0 {name=MPFN l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 210 0 0 {name=MNFD2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -250,13 +252,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1920 330 0 0 {name=MNFP l=2u w=8u ng=2 m=1 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} 2140 -390 0 0 {name=MCLFP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2180 330 0 0 {name=MCLMB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -390 0 1 {name=MP1 l=4u w=280u ng=56 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -270 0 1 {name=MPC1 l=1u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -270 0 1 {name=MPC1 l=1u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -90 0 1 {name=MPF l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2740 90 0 1 {name=MNC1 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2740 90 0 1 {name=MNC1 l=1u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2740 330 0 1 {name=MN1 l=4u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -390 0 0 {name=MP2 l=4u w=280u ng=56 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -270 0 0 {name=MPC2 l=1u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 90 0 0 {name=MNC2 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -270 0 0 {name=MPC2 l=1u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 90 0 0 {name=MNC2 l=1u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3100 330 0 0 {name=MN2 l=4u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -90 0 1 {name=MNF l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -290 0 0 {name=l0 lab=PB}
