@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""LU.b tie distance and wide-metal spacing on the input core's GDS."""
+"""LU.b tie distance and wide-metal spacing on a drawn block's GDS."""
 import math
 import sys
 
@@ -8,7 +8,6 @@ try:
 except ImportError:
     sys.exit("rules.py: the klayout module is missing, so run this with $PYTHON_EXE")
 
-TOP_CELL = "input_core"
 TIE_REACH = 20.0
 
 ACTIV = (1, 0)
@@ -33,17 +32,17 @@ class LayoutError(Exception):
     pass
 
 
-def load(path):
+def load(path, top):
     layout = db.Layout()
     try:
         layout.read(path)
     except RuntimeError as error:
         raise LayoutError(f"cannot read {path}: {error}")
-    cell = layout.cell(TOP_CELL)
+    cell = layout.cell(top)
     if cell is None:
-        raise LayoutError(f"{path} has no cell {TOP_CELL}")
+        raise LayoutError(f"{path} has no cell {top}")
     if cell.bbox().empty():
-        raise LayoutError(f"cell {TOP_CELL} in {path} is empty")
+        raise LayoutError(f"cell {top} in {path} is empty")
     return layout, cell
 
 
@@ -56,14 +55,14 @@ def check_ports(layout, cell, netlist):
     except OSError as error:
         raise LayoutError(f"cannot read {netlist}: {error.strerror}")
     ports = next((card[2:] for card in cards
-                  if len(card) > 1 and card[0].lower() == ".subckt" and card[1] == TOP_CELL), None)
+                  if len(card) > 1 and card[0].lower() == ".subckt" and card[1] == cell.name), None)
     if ports is None:
-        raise LayoutError(f"{netlist} has no subcircuit {TOP_CELL}")
+        raise LayoutError(f"{netlist} has no subcircuit {cell.name}")
     labels = {shape.text_string for index in layout.layer_indexes()
               for shape in cell.shapes(index).each() if shape.is_text()}
     unlabelled = [port for port in ports if "=" not in port and port not in labels]
     if unlabelled:
-        raise LayoutError(f"ports without a label in {TOP_CELL}: {' '.join(unlabelled)}")
+        raise LayoutError(f"ports without a label in {cell.name}: {' '.join(unlabelled)}")
 
 
 def reader(layout, cell):
@@ -115,12 +114,13 @@ def spacing_violations(shapes, dbu):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: rules.py LAYOUT.gds NETLIST.spice", file=sys.stderr)
+    if len(arguments) != 3:
+        print("usage: rules.py CELL LAYOUT.gds NETLIST.spice", file=sys.stderr)
         return 2
+    top, gds, netlist = arguments
     try:
-        layout, cell = load(arguments[0])
-        check_ports(layout, cell, arguments[1])
+        layout, cell = load(gds, top)
+        check_ports(layout, cell, netlist)
     except LayoutError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1

@@ -37,8 +37,8 @@ def netlist(folder, text=".subckt input_core IN\n+ VSS\n.ends input_core\n"):
     return path
 
 
-def run_rules(*arguments):
-    command = [os.environ["PYTHON_EXE"], str(SCRIPT), *map(str, arguments)]
+def run_rules(*arguments, cell="input_core"):
+    command = [os.environ["PYTHON_EXE"], str(SCRIPT), cell, *map(str, arguments)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -172,6 +172,12 @@ def test_unlabelled_port_fails(tmp_path):
     assert run_rules(layout, netlist(tmp_path)) == (1, {})
 
 
+# the cell named on the command line, not the first top cell, is judged
+def test_other_cell_named_fails(tmp_path):
+    path = draw(tmp_path / "core.gds", n_active_and_tie(19))
+    assert run_rules(path, netlist(tmp_path), cell="summing") == (1, {})
+
+
 def test_layout_without_the_core_fails(tmp_path):
     layout = db.Layout()
     layout.create_cell("other").shapes(layout.layer(*METAL1)).insert(db.Box(0, 0, 100, 100))
@@ -185,7 +191,7 @@ def test_empty_core_fails(tmp_path):
 
 def test_missing_klayout_module_fails(tmp_path):
     path = draw(tmp_path / "core.gds", n_active_and_tie(19))
-    result = subprocess.run([os.environ["PYTHON_EXE"], "-S", str(SCRIPT), str(path),
+    result = subprocess.run([os.environ["PYTHON_EXE"], "-S", str(SCRIPT), "input_core", str(path),
                              str(netlist(tmp_path))],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
