@@ -25,19 +25,24 @@ build/xschem/%.spice: xschem/%.sch
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-gds: build/gds/input_core.gds
+# every block script in layout/ (common.tcl holds their shared helpers)
+BLOCKS := $(filter-out common,$(basename $(notdir $(wildcard layout/*.tcl))))
+# blocks with rppd, which Magic writes without its EXTBlock marker
+RPPD_BLOCKS := input_core
 
-# Magic leaves EXTBlock out of the rppd it writes, so extblock.py adds it
-build/gds/input_core.gds: layout/input_core.tcl layout/extblock.py
+gds: $(BLOCKS:%=build/gds/%.gds)
+.PRECIOUS: build/gds/%.gds
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	@rm -f $@
-	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_core.tcl \
-	  < /dev/null > $(@D)/input_core.log 2>&1 || { tail -20 $(@D)/input_core.log; exit 1; }
-	@test -s $@ || { tail -20 $(@D)/input_core.log; echo "magic wrote no $@"; exit 1; }
-	$(KLAYOUT_PYTHON) layout/extblock.py $@
+	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  < /dev/null > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "magic wrote no $@"; exit 1; }
+	$(if $(filter $*,$(RPPD_BLOCKS)),$(KLAYOUT_PYTHON) layout/extblock.py $@)
 
-# the layout picture in doc/, drawn from the GDS
-doc/input_core_layout.png: build/gds/input_core.gds layout/render.py
+# the layout pictures in doc/, drawn from the GDS
+doc/%_layout.png: build/gds/%.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
 # the Verilog-A model, compiled for ngspice's OSDI interface
