@@ -143,11 +143,11 @@ C {ipin.sym} -420 -240 0 0 {name=p7 lab=ACTIVE_B}
 C {iopin.sym} -420 -420 0 1 {name=p8 lab=VDD}
 C {iopin.sym} -420 420 0 1 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -170 0 0 {name=MSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 90 0 0 {name=MNAD2 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 90 0 0 {name=MNAD2 l=0.45u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 330 0 0 {name=MNAD1 l=0.45u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 330 0 0 {name=MNAM l=0.45u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -330 0 0 {name=MPAD1 l=0.4u w=270u ng=27 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -210 0 0 {name=MPAD2 l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -210 0 0 {name=MPAD2 l=0.4u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -330 150 0 0 {name=MCLVN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 330 0 0 {name=MCLXA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -330 0 0 {name=MCLVP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
