@@ -47,6 +47,10 @@ let point = 0
 let missing = 0
 let pm_min = 1000
 let ugf_min = 1e12
+let gain_first = 0
+let gain_last = 0
+let gain_mid = 0
+let mid_distance = 1e9
 while point < total
   let vcm = 0.1 + 0.1 * point
   if point > 5
@@ -94,6 +98,14 @@ while point < total
     let margin = 180 + phase_deg[$&before] + fraction * (phase_deg[$&first] - phase_deg[$&before])
     let dc_gain = gain_db[0]
     echo "point: vcm $&vcm V, dc gain $&dc_gain dB, ugf $&ugf_mhz MHz, margin $&margin deg"
+    if point = 0
+      let gain_first = dc_gain
+    end
+    let gain_last = dc_gain
+    if abs(vcm - supply / 2) < mid_distance
+      let mid_distance = abs(vcm - supply / 2)
+      let gain_mid = dc_gain
+    end
     if margin < pm_min
       let pm_min = margin
     end
@@ -113,6 +125,13 @@ if missing = 0 and point > 19
   let gbw_mhz = ugf_min
   echo "phase_margin_deg = $&phase_margin_deg"
   echo "gbw_mhz = $&gbw_mhz"
+  let rail_gain_db = gain_first
+  if gain_last < gain_first
+    let rail_gain_db = gain_last
+  end
+  let mid_gain_db = gain_mid
+  echo "rail_gain_db = $&rail_gain_db"
+  echo "mid_gain_db = $&mid_gain_db"
 end
 .endc
 .end

@@ -164,10 +164,57 @@ approaches (exp(Vds/UT) - 1)/n, about 12 at 125 C with Vds = 0.1 V, and only ten
 today's width would bring it near that. We read 10 at ff_hot as out of reach for this
 output stage. The follower, GBW and phase margin rows are met without it.
 
-**DC gain under the architecture's targets.** At ff_hot the DC gain is 67.2 dB mid-rail
+**DC gain under the architecture's targets.** At ff_hot the DC gain was 67.2 dB mid-rail
 and 38.6 and 53.8 dB at 0.1 V from the rails, against 80 and 60 dB targets. MPC2 goes into
 triode because GP sits close to VDD at ff_hot. An early follower error of 8.9 mV at ff_hot
-was fixed to 1.5 mV by holding the fold drop at about 0.2 V (MPCB).
+was fixed to 1.5 mV by holding the fold drop at about 0.2 V (MPCB). The mend that met the
+targets is the next entry.
+
+**Loop gain near the rails at ff_hot.** Before the mend the loop bench read 41.8 dB at
+Vcm = 0.1 V, 79.1 dB at 1.8 V and 65.2 dB at 3.5 V at ff_hot on the extracted core, and at
+least 68.6 dB at the rails at the other corners. An operating point at ff_hot with IN at
+0.1 V showed the cause. The output devices are wide enough to stay in weak inversion at
+full load, so at 125 C and ff their gates sit only 0.32 V (GP, while MN sinks 218 uA and
+MP falls to 48 uA) and 0.48 V (GN, mid-rail) from their rails. The fold needs about 0.46 V
+on each side at that corner, because the beta-multiplier doubles its current between
+ss_cold and ff_hot (50 uA in MP2 against 25 uA) and both devices of each side sat in
+moderate inversion with Vdsat near 0.23 V. MPC2 ran at Vsd 0.11 V (gm/gds 1.0), MP2 at the
+edge of triode, and MNC2 and MN2 at gm/gds of 14 and 25. A device sweep at ff, 125 C and
+200 uA showed that longer output devices at the same W/L raise their gate drive by only
+40 to 60 mV (NMOS 0.48 to 0.52 V, PMOS 0.44 to 0.49 V from L = 0.4 um to 2 um), so the
+headroom had to come from the fold and from the class-AB control.
+
+The attempts ran the loop deck at five Vcm points on copies of the netlists that were not
+kept. Each row gives the DC loop gain at 0.1 V, mid-rail and VDD-0.1 V.
+
+| attempt | change | ff_hot | tt | ss_cold | phase margin, ff_hot, at 0.6 V |
+|---|---|---|---|---|---|
+| 1 | MPC1/MPC2 and MNC1/MNC2 at four times their width (320u/1u, 80u/1u) | 57.2, 80.8, 63.5 dB | 87.5, 115.8, 101.4 dB | 87.4, 104.5, 106.3 dB | |
+| 1a | attempt 1 with MNCB 1.8u/2u (VCN 0.11 V lower at ff_hot), MPCB 3.5u, 5u or 7u | 57.9, 90.7, 75.0 dB at 3.5u; a wider MPCB lowered the low end | 79.4, 116.1, 99.6 dB | 81.7, 102.5, 104.8 dB | |
+| 2 | attempt 1a with MPAB, MNAB, MPAD2 and MNAD2 at four times their width, so the floating pair runs in weak inversion | 69.0, 85.7, 89.1 dB | 78.3, 104.1, 98.8 dB | 81.6, 103.0, 108.6 dB | 60.0 deg, was 63.8 |
+| 3 | attempt 2 with MPC1/MPC2 at twice their width (160u/1u) instead of four times | 65.1, 84.4, 104.0 dB | 78.3, 104.4, 98.1 dB | 81.6, 102.8, 107.8 dB | 63.3 deg |
+
+The floating pair was the larger lever. In strong inversion MPAB's Vsg grows with the
+square root of its current, so at the low end, where the n-pair is off and the whole fold
+current of 50 uA runs through MPAB, MP fell to a quarter of its quiescent current. In weak
+inversion the translinear loop holds the product of the two currents, and MP keeps 87 uA
+of 197 uA at ff_hot, which lifts VDD - GP and lets MP2 stay saturated. The PMOS cascodes'
+width costs phase margin at ff_hot, because it loads DN_P and GP, so attempt 3 keeps them
+at twice their width. Attempt 3 was taken. The loop bench on the extracted core
+(`signoff sim signoff/clutchbuffer.toml loop --corner tt,ss_cold,ff_hot,sf,fs -j 2`) reads a
+smallest rail gain of 65.0 dB and a smallest mid-rail gain of 84.5 dB, both at ff_hot, phase
+margin 63.15 deg (ff_hot) and GBW 4.75 MHz (ss_cold), against 63.82 deg and 4.63 MHz
+before. The supply current at tt rose from 361 to 363.5 uA (supply bench). The follower
+error at ff_hot is 0.94 mV (follower bench). Both gains are now own rows of the loop bench
+(loop_gain_rails and loop_gain_mid). At the crossing ff, 125 C, 3.0 V, which CI does not
+run, the same sizes read 57.3 dB at 0.1 V, 75.5 dB mid-rail and 68.4 dB at VDD-0.1 V (scratch
+loop deck), against 37.9, 68.2 and 60.8 dB before.
+
+The price is a little output-stage gain at ff_hot: MP's higher minimum current leaves MN
+256 uA to sink at 0.1 V, and the stage bench (`signoff sim benches/design.toml stage
+--corner ff_hot,tt,ss_cold -j 2`, extracted core) reads 3.54 (NMOS) and 4.09 (PMOS) at
+ff_hot, 6.37 and 6.32 at tt and 9.19 and 9.90 at ss_cold, against 4.01 and 4.70 at ff_hot
+before.
 
 **GBW at ss_cold.** With Cc = 3 pF, GBW at ss_cold was 4.50 MHz, too close to the 4 MHz
 row. Cc was reduced to 2.4 pF, which gave 5.49 MHz (loop bench, ss_cold).
@@ -404,13 +451,17 @@ MN1/MN2, 0.91 mV from the p-pair, 0.54 mV from the shifter followers, 0.51 mV fr
 0.48 mV from the class-AB pair, against 2.89 mV with every device. The bias stacks count
 only because the gain at GN is low there.
 
-The mend that remains is a PMOS fold that fits in 0.3 V. Lower-Vdsat MP1/MP2 in weak
-inversion would need W/L near 700, and their mismatch would then be referred to the input
-about 8.6 times at the high end, where offset_high is set. A minimum MP current set much
-higher in the class-AB loop raises VDD - GP only by about 45 mV per decade of current in
-weak inversion. It stays open in signoff/pending
-as crossing_offset_ff_hot_low. The same effect leaves offset_low at ff_hot (3.6 V)
-at -9.77 mV, met with little room.
+The mend that remained was a PMOS fold that fits in about 0.3 V. Lower-Vdsat MP1/MP2 in
+weak inversion would need W/L near 700, and their mismatch would then be referred to the
+input about 8.6 times at the high end, where offset_high is set. The fold and class-AB
+mend of the loop gain near the rails (Summing stage and output stage, loop gain near the
+rails at ff_hot) took the other way: the floating class-AB pair in weak inversion keeps
+MP's minimum current at about 45 % of its quiescent current, and wider cascodes lower the
+fold's own headroom. With it the same run reads offset_low -6.49 mV, offset_mid +5.58 mV
+and offset_high -5.97 mV at ff, 125 C, 3.0 V (`signoff sim benches/crossings.toml offset
+--corner ff_hot_low -j 4`, extracted core, 100 seeds), and the row is met there. At tt the
+offset bench reads -5.65, +5.38 and -5.86 mV (`signoff sim signoff/clutchbuffer.toml offset
+supply --corner tt -j 4`).
 
 ## Model
 
