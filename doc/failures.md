@@ -156,13 +156,18 @@ follower at 0.1 V from each rail and each output device's own gm/gds.
 |---|---|---|---|---|
 | 0 | MN 320u/0.45u, MP 960u/0.4u | 4.01 (own gm/gds 4.29 at 219 uA) | 4.70 (own 3.84 at 330 uA) | |
 | 1 | MN 640u, MP 1920u, MNAD1, MNAM and MPAD1 doubled to keep Iq | 5.79 | 6.88 | 9.09 and 10.46 at tt, 11.5 and 14.1 at ss_cold; follower error at ff_hot 2.28 mV (was 0.78), GBW at ss_cold 4.32 MHz, supply 369.9 uA at tt, GBW 3.84 MHz at ss, 125 C, 3.0 V (row 4 MHz missed), offset_low +18.08 mV at ff, 125 C, 3.0 V; reverted |
+| 2 | after the fold mend (class-AB pair in weak inversion), MN 480u, MP 1440u, MNAD1, MNAM and MPAD1 at 1.5 times to keep Iq | 4.40 | 5.22 | before it 3.54 and 4.09 at ff_hot on the mended circuit; GBW 4.07 MHz at ss, 125 C, 3.0 V (4.21 MHz without it, row 4 MHz); reverted |
 
 At the top rail MN still carries 155 uA, so MP carries about twice the load, which is why
 its own gain is lower than the loop's figure. A device sweep at 170 uA and 0.1 V at ff_hot
 gives about 5 for MN and 5.8 for MP at today's sizes. In deep weak inversion the gain
 approaches (exp(Vds/UT) - 1)/n, about 12 at 125 C with Vds = 0.1 V, and only tens of times
 today's width would bring it near that. We read 10 at ff_hot as out of reach for this
-output stage. The follower, GBW and phase margin rows are met without it.
+output stage. The follower, GBW and phase margin rows are met without it. Attempt 2 ran
+the stage bench at ff_hot and `signoff sim benches/crossings.toml loop --corner ss_hot_low`
+on a copy of the circuit with the larger devices. It gained less than a quarter of the way
+to 10 and took half of the GBW's room at that crossing, so the first stage carries the loop
+gain near the rails instead (the entry on loop gain near the rails at ff_hot).
 
 **DC gain under the architecture's targets.** At ff_hot the DC gain was 67.2 dB mid-rail
 and 38.6 and 53.8 dB at 0.1 V from the rails, against 80 and 60 dB targets. MPC2 goes into
