@@ -353,6 +353,37 @@ proc draw_trunks {trunk_x ports first_nets {local_trunks {}}} {
     }
 }
 
+# a label at a point on the given metal, made a port if the net is one
+proc port_label {net layer x y ports} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    label $net c $layer
+    set index [lsearch -exact $ports $net]
+    if {$index >= 0} {
+        port make [expr {$index + 1}]
+    }
+}
+
+# A wide Metal4 trunk at x for a net that carries supply or load current, its tracks
+# widened to track_width with a via3 array at each. The net is then left out of
+# draw_trunks, so call this first.
+proc wide_trunk {net x width track_width ports} {
+    global net_tracks track_reach
+    set half [expr {$width / 2.0}]
+    foreach track_y $net_tracks($net) {
+        reach [expr {$x - $half + 0.3}] $track_y
+        reach [expr {$x + $half - 0.3}] $track_y
+        lassign $track_reach([g $track_y]) low high
+        hwire metal3 $track_width $track_y $low $high
+        rect via3 [expr {$x - $half + 0.1}] [expr {$track_y - $track_width / 2.0 + 0.1}] \
+            [expr {$x + $half - 0.1}] [expr {$track_y + $track_width / 2.0 - 0.1}]
+    }
+    set low [expr {[tcl::mathfunc::min {*}$net_tracks($net)] - $track_width}]
+    set high [expr {[tcl::mathfunc::max {*}$net_tracks($net)] + $track_width}]
+    vwire metal4 $width $x $low $high
+    port_label $net metal4 $x [expr {($low + $high) / 2.0}] $ports
+    unset net_tracks($net)
+}
+
 # ends a script: names the top cell and writes its GDS into LAYOUT_OUT
 proc write_block {name} {
     global env
