@@ -102,7 +102,7 @@ wide_trunk OUT $out_x 1.2 0.5 $ports
 set cap_cell [generated_cell cap_cmim w 30 l 30 doports 0]
 set cap_x [expr {$n_right + 23.0}]
 foreach {net centre_y tab_offset} [list CASC_P [expr {$n_top - 16.6}] 8.0 \
-                                      CASC_N [expr {$n_top - 51.0}] -8.0] {
+                                      CASC_N [expr {$n_top - 55.0}] -8.0] {
     place_cell $cap_cell $cap_x $centre_y
     rect metal5 [expr {$cap_x + 15.0}] [expr {$centre_y - 0.5}] [expr {$out_x + 0.6}] [expr {$centre_y + 0.5}]
     rect via4 [expr {$out_x - 0.5}] [expr {$centre_y - 0.4}] [expr {$out_x + 0.5}] [expr {$centre_y + 0.4}]
