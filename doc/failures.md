@@ -125,6 +125,35 @@ into a fold node, which agrees with the former AC figure within 0.34 % at 129 of
 points at tt on the schematic (and within 3.3 % at the top rail, where the former 1 kHz
 figure had not settled). One corner now takes about 2.5 to 3 minutes.
 
+## Output stage layout
+
+**Phase margin lost to the post-layout model, not to the wires.** The first draw was DRC
+and LVS clean (`signoff run signoff/output_stage.toml --only drc,lvs`). With it extracted
+and the other blocks as schematics, the loop read 66.24 deg and 5.75 MHz at tt against
+67.14 deg and 5.60 MHz on the schematic, and 62.47 against 63.61 deg at ff_hot
+(`signoff sim signoff/output_stage.toml loop --corner tt`, and the same with
+`--schematic`). The block carries 1.06 pF of wiring, most of it from OUT to the supplies,
+with 162 fF on GP and 83 fF on GN. GP and GN see 22 fF and 8 fF to OUT, in proportion to
+the finger count of MP and MN, which points to the finger cells rather than the tracks.
+ngspice ran the tt deck of that run again with its extracted netlist edited:
+
+| extracted netlist at tt | phase margin | GBW |
+|---|---|---|
+| as extracted | 66.24 deg | 5.75 MHz |
+| every wiring capacitor removed | 66.17 deg | 5.83 MHz |
+| schematic devices with the extracted wiring capacitors | 67.16 deg | 5.53 MHz |
+| MP and MN drains at the shared-diffusion areas that the model gives 96 and 32 fingers | 66.27 deg | 5.75 MHz |
+| every device at pre_layout=1 | 67.05 deg | 5.45 MHz |
+
+Neither the wiring nor the separate drain of each finger on OUT (326 um2 of MP drain
+against the model's 182 um2) costs margin. The loss comes with pre_layout=0, which the
+extraction sets on every drawn device and which makes the kit's hv models change their
+overlap length, charge length and gate fringe term. No change was made for it. The two
+Miller caps first sat 3.2 um apart with 0.93 fF between their top plates, and at 7.2 um
+the extraction finds no coupling between CASC_P and CASC_N. The whole sign-off run on that
+draw reads from 62.47 deg (ff_hot) to 66.62 deg (ss_cold) over the five corners
+(`signoff run signoff/output_stage.toml -j 2`).
+
 ## Follower-well capacitance at ss, -40 C, 3.0 V, bcs passives
 
 Each follower's own n-well adds about 60 fF at its source that the extraction leaves out.
