@@ -54,8 +54,10 @@ proc fingers {count slot} {
     return [lrepeat $count $slot]
 }
 
-# Matched arrays in 10 um fingers, so that the folding sources' 56 fingers a side fit
-# in two rows of 158 um; at the schematic's 5 um the rows would be 306 um long.
+# The matched arrays use 10 um fingers. MP1 and MP2 then take 28 fingers each, in two
+# rows of 158 um that the schematic's 5 um fingers would stretch to 306 um, and the
+# shorter rows keep the centroid tight and the fold tracks short. LVS merges the
+# fingers, so only total W and L are compared.
 set finger_w 10
 
 # folding sources MP1 (A) and MP2 (B), cascodes MPC1 (A) and MPC2 (B)
