@@ -125,6 +125,43 @@ into a fold node, which agrees with the former AC figure within 0.34 % at 129 of
 points at tt on the schematic (and within 3.3 % at the top rail, where the former 1 kHz
 figure had not settled). One corner now takes about 2.5 to 3 minutes.
 
+## Summing stage layout
+
+The summing stage passed DRC and LVS as first drawn (`signoff run signoff/summing.toml
+--only drc,lvs`). Its losses were all in phase margin, measured with the loop bench on
+the extracted summing stage and the other four blocks as schematics (`signoff sim
+signoff/summing.toml loop --corner ff_hot,tt -j 2`). With the summing schematic the same
+bench reads 63.61 deg at ff_hot and 67.14 deg at tt (`--schematic`).
+
+**Wiring on the fold and mirror nodes.** In the first draw every finger of a half-row had
+the same orientation, so each drain strip of the fold arrays faced a source strip of the
+next finger, and MPF and MNF sat at the far ends of the bias rows. The block carried
+1545 fF of wiring (DN_P 167 fF, DN_M 183 fF, GP 57 fF, MA 96 fF, MB 277 fF), and ff_hot read
+61.06 deg. That ff_hot run was repeated outside signoff (`ngspice -b run.sp` in a copy of
+its run folder) with the wiring capacitors of chosen nets deleted from its cells.spice.
+Without any wiring it read 63.81 deg, so the single-finger junctions cost nothing
+and the whole loss was wiring. Without the capacitors of MA and MB it read 62.91 deg,
+without those of DN_M and DP_M 61.92 deg, and without those of DN_P, DP_P, GP and GN
+61.97 deg. Neighbouring fingers of the fold arrays are now mirrored, so every drain faces
+a drain of its own device and every source a source, and MPF and MNF open the bias rows
+beside the trunks.
+
+| attempt | change | wiring | ff_hot | tt | result |
+|---|---|---|---|---|---|
+| 0 | first draw | 1545 fF | 61.06 deg | 64.68 deg | replaced |
+| 1 | mirrored fingers, MPF and MNF beside the trunks | 1413 fF | 61.82 deg | 65.39 deg | kept |
+| 2 | as 1, with the cascode pairs meeting at their drains instead of their sources | 1415 fF | 61.44 deg | 64.93 deg | reverted |
+
+Attempt 1 left DN_P at 138 fF, GP at 41 fF and MA at 64 fF. Attempt 2 removed the 20 fF
+between DN_P and DN_M but put 25.5 fF between GP and MA, which cost more.
+
+**Gate area counted twice on MB.** MB keeps 258 fF after attempt 1, and about 143 fF of it
+is the MN1/MN2 gates themselves. The kit's Magic rules list the FET types under allpoly,
+so every gate gets the field-poly capacitance of its area and perimeter on top of the
+model's gate capacitance (4.46 fF for a 10 um x 4 um NMOS finger, 1.17 fF for 10 um x
+1 um). Without MB's capacitors attempt 1 read 62.72 deg at ff_hot. This is part of the
+wiring figure of every drawn block, and the layout cannot remove it.
+
 ## Follower-well capacitance at ss, -40 C, 3.0 V, bcs passives
 
 Each follower's own n-well adds about 60 fF at its source that the extraction leaves out.
