@@ -251,15 +251,15 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -270 0 0 {name=MPFD2 l=0.4u w=4u ng=1 m=1 mo
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 330 0 0 {name=MNFP l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2140 -390 0 0 {name=MCLFP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2180 330 0 0 {name=MCLMB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -390 0 1 {name=MP1 l=4u w=280u ng=56 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -270 0 1 {name=MPC1 l=1u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -390 0 1 {name=MP1 l=4u w=280u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -270 0 1 {name=MPC1 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -90 0 1 {name=MPF l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2740 90 0 1 {name=MNC1 l=1u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2740 330 0 1 {name=MN1 l=4u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -390 0 0 {name=MP2 l=4u w=280u ng=56 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -270 0 0 {name=MPC2 l=1u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 90 0 0 {name=MNC2 l=1u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 330 0 0 {name=MN2 l=4u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2740 90 0 1 {name=MNC1 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2740 330 0 1 {name=MN1 l=4u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -390 0 0 {name=MP2 l=4u w=280u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -270 0 0 {name=MPC2 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 90 0 0 {name=MNC2 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 330 0 0 {name=MN2 l=4u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -90 0 1 {name=MNF l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -290 0 0 {name=l0 lab=PB}
 C {lab_pin.sym} -20 -230 0 0 {name=l1 lab=ACTIVE_B}
