@@ -10,9 +10,9 @@ CELLS := control reference input_core summing output_stage
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist gds model test follower signoff sim crossings sweep tracking trim datasheet check clean
+.PHONY: all netlist gds merged model test follower signoff sim crossings sweep tracking trim datasheet check clean
 
-all: netlist gds model
+all: netlist gds merged model
 
 netlist: $(NETLISTS)
 
@@ -31,7 +31,7 @@ BLOCKS := $(filter-out common,$(basename $(notdir $(wildcard layout/*.tcl))))
 RPPD_BLOCKS := input_core
 
 gds: $(BLOCKS:%=build/gds/%.gds)
-.PRECIOUS: build/gds/%.gds
+.PRECIOUS: build/gds/%.gds build/extracted/%.spice
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	@mkdir -p $(@D)
@@ -40,6 +40,18 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	  < /dev/null > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "magic wrote no $@"; exit 1; }
 	$(if $(filter $*,$(RPPD_BLOCKS)),$(KLAYOUT_PYTHON) layout/extblock.py $@)
+
+# Magic's netlist of each drawn block with its parallel fingers merged, which the
+# whole-buffer configuration simulates; the block's own configuration keeps Magic's
+merged: $(BLOCKS:%=build/merged/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $* > /dev/null
+	@test -s $@
+
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 # the layout pictures in doc/, drawn from the GDS
 doc/%_layout.png: build/gds/%.gds layout/render.py
@@ -58,14 +70,14 @@ test: netlist
 follower: netlist
 	signoff sim signoff/clutchbuffer.toml follower --corner tt
 
-sim: netlist gds model
+sim: netlist gds merged model
 	signoff sim signoff/clutchbuffer.toml $(BENCH) --corner $(or $(CORNER),tt)
 
 # the corner crossings outside CI, one run each, recorded in doc/crossings.md
 CROSSINGS := ss_hot_low ss_hot_high ff_cold_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := follower gm startup wakeup loop offset
 
-crossings: netlist gds model
+crossings: netlist gds merged model
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -93,7 +105,7 @@ sweep: netlist
 TRACKING_CORNERS := tt,ss_cold,ff_hot,sf,fs
 TRACKING_RUN := signoff sim benches/tracking.toml tracking --corner $(TRACKING_CORNERS) --at vdd=3.0,3.6 -j 2
 
-tracking: netlist gds model
+tracking: netlist gds merged model
 	@rm -rf build/tracking
 	$(TRACKING_RUN) --out build/tracking > build/tracking.log 2>&1 || { tail -20 build/tracking.log; exit 1; }
 	$(PYTHON) benches/tracking.py report build/tracking --expect 10 \
@@ -104,7 +116,7 @@ tracking: netlist gds model
 TRIM_SEEDS ?= 30
 TRIM_RUN := signoff sim signoff/clutchbuffer.toml trim --corner tt,ss_cold,ff_hot,sf,fs --samples $(TRIM_SEEDS) -j 8
 
-trim: netlist gds model
+trim: netlist gds merged model
 	@rm -rf build/trim
 	$(TRIM_RUN) --out build/trim > build/trim.log 2>&1; status=$$?; \
 	  $(PYTHON) benches/trim.py report build/trim "$(TRIM_RUN)" "extracted core" > build/trim.md; \
@@ -114,7 +126,7 @@ trim: netlist gds model
 # The datasheet runs outside CI, one bench at one corner at a time, then its plots in doc/.
 # doc/plots.py names the runs and needs matplotlib. A row missed at a corner that its
 # specification does not name (supply_current at ff_hot) is a datasheet figure, not a failure.
-datasheet: netlist gds model
+datasheet: netlist gds merged model
 	@$(PYTHON) -c 'import matplotlib' || { echo "make datasheet needs matplotlib for $(PYTHON)"; exit 1; }
 	@rm -rf build/datasheet
 	@mkdir -p build/datasheet
@@ -137,7 +149,7 @@ datasheet: netlist gds model
 # every configuration in signoff/ that is not a limits file
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist gds model
+signoff: netlist gds merged model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -1,5 +1,6 @@
-"""The bench scripts import their shared module from benches/."""
+"""The tests import the bench scripts from benches/ and the layout scripts from layout/."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
