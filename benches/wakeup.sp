@@ -71,6 +71,7 @@ if offset_low_mv > 10 | offset_high_mv > 10
   echo "wakeup: the enabled follower does not follow IN, so there is no final value"
   let woke = 0
 end
+let has_final = woke
 
 * the first two cases sit at 0.1 V, the last two at VDD-0.1 V
 let count = 0
@@ -97,6 +98,49 @@ end
 
 if woke = 1
   echo "settle_us = $&worst"
+end
+
+* excursion: how far OUT leaves the span between its value at the edge and its final
+* value, from the edge to the end of the run
+let after = time ge t_edge
+let worst_excursion = 0
+let measured = 0
+let count = 0
+foreach case xen_low.out xpd_low.out xen_high.out xpd_high.out
+  let count = count + 1
+  let final = final_low
+  if count > 2
+    let final = final_high
+  end
+
+  * a failed measure keeps the old value, so start from one that no run can give
+  let start = -1e9
+  meas tran start find v($case) at=$&t_edge
+  if start < -1
+    echo "wakeup: no value of $case at the edge"
+  else
+    let span_low = start
+    let span_high = final
+    if final < start
+      let span_low = final
+      let span_high = start
+    end
+    let below = vecmax((span_low - v($case)) * after)
+    let above = vecmax((v($case) - span_high) * after)
+    let excursion = below * 1e3
+    if above > below
+      let excursion = above * 1e3
+    end
+    echo "$case: excursion $&excursion mV, from $&start V at the edge toward $&final V"
+    let measured = measured + 1
+    if excursion > worst_excursion
+      let worst_excursion = excursion
+    end
+  end
+end
+
+if has_final = 1 & measured = 4
+  echo "excursion_mv = $&worst_excursion"
 end
 .endc
 .end
