@@ -186,7 +186,7 @@ def test_deck_wires_the_top_level():
     deck = netlist_cards(ROOT / "benches" / "gm.sp", inside_subcircuit=False)
     instances = {card for card in deck if card[0].startswith("x")}
     wires = {card for card in deck if card[0].startswith("cw_")}
-    assert len(top) == 24
+    assert len(top) == 26
     assert instances | wires == top
 
 

@@ -228,6 +228,8 @@ C {iopin.sym} 20 70 0 0 {name=p6 lab=IBN}
 C {iopin.sym} 20 -130 0 0 {name=p7 lab=IBP}
 C {ipin.sym} -200 -40 0 0 {name=p8 lab=ACTIVE}
 C {ipin.sym} -200 20 0 0 {name=p9 lab=ACTIVE_B}
+C {opin.sym} -200 80 0 1 {name=p12 lab=DRIVE}
+C {opin.sym} -200 140 0 1 {name=p13 lab=DRIVE_B}
 C {iopin.sym} -200 -420 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -200 420 0 1 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -390 0 0 {name=MPB l=2u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -305,15 +307,16 @@ C {lab_pin.sym} 2670 -90 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 2430 -90 0 0 {name=l41 lab=VSS}
 T {off clamps: the fold nodes, MA and the diode stacks' middle nodes, each held at the
 rail it sits near when active, so that no branch conducts and the Miller caps
-see no step at wake-up} 2400 500 0 0 0.25 0.25 {}
+see no step at wake-up. The four fold-node clamps hold until READY, because the
+input pairs run from ACTIVE and would drive the unbiased fold nodes across the rails.} 2400 500 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2420 680 0 0 {name=MCLDNP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2400 680 0 0 {name=lkp0g lab=ACTIVE}
+C {lab_pin.sym} 2400 680 0 0 {name=lkp0g lab=READY}
 C {lab_pin.sym} 2440 710 0 1 {name=lkp0d lab=DN_P}
 C {lab_pin.sym} 2440 650 0 1 {name=lkp0s lab=VDD}
 C {lab_pin.sym} 2440 680 0 1 {name=lkp0b lab=VDD}
 T {off clamp, minimum} 2480 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2660 680 0 0 {name=MCLDNM l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2640 680 0 0 {name=lkp1g lab=ACTIVE}
+C {lab_pin.sym} 2640 680 0 0 {name=lkp1g lab=READY}
 C {lab_pin.sym} 2680 710 0 1 {name=lkp1d lab=DN_M}
 C {lab_pin.sym} 2680 650 0 1 {name=lkp1s lab=VDD}
 C {lab_pin.sym} 2680 680 0 1 {name=lkp1b lab=VDD}
@@ -331,13 +334,13 @@ C {lab_pin.sym} 3160 650 0 1 {name=lkp3s lab=VDD}
 C {lab_pin.sym} 3160 680 0 1 {name=lkp3b lab=VDD}
 T {off clamp, minimum} 3200 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2420 860 0 0 {name=MCLDPP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2400 860 0 0 {name=lkn0g lab=ACTIVE_B}
+C {lab_pin.sym} 2400 860 0 0 {name=lkn0g lab=READY_B}
 C {lab_pin.sym} 2440 830 0 1 {name=lkn0d lab=DP_P}
 C {lab_pin.sym} 2440 890 0 1 {name=lkn0s lab=VSS}
 C {lab_pin.sym} 2440 860 0 1 {name=lkn0b lab=VSS}
 T {off clamp, minimum} 2480 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2660 860 0 0 {name=MCLDPM l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2640 860 0 0 {name=lkn1g lab=ACTIVE_B}
+C {lab_pin.sym} 2640 860 0 0 {name=lkn1g lab=READY_B}
 C {lab_pin.sym} 2680 830 0 1 {name=lkn1d lab=DP_M}
 C {lab_pin.sym} 2680 890 0 1 {name=lkn1s lab=VSS}
 C {lab_pin.sym} 2680 860 0 1 {name=lkn1b lab=VSS}
@@ -348,3 +351,103 @@ C {lab_pin.sym} 2920 830 0 1 {name=lkn2d lab=XN}
 C {lab_pin.sym} 2920 890 0 1 {name=lkn2s lab=VSS}
 C {lab_pin.sym} 2920 860 0 1 {name=lkn2b lab=VSS}
 T {off clamp, minimum} 2960 880 0 0 0.2 0.2 {}
+T {wake-up sequence: BIAS_UP rises once PB carries about 60 % of its current, READY then
+releases the fold clamps and ends the kick on PB, and DRIVE turns the output stage on
+about 0.1 us later, when the fold has settled. Until then GP and GN stay at the rails
+and OUT keeps the level that the load gave it.} -200 980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 1160 0 0 {name=MPUP l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 1160 0 0 {name=lMPUPg lab=PB}
+C {lab_pin.sym} -80 1130 0 1 {name=lMPUPt lab=VDD}
+C {lab_pin.sym} -80 1190 0 1 {name=lMPUPu lab=BIAS_UP}
+C {lab_pin.sym} -80 1160 0 1 {name=lMPUPb lab=VDD}
+T {a tenth of MPB, 1 uA once PB is up} -40 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 1320 0 0 {name=MNUP l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 1320 0 0 {name=lMNUPg lab=NB}
+C {lab_pin.sym} -80 1290 0 1 {name=lMNUPt lab=BIAS_UP}
+C {lab_pin.sym} -80 1350 0 1 {name=lMNUPu lab=VSS}
+C {lab_pin.sym} -80 1320 0 1 {name=lMNUPb lab=VSS}
+T {a sixteenth of MNB, 0.6 uA, so BIAS_UP
+rises at about 60 % of the PB current} -40 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 1480 0 0 {name=MCLUP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 1480 0 0 {name=lMCLUPg lab=ACTIVE_B}
+C {lab_pin.sym} -80 1450 0 1 {name=lMCLUPt lab=BIAS_UP}
+C {lab_pin.sym} -80 1510 0 1 {name=lMCLUPu lab=VSS}
+C {lab_pin.sym} -80 1480 0 1 {name=lMCLUPb lab=VSS}
+T {off clamp, minimum} -40 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1160 0 0 {name=MPRB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1160 0 0 {name=lMPRBg lab=BIAS_UP}
+C {lab_pin.sym} 420 1130 0 1 {name=lMPRBt lab=VDD}
+C {lab_pin.sym} 420 1190 0 1 {name=lMPRBu lab=READY_B}
+C {lab_pin.sym} 420 1160 0 1 {name=lMPRBb lab=VDD}
+T {inverter, minimum} 460 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1320 0 0 {name=MNRB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1320 0 0 {name=lMNRBg lab=BIAS_UP}
+C {lab_pin.sym} 420 1290 0 1 {name=lMNRBt lab=READY_B}
+C {lab_pin.sym} 420 1350 0 1 {name=lMNRBu lab=VSS}
+C {lab_pin.sym} 420 1320 0 1 {name=lMNRBb lab=VSS}
+T {inverter, minimum} 460 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1160 0 0 {name=MPR l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1160 0 0 {name=lMPRg lab=READY_B}
+C {lab_pin.sym} 720 1130 0 1 {name=lMPRt lab=VDD}
+C {lab_pin.sym} 720 1190 0 1 {name=lMPRu lab=READY}
+C {lab_pin.sym} 720 1160 0 1 {name=lMPRb lab=VDD}
+T {inverter, minimum} 760 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1320 0 0 {name=MNR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1320 0 0 {name=lMNRg lab=READY_B}
+C {lab_pin.sym} 720 1290 0 1 {name=lMNRt lab=READY}
+C {lab_pin.sym} 720 1350 0 1 {name=lMNRu lab=VSS}
+C {lab_pin.sym} 720 1320 0 1 {name=lMNRb lab=VSS}
+T {inverter, minimum} 760 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1160 0 0 {name=MNKICK l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1160 0 0 {name=lMNKICKg lab=NB}
+C {lab_pin.sym} 1020 1130 0 1 {name=lMNKICKt lab=PB}
+C {lab_pin.sym} 1020 1190 0 1 {name=lMNKICKu lab=KICK}
+C {lab_pin.sym} 1020 1160 0 1 {name=lMNKICKb lab=VSS}
+T {short copy of MNB, about 5x the
+PB current until READY} 1060 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1320 0 0 {name=MNKSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1320 0 0 {name=lMNKSWg lab=READY_B}
+C {lab_pin.sym} 1020 1290 0 1 {name=lMNKSWt lab=KICK}
+C {lab_pin.sym} 1020 1350 0 1 {name=lMNKSWu lab=VSS}
+C {lab_pin.sym} 1020 1320 0 1 {name=lMNKSWb lab=VSS}
+T {switch, minimum} 1060 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1160 0 0 {name=MPDLY l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1160 0 0 {name=lMPDLYg lab=PB}
+C {lab_pin.sym} 1420 1130 0 1 {name=lMPDLYt lab=VDD}
+C {lab_pin.sym} 1420 1190 0 1 {name=lMPDLYu lab=DELAY}
+C {lab_pin.sym} 1420 1160 0 1 {name=lMPDLYb lab=VDD}
+T {a twentieth of MPB, 0.5 uA into CDLY} 1460 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1320 0 0 {name=MNDLY l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1320 0 0 {name=lMNDLYg lab=READY_B}
+C {lab_pin.sym} 1420 1290 0 1 {name=lMNDLYt lab=DELAY}
+C {lab_pin.sym} 1420 1350 0 1 {name=lMNDLYu lab=VSS}
+C {lab_pin.sym} 1420 1320 0 1 {name=lMNDLYb lab=VSS}
+T {reset until READY, outruns MPDLY} 1460 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1480 0 0 {name=CDLY w=5e-6 l=5e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1400 1450 0 1 {name=lCDLYt lab=DELAY}
+C {lab_pin.sym} 1400 1510 0 1 {name=lCDLYu lab=VSS}
+T {about 40 fF, 0.1 us to the inverter threshold} 1460 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1160 0 0 {name=MPDB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 1160 0 0 {name=lMPDBg lab=DELAY}
+C {lab_pin.sym} 1820 1130 0 1 {name=lMPDBt lab=VDD}
+C {lab_pin.sym} 1820 1190 0 1 {name=lMPDBu lab=DRIVE_B}
+C {lab_pin.sym} 1820 1160 0 1 {name=lMPDBb lab=VDD}
+T {inverter, minimum} 1860 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1320 0 0 {name=MNDB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 1320 0 0 {name=lMNDBg lab=DELAY}
+C {lab_pin.sym} 1820 1290 0 1 {name=lMNDBt lab=DRIVE_B}
+C {lab_pin.sym} 1820 1350 0 1 {name=lMNDBu lab=VSS}
+C {lab_pin.sym} 1820 1320 0 1 {name=lMNDBb lab=VSS}
+T {inverter, minimum} 1860 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1160 0 0 {name=MPD l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 1160 0 0 {name=lMPDg lab=DRIVE_B}
+C {lab_pin.sym} 2120 1130 0 1 {name=lMPDt lab=VDD}
+C {lab_pin.sym} 2120 1190 0 1 {name=lMPDu lab=DRIVE}
+C {lab_pin.sym} 2120 1160 0 1 {name=lMPDb lab=VDD}
+T {driver, output stage switches} 2160 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1320 0 0 {name=MND l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 1320 0 0 {name=lMNDg lab=DRIVE_B}
+C {lab_pin.sym} 2120 1290 0 1 {name=lMNDt lab=DRIVE}
+C {lab_pin.sym} 2120 1350 0 1 {name=lMNDu lab=VSS}
+C {lab_pin.sym} 2120 1320 0 1 {name=lMNDb lab=VSS}
+T {driver, output stage switches} 2160 1340 0 0 0.2 0.2 {}
