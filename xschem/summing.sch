@@ -307,16 +307,15 @@ C {lab_pin.sym} 2670 -90 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 2430 -90 0 0 {name=l41 lab=VSS}
 T {off clamps: the fold nodes, MA and the diode stacks' middle nodes, each held at the
 rail it sits near when active, so that no branch conducts and the Miller caps
-see no step at wake-up. The four fold-node clamps hold until READY, because the
-input pairs run from ACTIVE and would drive the unbiased fold nodes across the rails.} 2400 500 0 0 0.25 0.25 {}
+see no step at wake-up} 2400 500 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2420 680 0 0 {name=MCLDNP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2400 680 0 0 {name=lkp0g lab=READY}
+C {lab_pin.sym} 2400 680 0 0 {name=lkp0g lab=ACTIVE}
 C {lab_pin.sym} 2440 710 0 1 {name=lkp0d lab=DN_P}
 C {lab_pin.sym} 2440 650 0 1 {name=lkp0s lab=VDD}
 C {lab_pin.sym} 2440 680 0 1 {name=lkp0b lab=VDD}
 T {off clamp, minimum} 2480 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2660 680 0 0 {name=MCLDNM l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2640 680 0 0 {name=lkp1g lab=READY}
+C {lab_pin.sym} 2640 680 0 0 {name=lkp1g lab=ACTIVE}
 C {lab_pin.sym} 2680 710 0 1 {name=lkp1d lab=DN_M}
 C {lab_pin.sym} 2680 650 0 1 {name=lkp1s lab=VDD}
 C {lab_pin.sym} 2680 680 0 1 {name=lkp1b lab=VDD}
@@ -334,13 +333,13 @@ C {lab_pin.sym} 3160 650 0 1 {name=lkp3s lab=VDD}
 C {lab_pin.sym} 3160 680 0 1 {name=lkp3b lab=VDD}
 T {off clamp, minimum} 3200 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2420 860 0 0 {name=MCLDPP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2400 860 0 0 {name=lkn0g lab=READY_B}
+C {lab_pin.sym} 2400 860 0 0 {name=lkn0g lab=ACTIVE_B}
 C {lab_pin.sym} 2440 830 0 1 {name=lkn0d lab=DP_P}
 C {lab_pin.sym} 2440 890 0 1 {name=lkn0s lab=VSS}
 C {lab_pin.sym} 2440 860 0 1 {name=lkn0b lab=VSS}
 T {off clamp, minimum} 2480 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2660 860 0 0 {name=MCLDPM l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2640 860 0 0 {name=lkn1g lab=READY_B}
+C {lab_pin.sym} 2640 860 0 0 {name=lkn1g lab=ACTIVE_B}
 C {lab_pin.sym} 2680 830 0 1 {name=lkn1d lab=DP_M}
 C {lab_pin.sym} 2680 890 0 1 {name=lkn1s lab=VSS}
 C {lab_pin.sym} 2680 860 0 1 {name=lkn1b lab=VSS}
@@ -351,103 +350,184 @@ C {lab_pin.sym} 2920 830 0 1 {name=lkn2d lab=XN}
 C {lab_pin.sym} 2920 890 0 1 {name=lkn2s lab=VSS}
 C {lab_pin.sym} 2920 860 0 1 {name=lkn2b lab=VSS}
 T {off clamp, minimum} 2960 880 0 0 0.2 0.2 {}
-T {wake-up sequence: BIAS_UP rises once PB carries about 60 % of its current, READY then
-releases the fold clamps and ends the kick on PB, and DRIVE turns the output stage on
-about 0.1 us later, when the fold has settled. Until then GP and GN stay at the rails
-and OUT keeps the level that the load gave it.} -200 980 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 1160 0 0 {name=MPUP l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -120 1160 0 0 {name=lMPUPg lab=PB}
-C {lab_pin.sym} -80 1130 0 1 {name=lMPUPt lab=VDD}
-C {lab_pin.sym} -80 1190 0 1 {name=lMPUPu lab=BIAS_UP}
-C {lab_pin.sym} -80 1160 0 1 {name=lMPUPb lab=VDD}
-T {a tenth of MPB, 1 uA once PB is up} -40 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 1320 0 0 {name=MNUP l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -120 1320 0 0 {name=lMNUPg lab=NB}
-C {lab_pin.sym} -80 1290 0 1 {name=lMNUPt lab=BIAS_UP}
-C {lab_pin.sym} -80 1350 0 1 {name=lMNUPu lab=VSS}
-C {lab_pin.sym} -80 1320 0 1 {name=lMNUPb lab=VSS}
+T {wake-up sequence. The input pairs start with ACTIVE, while PB takes about 0.4 us to come
+down on its own, so the rising edge of ACTIVE charges FOLD_EDGE and DRIVE_EDGE through
+CFOLD and CDRIVE. HOLD then clamps the fold nodes and kicks PB until BIAS_UP sees about
+60 % of the PB current, and DRIVE turns the output stage on about 50 ns after HOLD ends.
+Until then GP and GN stay at the rails and OUT keeps the level that the load gave it.
+Both edge nodes sit at VSS in every steady state, so DRIVE equals ACTIVE at DC and the
+operating point does not depend on the sequence.} -200 980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 1260 0 0 {name=MPUP l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 1260 0 0 {name=lMPUPg lab=PB}
+C {lab_pin.sym} -80 1230 0 1 {name=lMPUPt lab=VDD}
+C {lab_pin.sym} -80 1290 0 1 {name=lMPUPu lab=BIAS_UP}
+C {lab_pin.sym} -80 1260 0 1 {name=lMPUPb lab=VDD}
+T {a tenth of MPB, 1 uA once PB is up} -40 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 1420 0 0 {name=MNUP l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 1420 0 0 {name=lMNUPg lab=NB}
+C {lab_pin.sym} -80 1390 0 1 {name=lMNUPt lab=BIAS_UP}
+C {lab_pin.sym} -80 1450 0 1 {name=lMNUPu lab=VSS}
+C {lab_pin.sym} -80 1420 0 1 {name=lMNUPb lab=VSS}
 T {a sixteenth of MNB, 0.6 uA, so BIAS_UP
-rises at about 60 % of the PB current} -40 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 1480 0 0 {name=MCLUP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -120 1480 0 0 {name=lMCLUPg lab=ACTIVE_B}
-C {lab_pin.sym} -80 1450 0 1 {name=lMCLUPt lab=BIAS_UP}
-C {lab_pin.sym} -80 1510 0 1 {name=lMCLUPu lab=VSS}
-C {lab_pin.sym} -80 1480 0 1 {name=lMCLUPb lab=VSS}
-T {off clamp, minimum} -40 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1160 0 0 {name=MPRB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1160 0 0 {name=lMPRBg lab=BIAS_UP}
-C {lab_pin.sym} 420 1130 0 1 {name=lMPRBt lab=VDD}
-C {lab_pin.sym} 420 1190 0 1 {name=lMPRBu lab=READY_B}
-C {lab_pin.sym} 420 1160 0 1 {name=lMPRBb lab=VDD}
-T {inverter, minimum} 460 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1320 0 0 {name=MNRB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1320 0 0 {name=lMNRBg lab=BIAS_UP}
-C {lab_pin.sym} 420 1290 0 1 {name=lMNRBt lab=READY_B}
-C {lab_pin.sym} 420 1350 0 1 {name=lMNRBu lab=VSS}
-C {lab_pin.sym} 420 1320 0 1 {name=lMNRBb lab=VSS}
-T {inverter, minimum} 460 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1160 0 0 {name=MPR l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 1160 0 0 {name=lMPRg lab=READY_B}
-C {lab_pin.sym} 720 1130 0 1 {name=lMPRt lab=VDD}
-C {lab_pin.sym} 720 1190 0 1 {name=lMPRu lab=READY}
-C {lab_pin.sym} 720 1160 0 1 {name=lMPRb lab=VDD}
-T {inverter, minimum} 760 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1320 0 0 {name=MNR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 1320 0 0 {name=lMNRg lab=READY_B}
-C {lab_pin.sym} 720 1290 0 1 {name=lMNRt lab=READY}
-C {lab_pin.sym} 720 1350 0 1 {name=lMNRu lab=VSS}
-C {lab_pin.sym} 720 1320 0 1 {name=lMNRb lab=VSS}
-T {inverter, minimum} 760 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1160 0 0 {name=MNKICK l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1160 0 0 {name=lMNKICKg lab=NB}
-C {lab_pin.sym} 1020 1130 0 1 {name=lMNKICKt lab=PB}
-C {lab_pin.sym} 1020 1190 0 1 {name=lMNKICKu lab=KICK}
-C {lab_pin.sym} 1020 1160 0 1 {name=lMNKICKb lab=VSS}
+rises at about 60 % of the PB current} -40 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 1580 0 0 {name=MCLUP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 1580 0 0 {name=lMCLUPg lab=ACTIVE_B}
+C {lab_pin.sym} -80 1550 0 1 {name=lMCLUPt lab=BIAS_UP}
+C {lab_pin.sym} -80 1610 0 1 {name=lMCLUPu lab=VSS}
+C {lab_pin.sym} -80 1580 0 1 {name=lMCLUPb lab=VSS}
+T {off clamp, minimum} -40 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1260 0 0 {name=CFOLD w=6e-6 l=6e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 300 1230 0 1 {name=lCFOLDt lab=FOLD_EDGE}
+C {lab_pin.sym} 300 1290 0 1 {name=lCFOLDu lab=ACTIVE}
+T {about 55 fF, lifts FOLD_EDGE to about 0.7 VDD} 360 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1420 0 0 {name=MCLFE l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1420 0 0 {name=lMCLFEg lab=ACTIVE_B}
+C {lab_pin.sym} 320 1390 0 1 {name=lMCLFEt lab=FOLD_EDGE}
+C {lab_pin.sym} 320 1450 0 1 {name=lMCLFEu lab=VSS}
+C {lab_pin.sym} 320 1420 0 1 {name=lMCLFEb lab=VSS}
+T {off clamp, long, so that it takes little
+of the edge before ACTIVE_B falls} 360 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1580 0 0 {name=MNDONE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1580 0 0 {name=lMNDONEg lab=BIAS_UP}
+C {lab_pin.sym} 320 1550 0 1 {name=lMNDONEt lab=FOLD_EDGE}
+C {lab_pin.sym} 320 1610 0 1 {name=lMNDONEu lab=VSS}
+C {lab_pin.sym} 320 1580 0 1 {name=lMNDONEb lab=VSS}
+T {ends HOLD, minimum} 360 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1260 0 0 {name=MPHB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1260 0 0 {name=lMPHBg lab=FOLD_EDGE}
+C {lab_pin.sym} 720 1230 0 1 {name=lMPHBt lab=VDD}
+C {lab_pin.sym} 720 1290 0 1 {name=lMPHBu lab=HOLD_B}
+C {lab_pin.sym} 720 1260 0 1 {name=lMPHBb lab=VDD}
+T {inverter, minimum} 760 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1420 0 0 {name=MNHB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1420 0 0 {name=lMNHBg lab=FOLD_EDGE}
+C {lab_pin.sym} 720 1390 0 1 {name=lMNHBt lab=HOLD_B}
+C {lab_pin.sym} 720 1450 0 1 {name=lMNHBu lab=VSS}
+C {lab_pin.sym} 720 1420 0 1 {name=lMNHBb lab=VSS}
+T {inverter, minimum} 760 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1260 0 0 {name=MPH l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1260 0 0 {name=lMPHg lab=HOLD_B}
+C {lab_pin.sym} 1020 1230 0 1 {name=lMPHt lab=VDD}
+C {lab_pin.sym} 1020 1290 0 1 {name=lMPHu lab=HOLD}
+C {lab_pin.sym} 1020 1260 0 1 {name=lMPHb lab=VDD}
+T {inverter, minimum} 1060 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1420 0 0 {name=MNH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1420 0 0 {name=lMNHg lab=HOLD_B}
+C {lab_pin.sym} 1020 1390 0 1 {name=lMNHt lab=HOLD}
+C {lab_pin.sym} 1020 1450 0 1 {name=lMNHu lab=VSS}
+C {lab_pin.sym} 1020 1420 0 1 {name=lMNHb lab=VSS}
+T {inverter, minimum} 1060 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1260 0 0 {name=MNKICK l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1260 0 0 {name=lMNKICKg lab=NB}
+C {lab_pin.sym} 1320 1230 0 1 {name=lMNKICKt lab=PB}
+C {lab_pin.sym} 1320 1290 0 1 {name=lMNKICKu lab=KICK}
+C {lab_pin.sym} 1320 1260 0 1 {name=lMNKICKb lab=VSS}
 T {short copy of MNB, about 5x the
-PB current until READY} 1060 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1320 0 0 {name=MNKSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1320 0 0 {name=lMNKSWg lab=READY_B}
-C {lab_pin.sym} 1020 1290 0 1 {name=lMNKSWt lab=KICK}
-C {lab_pin.sym} 1020 1350 0 1 {name=lMNKSWu lab=VSS}
-C {lab_pin.sym} 1020 1320 0 1 {name=lMNKSWb lab=VSS}
-T {switch, minimum} 1060 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1160 0 0 {name=MPDLY l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1160 0 0 {name=lMPDLYg lab=PB}
-C {lab_pin.sym} 1420 1130 0 1 {name=lMPDLYt lab=VDD}
-C {lab_pin.sym} 1420 1190 0 1 {name=lMPDLYu lab=DELAY}
-C {lab_pin.sym} 1420 1160 0 1 {name=lMPDLYb lab=VDD}
-T {a twentieth of MPB, 0.5 uA into CDLY} 1460 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1320 0 0 {name=MNDLY l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1320 0 0 {name=lMNDLYg lab=READY_B}
-C {lab_pin.sym} 1420 1290 0 1 {name=lMNDLYt lab=DELAY}
-C {lab_pin.sym} 1420 1350 0 1 {name=lMNDLYu lab=VSS}
-C {lab_pin.sym} 1420 1320 0 1 {name=lMNDLYb lab=VSS}
-T {reset until READY, outruns MPDLY} 1460 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1480 0 0 {name=CDLY w=5e-6 l=5e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1400 1450 0 1 {name=lCDLYt lab=DELAY}
-C {lab_pin.sym} 1400 1510 0 1 {name=lCDLYu lab=VSS}
-T {about 40 fF, 0.1 us to the inverter threshold} 1460 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1160 0 0 {name=MPDB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 1160 0 0 {name=lMPDBg lab=DELAY}
-C {lab_pin.sym} 1820 1130 0 1 {name=lMPDBt lab=VDD}
-C {lab_pin.sym} 1820 1190 0 1 {name=lMPDBu lab=DRIVE_B}
-C {lab_pin.sym} 1820 1160 0 1 {name=lMPDBb lab=VDD}
-T {inverter, minimum} 1860 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1320 0 0 {name=MNDB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 1320 0 0 {name=lMNDBg lab=DELAY}
-C {lab_pin.sym} 1820 1290 0 1 {name=lMNDBt lab=DRIVE_B}
-C {lab_pin.sym} 1820 1350 0 1 {name=lMNDBu lab=VSS}
-C {lab_pin.sym} 1820 1320 0 1 {name=lMNDBb lab=VSS}
-T {inverter, minimum} 1860 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1160 0 0 {name=MPD l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2080 1160 0 0 {name=lMPDg lab=DRIVE_B}
-C {lab_pin.sym} 2120 1130 0 1 {name=lMPDt lab=VDD}
-C {lab_pin.sym} 2120 1190 0 1 {name=lMPDu lab=DRIVE}
-C {lab_pin.sym} 2120 1160 0 1 {name=lMPDb lab=VDD}
-T {driver, output stage switches} 2160 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1320 0 0 {name=MND l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 1320 0 0 {name=lMNDg lab=DRIVE_B}
-C {lab_pin.sym} 2120 1290 0 1 {name=lMNDt lab=DRIVE}
-C {lab_pin.sym} 2120 1350 0 1 {name=lMNDu lab=VSS}
-C {lab_pin.sym} 2120 1320 0 1 {name=lMNDb lab=VSS}
-T {driver, output stage switches} 2160 1340 0 0 0.2 0.2 {}
+PB current during HOLD} 1360 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1420 0 0 {name=MNKSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1420 0 0 {name=lMNKSWg lab=HOLD}
+C {lab_pin.sym} 1320 1390 0 1 {name=lMNKSWt lab=KICK}
+C {lab_pin.sym} 1320 1450 0 1 {name=lMNKSWu lab=VSS}
+C {lab_pin.sym} 1320 1420 0 1 {name=lMNKSWb lab=VSS}
+T {switch, minimum} 1360 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1580 0 0 {name=MCLKICK l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1580 0 0 {name=lMCLKICKg lab=ACTIVE_B}
+C {lab_pin.sym} 1320 1550 0 1 {name=lMCLKICKt lab=KICK}
+C {lab_pin.sym} 1320 1610 0 1 {name=lMCLKICKu lab=VSS}
+C {lab_pin.sym} 1320 1580 0 1 {name=lMCLKICKb lab=VSS}
+T {off clamp, minimum} 1360 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1260 0 0 {name=MPHDNP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 1260 0 0 {name=lMPHDNPg lab=HOLD_B}
+C {lab_pin.sym} 1720 1230 0 1 {name=lMPHDNPt lab=VDD}
+C {lab_pin.sym} 1720 1290 0 1 {name=lMPHDNPu lab=DN_P}
+C {lab_pin.sym} 1720 1260 0 1 {name=lMPHDNPb lab=VDD}
+T {fold clamp during HOLD, as MCLDNP} 1760 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1950 1260 0 0 {name=MPHDNM l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1930 1260 0 0 {name=lMPHDNMg lab=HOLD_B}
+C {lab_pin.sym} 1970 1230 0 1 {name=lMPHDNMt lab=VDD}
+C {lab_pin.sym} 1970 1290 0 1 {name=lMPHDNMu lab=DN_M}
+C {lab_pin.sym} 1970 1260 0 1 {name=lMPHDNMb lab=VDD}
+T {as MCLDNM} 2010 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1420 0 0 {name=MNHDPP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 1420 0 0 {name=lMNHDPPg lab=HOLD}
+C {lab_pin.sym} 1720 1390 0 1 {name=lMNHDPPt lab=DP_P}
+C {lab_pin.sym} 1720 1450 0 1 {name=lMNHDPPu lab=VSS}
+C {lab_pin.sym} 1720 1420 0 1 {name=lMNHDPPb lab=VSS}
+T {fold clamp during HOLD, as MCLDPP} 1760 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1950 1420 0 0 {name=MNHDPM l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1930 1420 0 0 {name=lMNHDPMg lab=HOLD}
+C {lab_pin.sym} 1970 1390 0 1 {name=lMNHDPMt lab=DP_M}
+C {lab_pin.sym} 1970 1450 0 1 {name=lMNHDPMu lab=VSS}
+C {lab_pin.sym} 1970 1420 0 1 {name=lMNHDPMb lab=VSS}
+T {as MCLDPM} 2010 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 1260 0 0 {name=CDRIVE w=6e-6 l=6e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2300 1230 0 1 {name=lCDRIVEt lab=DRIVE_EDGE}
+C {lab_pin.sym} 2300 1290 0 1 {name=lCDRIVEu lab=ACTIVE}
+T {about 55 fF, as CFOLD} 2360 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1420 0 0 {name=MCLDE l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 1420 0 0 {name=lMCLDEg lab=ACTIVE_B}
+C {lab_pin.sym} 2320 1390 0 1 {name=lMCLDEt lab=DRIVE_EDGE}
+C {lab_pin.sym} 2320 1450 0 1 {name=lMCLDEu lab=VSS}
+C {lab_pin.sym} 2320 1420 0 1 {name=lMCLDEb lab=VSS}
+T {off clamp, as MCLFE} 2360 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1260 0 0 {name=MNDESW l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2630 1260 0 0 {name=lMNDESWg lab=HOLD_B}
+C {lab_pin.sym} 2670 1230 0 1 {name=lMNDESWt lab=DRIVE_EDGE}
+C {lab_pin.sym} 2670 1290 0 1 {name=lMNDESWu lab=DRIVE_SINK}
+C {lab_pin.sym} 2670 1260 0 1 {name=lMNDESWb lab=VSS}
+T {switch, minimum} 2710 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1420 0 0 {name=MNDESINK l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2630 1420 0 0 {name=lMNDESINKg lab=NB}
+C {lab_pin.sym} 2670 1390 0 1 {name=lMNDESINKt lab=DRIVE_SINK}
+C {lab_pin.sym} 2670 1450 0 1 {name=lMNDESINKu lab=VSS}
+C {lab_pin.sym} 2670 1420 0 1 {name=lMNDESINKb lab=VSS}
+T {a sixteenth of MNB, 0.6 uA, so DRIVE
+follows HOLD by about 50 ns at tt} 2710 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1260 0 0 {name=MPDEB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 1260 0 0 {name=lMPDEBg lab=DRIVE_EDGE}
+C {lab_pin.sym} 3020 1230 0 1 {name=lMPDEBt lab=VDD}
+C {lab_pin.sym} 3020 1290 0 1 {name=lMPDEBu lab=DRIVE_EDGE_B}
+C {lab_pin.sym} 3020 1260 0 1 {name=lMPDEBb lab=VDD}
+T {inverter, minimum} 3060 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1420 0 0 {name=MNDEB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 1420 0 0 {name=lMNDEBg lab=DRIVE_EDGE}
+C {lab_pin.sym} 3020 1390 0 1 {name=lMNDEBt lab=DRIVE_EDGE_B}
+C {lab_pin.sym} 3020 1450 0 1 {name=lMNDEBu lab=VSS}
+C {lab_pin.sym} 3020 1420 0 1 {name=lMNDEBb lab=VSS}
+T {inverter, minimum} 3060 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 1260 0 0 {name=MPNACT l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3280 1260 0 0 {name=lMPNACTg lab=ACTIVE}
+C {lab_pin.sym} 3320 1230 0 1 {name=lMPNACTt lab=VDD}
+C {lab_pin.sym} 3320 1290 0 1 {name=lMPNACTu lab=DRIVE_B}
+C {lab_pin.sym} 3320 1260 0 1 {name=lMPNACTb lab=VDD}
+T {nand pull-up} 3360 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3550 1260 0 0 {name=MPNEDGE l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3530 1260 0 0 {name=lMPNEDGEg lab=DRIVE_EDGE_B}
+C {lab_pin.sym} 3570 1230 0 1 {name=lMPNEDGEt lab=VDD}
+C {lab_pin.sym} 3570 1290 0 1 {name=lMPNEDGEu lab=DRIVE_B}
+C {lab_pin.sym} 3570 1260 0 1 {name=lMPNEDGEb lab=VDD}
+T {nand pull-up} 3610 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1420 0 0 {name=MNNACT l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3280 1420 0 0 {name=lMNNACTg lab=ACTIVE}
+C {lab_pin.sym} 3320 1390 0 1 {name=lMNNACTt lab=DRIVE_B}
+C {lab_pin.sym} 3320 1450 0 1 {name=lMNNACTu lab=DRIVE_STACK}
+C {lab_pin.sym} 3320 1420 0 1 {name=lMNNACTb lab=VSS}
+T {nand series pair} 3360 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1580 0 0 {name=MNNEDGE l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3280 1580 0 0 {name=lMNNEDGEg lab=DRIVE_EDGE_B}
+C {lab_pin.sym} 3320 1550 0 1 {name=lMNNEDGEt lab=DRIVE_STACK}
+C {lab_pin.sym} 3320 1610 0 1 {name=lMNNEDGEu lab=VSS}
+C {lab_pin.sym} 3320 1580 0 1 {name=lMNNEDGEb lab=VSS}
+T {nand series pair} 3360 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3850 1260 0 0 {name=MPD l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3830 1260 0 0 {name=lMPDg lab=DRIVE_B}
+C {lab_pin.sym} 3870 1230 0 1 {name=lMPDt lab=VDD}
+C {lab_pin.sym} 3870 1290 0 1 {name=lMPDu lab=DRIVE}
+C {lab_pin.sym} 3870 1260 0 1 {name=lMPDb lab=VDD}
+T {driver, output stage switches} 3910 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3850 1420 0 0 {name=MND l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3830 1420 0 0 {name=lMNDg lab=DRIVE_B}
+C {lab_pin.sym} 3870 1390 0 1 {name=lMNDt lab=DRIVE}
+C {lab_pin.sym} 3870 1450 0 1 {name=lMNDu lab=VSS}
+C {lab_pin.sym} 3870 1420 0 1 {name=lMNDb lab=VSS}
+T {driver, output stage switches} 3910 1440 0 0 0.2 0.2 {}
