@@ -56,8 +56,8 @@ BLOCK_NETLIST = """\
 xcontrol en pd active active_b ref_on ref_on_b vdd 0 control
 xreference ref_on ref_on_b trim3 trim2 trim1 trim0 ibn_core ibp_core ibn_sum ibp_sum ib_ab vdd 0 reference
 xinput_core in sense dn_p dn_m dp_p dp_m ibn_core ibp_core active active_b vdd 0 input_core
-xsumming fold_dn_p fold_dn_m fold_dp_p fold_dp_m gp gn ibn_sum ibp_sum active active_b drive drive_b vdd 0 summing
-xoutput_stage gp gn out fold_dn_p fold_dp_p ib_ab drive drive_b vdd 0 output_stage
+xsumming fold_dn_p fold_dn_m fold_dp_p fold_dp_m gp gn ibn_sum ibp_sum active active_b out_on out_on_b vdd 0 summing
+xoutput_stage gp gn out fold_dn_p fold_dp_p ib_ab out_on out_on_b vdd 0 output_stage
 
 vam_dn_p fold_dn_p dn_p 0
 vam_dn_m fold_dn_m dn_m 0
@@ -84,8 +84,8 @@ cw_dp_p fold_dp_p 0 18f
 cw_dp_m fold_dp_m 0 8f
 cw_gp gp 0 10f
 cw_gn gn 0 10f
-cw_drive drive 0 10f
-cw_drive_b drive_b 0 10f
+cw_out_on out_on 0 10f
+cw_out_on_b out_on_b 0 10f
 
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}

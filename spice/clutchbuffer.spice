@@ -5,11 +5,11 @@
 xcontrol EN PD ACTIVE ACTIVE_B REF_ON REF_ON_B VDD VSS control
 xreference REF_ON REF_ON_B TRIM3 TRIM2 TRIM1 TRIM0 IBN_CORE IBP_CORE IBN_SUM IBP_SUM IB_AB VDD VSS reference
 xinput_core IN SENSE DN_P DN_M DP_P DP_M IBN_CORE IBP_CORE ACTIVE ACTIVE_B VDD VSS input_core
-xsumming DN_P DN_M DP_P DP_M GP GN IBN_SUM IBP_SUM ACTIVE ACTIVE_B DRIVE DRIVE_B VDD VSS summing
+xsumming DN_P DN_M DP_P DP_M GP GN IBN_SUM IBP_SUM ACTIVE ACTIVE_B OUT_ON OUT_ON_B VDD VSS summing
 * the Miller caps land on the output-side fold nodes, where the n-pair and p-pair
-* drains DN_P and DP_P enter. The output stage turns on from DRIVE, which the
+* drains DN_P and DP_P enter. The output stage turns on from OUT_ON, which the
 * summing stage raises only once its fold is biased.
-xoutput_stage GP GN OUT DN_P DP_P IB_AB DRIVE DRIVE_B VDD VSS output_stage
+xoutput_stage GP GN OUT DN_P DP_P IB_AB OUT_ON OUT_ON_B VDD VSS output_stage
 
 * mode lines, about 300 um of Metal2 to every block
 cw_active ACTIVE VSS 30f
@@ -39,7 +39,7 @@ cw_dp_m DP_M VSS 8f
 * summing to output stage
 cw_gp GP VSS 10f
 cw_gn GN VSS 10f
-cw_drive DRIVE VSS 10f
-cw_drive_b DRIVE_B VSS 10f
+cw_out_on OUT_ON VSS 10f
+cw_out_on_b OUT_ON_B VSS 10f
 
 .ends clutchbuffer

@@ -228,8 +228,8 @@ C {iopin.sym} 20 70 0 0 {name=p6 lab=IBN}
 C {iopin.sym} 20 -130 0 0 {name=p7 lab=IBP}
 C {ipin.sym} -200 -40 0 0 {name=p8 lab=ACTIVE}
 C {ipin.sym} -200 20 0 0 {name=p9 lab=ACTIVE_B}
-C {opin.sym} -200 80 0 1 {name=p12 lab=DRIVE}
-C {opin.sym} -200 140 0 1 {name=p13 lab=DRIVE_B}
+C {opin.sym} -200 80 0 1 {name=p12 lab=OUT_ON}
+C {opin.sym} -200 140 0 1 {name=p13 lab=OUT_ON_B}
 C {iopin.sym} -200 -420 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -200 420 0 1 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -390 0 0 {name=MPB l=2u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -351,11 +351,11 @@ C {lab_pin.sym} 2920 890 0 1 {name=lkn2s lab=VSS}
 C {lab_pin.sym} 2920 860 0 1 {name=lkn2b lab=VSS}
 T {off clamp, minimum} 2960 880 0 0 0.2 0.2 {}
 T {wake-up sequence. The input pairs start with ACTIVE, while PB takes about 0.4 us to come
-down on its own, so the rising edge of ACTIVE charges FOLD_EDGE and DRIVE_EDGE through
-CFOLD and CDRIVE. HOLD then clamps the fold nodes and kicks PB until BIAS_UP sees about
-60 % of the PB current, and DRIVE turns the output stage on about 50 ns after HOLD ends.
+down on its own, so the rising edge of ACTIVE charges FOLD_EDGE and ON_EDGE through
+CFOLD and CEDGE. HOLD then clamps the fold nodes and kicks PB until BIAS_UP sees about
+60 % of the PB current, and OUT_ON turns the output stage on about 50 ns after HOLD ends.
 Until then GP and GN stay at the rails and OUT keeps the level that the load gave it.
-Both edge nodes sit at VSS in every steady state, so DRIVE equals ACTIVE at DC and the
+Both edge nodes sit at VSS in every steady state, so OUT_ON equals ACTIVE at DC and the
 operating point does not depend on the sequence.} -200 980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 1260 0 0 {name=MPUP l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 1260 0 0 {name=lMPUPg lab=PB}
@@ -460,74 +460,74 @@ C {lab_pin.sym} 1970 1390 0 1 {name=lMNHDPMt lab=DP_M}
 C {lab_pin.sym} 1970 1450 0 1 {name=lMNHDPMu lab=VSS}
 C {lab_pin.sym} 1970 1420 0 1 {name=lMNHDPMb lab=VSS}
 T {as MCLDPM} 2010 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 1260 0 0 {name=CDRIVE w=6e-6 l=6e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 2300 1230 0 1 {name=lCDRIVEt lab=DRIVE_EDGE}
-C {lab_pin.sym} 2300 1290 0 1 {name=lCDRIVEu lab=ACTIVE}
+C {sg13g2_pr/cap_cmim.sym} 2300 1260 0 0 {name=CEDGE w=6e-6 l=6e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2300 1230 0 1 {name=lCEDGEt lab=ON_EDGE}
+C {lab_pin.sym} 2300 1290 0 1 {name=lCEDGEu lab=ACTIVE}
 T {about 55 fF, as CFOLD} 2360 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1420 0 0 {name=MCLDE l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 1420 0 0 {name=lMCLDEg lab=ACTIVE_B}
-C {lab_pin.sym} 2320 1390 0 1 {name=lMCLDEt lab=DRIVE_EDGE}
-C {lab_pin.sym} 2320 1450 0 1 {name=lMCLDEu lab=VSS}
-C {lab_pin.sym} 2320 1420 0 1 {name=lMCLDEb lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1420 0 0 {name=MCLOE l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 1420 0 0 {name=lMCLOEg lab=ACTIVE_B}
+C {lab_pin.sym} 2320 1390 0 1 {name=lMCLOEt lab=ON_EDGE}
+C {lab_pin.sym} 2320 1450 0 1 {name=lMCLOEu lab=VSS}
+C {lab_pin.sym} 2320 1420 0 1 {name=lMCLOEb lab=VSS}
 T {off clamp, as MCLFE} 2360 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1260 0 0 {name=MNDESW l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2630 1260 0 0 {name=lMNDESWg lab=HOLD_B}
-C {lab_pin.sym} 2670 1230 0 1 {name=lMNDESWt lab=DRIVE_EDGE}
-C {lab_pin.sym} 2670 1290 0 1 {name=lMNDESWu lab=DRIVE_SINK}
-C {lab_pin.sym} 2670 1260 0 1 {name=lMNDESWb lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1260 0 0 {name=MNONSW l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2630 1260 0 0 {name=lMNONSWg lab=HOLD_B}
+C {lab_pin.sym} 2670 1230 0 1 {name=lMNONSWt lab=ON_EDGE}
+C {lab_pin.sym} 2670 1290 0 1 {name=lMNONSWu lab=ON_SINK}
+C {lab_pin.sym} 2670 1260 0 1 {name=lMNONSWb lab=VSS}
 T {switch, minimum} 2710 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1420 0 0 {name=MNDESINK l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2630 1420 0 0 {name=lMNDESINKg lab=NB}
-C {lab_pin.sym} 2670 1390 0 1 {name=lMNDESINKt lab=DRIVE_SINK}
-C {lab_pin.sym} 2670 1450 0 1 {name=lMNDESINKu lab=VSS}
-C {lab_pin.sym} 2670 1420 0 1 {name=lMNDESINKb lab=VSS}
-T {a sixteenth of MNB, 0.6 uA, so DRIVE
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1420 0 0 {name=MNONSINK l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2630 1420 0 0 {name=lMNONSINKg lab=NB}
+C {lab_pin.sym} 2670 1390 0 1 {name=lMNONSINKt lab=ON_SINK}
+C {lab_pin.sym} 2670 1450 0 1 {name=lMNONSINKu lab=VSS}
+C {lab_pin.sym} 2670 1420 0 1 {name=lMNONSINKb lab=VSS}
+T {a sixteenth of MNB, 0.6 uA, so OUT_ON
 follows HOLD by about 50 ns at tt} 2710 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1260 0 0 {name=MPDEB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2980 1260 0 0 {name=lMPDEBg lab=DRIVE_EDGE}
-C {lab_pin.sym} 3020 1230 0 1 {name=lMPDEBt lab=VDD}
-C {lab_pin.sym} 3020 1290 0 1 {name=lMPDEBu lab=DRIVE_EDGE_B}
-C {lab_pin.sym} 3020 1260 0 1 {name=lMPDEBb lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1260 0 0 {name=MPOEB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 1260 0 0 {name=lMPOEBg lab=ON_EDGE}
+C {lab_pin.sym} 3020 1230 0 1 {name=lMPOEBt lab=VDD}
+C {lab_pin.sym} 3020 1290 0 1 {name=lMPOEBu lab=ON_EDGE_B}
+C {lab_pin.sym} 3020 1260 0 1 {name=lMPOEBb lab=VDD}
 T {inverter, minimum} 3060 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1420 0 0 {name=MNDEB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2980 1420 0 0 {name=lMNDEBg lab=DRIVE_EDGE}
-C {lab_pin.sym} 3020 1390 0 1 {name=lMNDEBt lab=DRIVE_EDGE_B}
-C {lab_pin.sym} 3020 1450 0 1 {name=lMNDEBu lab=VSS}
-C {lab_pin.sym} 3020 1420 0 1 {name=lMNDEBb lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1420 0 0 {name=MNOEB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 1420 0 0 {name=lMNOEBg lab=ON_EDGE}
+C {lab_pin.sym} 3020 1390 0 1 {name=lMNOEBt lab=ON_EDGE_B}
+C {lab_pin.sym} 3020 1450 0 1 {name=lMNOEBu lab=VSS}
+C {lab_pin.sym} 3020 1420 0 1 {name=lMNOEBb lab=VSS}
 T {inverter, minimum} 3060 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 1260 0 0 {name=MPNACT l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3280 1260 0 0 {name=lMPNACTg lab=ACTIVE}
 C {lab_pin.sym} 3320 1230 0 1 {name=lMPNACTt lab=VDD}
-C {lab_pin.sym} 3320 1290 0 1 {name=lMPNACTu lab=DRIVE_B}
+C {lab_pin.sym} 3320 1290 0 1 {name=lMPNACTu lab=OUT_ON_B}
 C {lab_pin.sym} 3320 1260 0 1 {name=lMPNACTb lab=VDD}
 T {nand pull-up} 3360 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3550 1260 0 0 {name=MPNEDGE l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3530 1260 0 0 {name=lMPNEDGEg lab=DRIVE_EDGE_B}
+C {lab_pin.sym} 3530 1260 0 0 {name=lMPNEDGEg lab=ON_EDGE_B}
 C {lab_pin.sym} 3570 1230 0 1 {name=lMPNEDGEt lab=VDD}
-C {lab_pin.sym} 3570 1290 0 1 {name=lMPNEDGEu lab=DRIVE_B}
+C {lab_pin.sym} 3570 1290 0 1 {name=lMPNEDGEu lab=OUT_ON_B}
 C {lab_pin.sym} 3570 1260 0 1 {name=lMPNEDGEb lab=VDD}
 T {nand pull-up} 3610 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1420 0 0 {name=MNNACT l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3280 1420 0 0 {name=lMNNACTg lab=ACTIVE}
-C {lab_pin.sym} 3320 1390 0 1 {name=lMNNACTt lab=DRIVE_B}
-C {lab_pin.sym} 3320 1450 0 1 {name=lMNNACTu lab=DRIVE_STACK}
+C {lab_pin.sym} 3320 1390 0 1 {name=lMNNACTt lab=OUT_ON_B}
+C {lab_pin.sym} 3320 1450 0 1 {name=lMNNACTu lab=ON_STACK}
 C {lab_pin.sym} 3320 1420 0 1 {name=lMNNACTb lab=VSS}
 T {nand series pair} 3360 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1580 0 0 {name=MNNEDGE l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3280 1580 0 0 {name=lMNNEDGEg lab=DRIVE_EDGE_B}
-C {lab_pin.sym} 3320 1550 0 1 {name=lMNNEDGEt lab=DRIVE_STACK}
+C {lab_pin.sym} 3280 1580 0 0 {name=lMNNEDGEg lab=ON_EDGE_B}
+C {lab_pin.sym} 3320 1550 0 1 {name=lMNNEDGEt lab=ON_STACK}
 C {lab_pin.sym} 3320 1610 0 1 {name=lMNNEDGEu lab=VSS}
 C {lab_pin.sym} 3320 1580 0 1 {name=lMNNEDGEb lab=VSS}
 T {nand series pair} 3360 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3850 1260 0 0 {name=MPD l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3830 1260 0 0 {name=lMPDg lab=DRIVE_B}
-C {lab_pin.sym} 3870 1230 0 1 {name=lMPDt lab=VDD}
-C {lab_pin.sym} 3870 1290 0 1 {name=lMPDu lab=DRIVE}
-C {lab_pin.sym} 3870 1260 0 1 {name=lMPDb lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3850 1260 0 0 {name=MPON l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3830 1260 0 0 {name=lMPONg lab=OUT_ON_B}
+C {lab_pin.sym} 3870 1230 0 1 {name=lMPONt lab=VDD}
+C {lab_pin.sym} 3870 1290 0 1 {name=lMPONu lab=OUT_ON}
+C {lab_pin.sym} 3870 1260 0 1 {name=lMPONb lab=VDD}
 T {driver, output stage switches} 3910 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3850 1420 0 0 {name=MND l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3830 1420 0 0 {name=lMNDg lab=DRIVE_B}
-C {lab_pin.sym} 3870 1390 0 1 {name=lMNDt lab=DRIVE}
-C {lab_pin.sym} 3870 1450 0 1 {name=lMNDu lab=VSS}
-C {lab_pin.sym} 3870 1420 0 1 {name=lMNDb lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3850 1420 0 0 {name=MNON l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3830 1420 0 0 {name=lMNONg lab=OUT_ON_B}
+C {lab_pin.sym} 3870 1390 0 1 {name=lMNONt lab=OUT_ON}
+C {lab_pin.sym} 3870 1450 0 1 {name=lMNONu lab=VSS}
+C {lab_pin.sym} 3870 1420 0 1 {name=lMNONb lab=VSS}
 T {driver, output stage switches} 3910 1440 0 0 0.2 0.2 {}
