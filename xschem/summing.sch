@@ -351,12 +351,15 @@ C {lab_pin.sym} 2920 890 0 1 {name=lkn2s lab=VSS}
 C {lab_pin.sym} 2920 860 0 1 {name=lkn2b lab=VSS}
 T {off clamp, minimum} 2960 880 0 0 0.2 0.2 {}
 T {wake-up sequence. The input pairs start with ACTIVE, while PB takes about 0.4 us to come
-down on its own, so the rising edge of ACTIVE charges FOLD_EDGE and ON_EDGE through
-CFOLD and CEDGE. HOLD then clamps the fold nodes and kicks PB until BIAS_UP sees about
-60 % of the PB current, and OUT_ON turns the output stage on about 50 ns after HOLD ends.
-Until then GP and GN stay at the rails and OUT keeps the level that the load gave it.
-Both edge nodes sit at VSS in every steady state, so OUT_ON equals ACTIVE at DC and the
-operating point does not depend on the sequence.} -200 980 0 0 0.25 0.25 {}
+down on its own. The rising edge of ACTIVE charges FOLD_EDGE through CFOLD, and while it is
+high (HOLD) the fold nodes are clamped, PB is kicked and MPPRE charges ON_DELAY. BIAS_UP rises
+once PB carries about 60 % of its current and ends HOLD, MNONSINK then discharges ON_DELAY,
+and OUT_ON turns the output stage on about 65 ns after HOLD ends. Until then GP and GN stay
+at the rails and OUT keeps the level that the load gave it. OUT_ON is a NOR that takes
+FOLD_EDGE as well, because FOLD_EDGE rises with ACTIVE, ahead of ACTIVE_B and of ON_DELAY,
+so that the edge leaves no pulse on OUT_ON. FOLD_EDGE and ON_DELAY sit at VSS in every
+steady state, so OUT_ON equals ACTIVE at DC and the operating point does not depend on
+the sequence.} -200 980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 1260 0 0 {name=MPUP l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 1260 0 0 {name=lMPUPg lab=PB}
 C {lab_pin.sym} -80 1230 0 1 {name=lMPUPt lab=VDD}
@@ -460,74 +463,80 @@ C {lab_pin.sym} 1970 1390 0 1 {name=lMNHDPMt lab=DP_M}
 C {lab_pin.sym} 1970 1450 0 1 {name=lMNHDPMu lab=VSS}
 C {lab_pin.sym} 1970 1420 0 1 {name=lMNHDPMb lab=VSS}
 T {as MCLDPM} 2010 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 1260 0 0 {name=CEDGE w=6e-6 l=6e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 2300 1230 0 1 {name=lCEDGEt lab=ON_EDGE}
-C {lab_pin.sym} 2300 1290 0 1 {name=lCEDGEu lab=ACTIVE}
-T {about 55 fF, as CFOLD} 2360 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1420 0 0 {name=MCLOE l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 1420 0 0 {name=lMCLOEg lab=ACTIVE_B}
-C {lab_pin.sym} 2320 1390 0 1 {name=lMCLOEt lab=ON_EDGE}
-C {lab_pin.sym} 2320 1450 0 1 {name=lMCLOEu lab=VSS}
-C {lab_pin.sym} 2320 1420 0 1 {name=lMCLOEb lab=VSS}
-T {off clamp, as MCLFE} 2360 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 1260 0 0 {name=MPPRE l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 1260 0 0 {name=lMPPREg lab=HOLD_B}
+C {lab_pin.sym} 2320 1230 0 1 {name=lMPPREt lab=VDD}
+C {lab_pin.sym} 2320 1290 0 1 {name=lMPPREu lab=ON_DELAY}
+C {lab_pin.sym} 2320 1260 0 1 {name=lMPPREb lab=VDD}
+T {charges ON_DELAY during HOLD, minimum} 2360 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 1420 0 0 {name=CDELAY w=5e-6 l=5e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2300 1390 0 1 {name=lCDELAYt lab=ON_DELAY}
+C {lab_pin.sym} 2300 1450 0 1 {name=lCDELAYu lab=VSS}
+T {about 40 fF} 2360 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1580 0 0 {name=MCLOD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 1580 0 0 {name=lMCLODg lab=ACTIVE_B}
+C {lab_pin.sym} 2320 1550 0 1 {name=lMCLODt lab=ON_DELAY}
+C {lab_pin.sym} 2320 1610 0 1 {name=lMCLODu lab=VSS}
+C {lab_pin.sym} 2320 1580 0 1 {name=lMCLODb lab=VSS}
+T {off clamp, minimum} 2360 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1260 0 0 {name=MNONSW l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2630 1260 0 0 {name=lMNONSWg lab=HOLD_B}
-C {lab_pin.sym} 2670 1230 0 1 {name=lMNONSWt lab=ON_EDGE}
+C {lab_pin.sym} 2670 1230 0 1 {name=lMNONSWt lab=ON_DELAY}
 C {lab_pin.sym} 2670 1290 0 1 {name=lMNONSWu lab=ON_SINK}
 C {lab_pin.sym} 2670 1260 0 1 {name=lMNONSWb lab=VSS}
 T {switch, minimum} 2710 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1420 0 0 {name=MNONSINK l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1420 0 0 {name=MNONSINK l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2630 1420 0 0 {name=lMNONSINKg lab=NB}
 C {lab_pin.sym} 2670 1390 0 1 {name=lMNONSINKt lab=ON_SINK}
 C {lab_pin.sym} 2670 1450 0 1 {name=lMNONSINKu lab=VSS}
 C {lab_pin.sym} 2670 1420 0 1 {name=lMNONSINKb lab=VSS}
-T {a sixteenth of MNB, 0.6 uA, so OUT_ON
-follows HOLD by about 50 ns at tt} 2710 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1260 0 0 {name=MPOEB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2980 1260 0 0 {name=lMPOEBg lab=ON_EDGE}
-C {lab_pin.sym} 3020 1230 0 1 {name=lMPOEBt lab=VDD}
-C {lab_pin.sym} 3020 1290 0 1 {name=lMPOEBu lab=ON_EDGE_B}
-C {lab_pin.sym} 3020 1260 0 1 {name=lMPOEBb lab=VDD}
-T {inverter, minimum} 3060 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1420 0 0 {name=MNOEB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2980 1420 0 0 {name=lMNOEBg lab=ON_EDGE}
-C {lab_pin.sym} 3020 1390 0 1 {name=lMNOEBt lab=ON_EDGE_B}
-C {lab_pin.sym} 3020 1450 0 1 {name=lMNOEBu lab=VSS}
-C {lab_pin.sym} 3020 1420 0 1 {name=lMNOEBb lab=VSS}
-T {inverter, minimum} 3060 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 1260 0 0 {name=MPNACT l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3280 1260 0 0 {name=lMPNACTg lab=ACTIVE}
-C {lab_pin.sym} 3320 1230 0 1 {name=lMPNACTt lab=VDD}
-C {lab_pin.sym} 3320 1290 0 1 {name=lMPNACTu lab=OUT_ON_B}
-C {lab_pin.sym} 3320 1260 0 1 {name=lMPNACTb lab=VDD}
-T {nand pull-up} 3360 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3550 1260 0 0 {name=MPNEDGE l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3530 1260 0 0 {name=lMPNEDGEg lab=ON_EDGE_B}
-C {lab_pin.sym} 3570 1230 0 1 {name=lMPNEDGEt lab=VDD}
-C {lab_pin.sym} 3570 1290 0 1 {name=lMPNEDGEu lab=OUT_ON_B}
-C {lab_pin.sym} 3570 1260 0 1 {name=lMPNEDGEb lab=VDD}
-T {nand pull-up} 3610 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1420 0 0 {name=MNNACT l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3280 1420 0 0 {name=lMNNACTg lab=ACTIVE}
-C {lab_pin.sym} 3320 1390 0 1 {name=lMNNACTt lab=OUT_ON_B}
-C {lab_pin.sym} 3320 1450 0 1 {name=lMNNACTu lab=ON_STACK}
-C {lab_pin.sym} 3320 1420 0 1 {name=lMNNACTb lab=VSS}
-T {nand series pair} 3360 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1580 0 0 {name=MNNEDGE l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3280 1580 0 0 {name=lMNNEDGEg lab=ON_EDGE_B}
-C {lab_pin.sym} 3320 1550 0 1 {name=lMNNEDGEt lab=ON_STACK}
-C {lab_pin.sym} 3320 1610 0 1 {name=lMNNEDGEu lab=VSS}
-C {lab_pin.sym} 3320 1580 0 1 {name=lMNNEDGEb lab=VSS}
-T {nand series pair} 3360 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3850 1260 0 0 {name=MPON l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3830 1260 0 0 {name=lMPONg lab=OUT_ON_B}
-C {lab_pin.sym} 3870 1230 0 1 {name=lMPONt lab=VDD}
-C {lab_pin.sym} 3870 1290 0 1 {name=lMPONu lab=OUT_ON}
-C {lab_pin.sym} 3870 1260 0 1 {name=lMPONb lab=VDD}
-T {driver, output stage switches} 3910 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3850 1420 0 0 {name=MNON l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3830 1420 0 0 {name=lMNONg lab=OUT_ON_B}
-C {lab_pin.sym} 3870 1390 0 1 {name=lMNONt lab=OUT_ON}
-C {lab_pin.sym} 3870 1450 0 1 {name=lMNONu lab=VSS}
-C {lab_pin.sym} 3870 1420 0 1 {name=lMNONb lab=VSS}
-T {driver, output stage switches} 3910 1440 0 0 0.2 0.2 {}
+T {an eighth of MNB, 1.2 uA, so OUT_ON
+follows HOLD by about 65 ns at tt} 2710 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1260 0 0 {name=MPNORACT l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 1260 0 0 {name=lMPNORACTg lab=ACTIVE_B}
+C {lab_pin.sym} 3020 1230 0 1 {name=lMPNORACTt lab=VDD}
+C {lab_pin.sym} 3020 1290 0 1 {name=lMPNORACTu lab=ON_STACK}
+C {lab_pin.sym} 3020 1260 0 1 {name=lMPNORACTb lab=VDD}
+T {nor series stack, 3x width} 3060 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1420 0 0 {name=MPNORFOLD l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 1420 0 0 {name=lMPNORFOLDg lab=FOLD_EDGE}
+C {lab_pin.sym} 3020 1390 0 1 {name=lMPNORFOLDt lab=ON_STACK}
+C {lab_pin.sym} 3020 1450 0 1 {name=lMPNORFOLDu lab=ON_STACK2}
+C {lab_pin.sym} 3020 1420 0 1 {name=lMPNORFOLDb lab=VDD}
+T {nor series stack, 3x width} 3060 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1580 0 0 {name=MPNORDLY l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 1580 0 0 {name=lMPNORDLYg lab=ON_DELAY}
+C {lab_pin.sym} 3020 1550 0 1 {name=lMPNORDLYt lab=ON_STACK2}
+C {lab_pin.sym} 3020 1610 0 1 {name=lMPNORDLYu lab=OUT_ON}
+C {lab_pin.sym} 3020 1580 0 1 {name=lMPNORDLYb lab=VDD}
+T {nor series stack, 3x width} 3060 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3350 1260 0 0 {name=MNNORACT l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3330 1260 0 0 {name=lMNNORACTg lab=ACTIVE_B}
+C {lab_pin.sym} 3370 1230 0 1 {name=lMNNORACTt lab=OUT_ON}
+C {lab_pin.sym} 3370 1290 0 1 {name=lMNNORACTu lab=VSS}
+C {lab_pin.sym} 3370 1260 0 1 {name=lMNNORACTb lab=VSS}
+T {nor pull-down, minimum} 3410 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3350 1420 0 0 {name=MNNORFOLD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3330 1420 0 0 {name=lMNNORFOLDg lab=FOLD_EDGE}
+C {lab_pin.sym} 3370 1390 0 1 {name=lMNNORFOLDt lab=OUT_ON}
+C {lab_pin.sym} 3370 1450 0 1 {name=lMNNORFOLDu lab=VSS}
+C {lab_pin.sym} 3370 1420 0 1 {name=lMNNORFOLDb lab=VSS}
+T {nor pull-down, minimum} 3410 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3350 1580 0 0 {name=MNNORDLY l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3330 1580 0 0 {name=lMNNORDLYg lab=ON_DELAY}
+C {lab_pin.sym} 3370 1550 0 1 {name=lMNNORDLYt lab=OUT_ON}
+C {lab_pin.sym} 3370 1610 0 1 {name=lMNNORDLYu lab=VSS}
+C {lab_pin.sym} 3370 1580 0 1 {name=lMNNORDLYb lab=VSS}
+T {nor pull-down, minimum} 3410 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1260 0 0 {name=MPONB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3680 1260 0 0 {name=lMPONBg lab=OUT_ON}
+C {lab_pin.sym} 3720 1230 0 1 {name=lMPONBt lab=VDD}
+C {lab_pin.sym} 3720 1290 0 1 {name=lMPONBu lab=OUT_ON_B}
+C {lab_pin.sym} 3720 1260 0 1 {name=lMPONBb lab=VDD}
+T {inverter, minimum} 3760 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 1420 0 0 {name=MNONB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 1420 0 0 {name=lMNONBg lab=OUT_ON}
+C {lab_pin.sym} 3720 1390 0 1 {name=lMNONBt lab=OUT_ON_B}
+C {lab_pin.sym} 3720 1450 0 1 {name=lMNONBu lab=VSS}
+C {lab_pin.sym} 3720 1420 0 1 {name=lMNONBb lab=VSS}
+T {inverter, minimum} 3760 1440 0 0 0.2 0.2 {}
