@@ -76,6 +76,9 @@ x9 s9 pd_off en_low r9 case
 
 .control
 set num_threads=1
+* Six of the buffers sit unpowered at t = 0 with their loads on live returns, and that
+* operating point can need more than the default 100 Newton iterations at a gmin step.
+option itl1=500
 tran 10n 40u
 let ivdd_ua = 0
 let iout_ua = 0
