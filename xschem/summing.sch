@@ -379,10 +379,10 @@ C {lab_pin.sym} -80 1550 0 1 {name=lMCLUPt lab=BIAS_UP}
 C {lab_pin.sym} -80 1610 0 1 {name=lMCLUPu lab=VSS}
 C {lab_pin.sym} -80 1580 0 1 {name=lMCLUPb lab=VSS}
 T {off clamp, minimum} -40 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1260 0 0 {name=CFOLD w=6e-6 l=6e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1260 0 0 {name=CFOLD w=8e-6 l=8e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 1230 0 1 {name=lCFOLDt lab=FOLD_EDGE}
 C {lab_pin.sym} 300 1290 0 1 {name=lCFOLDu lab=ACTIVE}
-T {about 55 fF, lifts FOLD_EDGE to about 0.7 VDD} 360 1280 0 0 0.2 0.2 {}
+T {about 95 fF, lifts FOLD_EDGE to about 0.8 VDD} 360 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1420 0 0 {name=MCLFE l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1420 0 0 {name=lMCLFEg lab=ACTIVE_B}
 C {lab_pin.sym} 320 1390 0 1 {name=lMCLFEt lab=FOLD_EDGE}
@@ -516,12 +516,13 @@ C {lab_pin.sym} 3370 1230 0 1 {name=lMNNORACTt lab=OUT_ON}
 C {lab_pin.sym} 3370 1290 0 1 {name=lMNNORACTu lab=VSS}
 C {lab_pin.sym} 3370 1260 0 1 {name=lMNNORACTb lab=VSS}
 T {nor pull-down, minimum} 3410 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3350 1420 0 0 {name=MNNORFOLD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3350 1420 0 0 {name=MNNORFOLD l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3330 1420 0 0 {name=lMNNORFOLDg lab=FOLD_EDGE}
 C {lab_pin.sym} 3370 1390 0 1 {name=lMNNORFOLDt lab=OUT_ON}
 C {lab_pin.sym} 3370 1450 0 1 {name=lMNNORFOLDu lab=VSS}
 C {lab_pin.sym} 3370 1420 0 1 {name=lMNNORFOLDb lab=VSS}
-T {nor pull-down, minimum} 3410 1440 0 0 0.2 0.2 {}
+T {wide, so that OUT_ON stays low at the edge
+while ON_DELAY charges} 3410 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3350 1580 0 0 {name=MNNORDLY l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3330 1580 0 0 {name=lMNNORDLYg lab=ON_DELAY}
 C {lab_pin.sym} 3370 1550 0 1 {name=lMNNORDLYt lab=OUT_ON}
