@@ -271,25 +271,50 @@ corners. At ff_hot it falls to 41.8 dB at 0.1 V and to 65.2 dB at 3.5 V.
 
 ![wake-up from both edges](wakeup.png)
 
-Run: wakeup bench at tt, ss_cold and ff_hot. View: extracted core.
+Run: wakeup bench at tt, ss_cold and ff_hot. View: extracted core. The plot was drawn
+before the wake-up sequence below and still shows the former dip of OUT toward VSS, so its
+curves are not those of the tables.
 
 Each case starts with OUT at high impedance, resting at VDD/2 through the load. Solid lines
 start from standby (EN rising, PD low) and dashed lines from power-down (PD falling, EN
-high), with IN held at 0.1 V (left) or VDD-0.1 V (right). Just after the edge OUT is pulled
-down for a fraction of a microsecond before the loop takes over, and it then overshoots IN
-(the plot). The ADC must therefore not sample before the settling time
-below, which is measured from the edge to the last exit from a 1 mV band around the
-output of a buffer that has been enabled all along.
+high), with IN held at 0.1 V (left) or VDD-0.1 V (right). The input stage and the bias
+lines start at the edge, while the summing stage keeps its fold nodes clamped and the
+output stage off until its PB line is biased. It turns the output stage on about 0.12 us
+(ff_hot) to 0.23 us (ss_cold) after the edge, and OUT then moves from VDD/2 toward IN.
+The ADC must not sample before the settling time below, which is measured from the edge
+to the last exit from a 1 mV band around the output of a buffer that has been enabled all
+along.
 
 | corner | EN edge, 0.1 V | PD edge, 0.1 V | EN edge, VDD-0.1 V | PD edge, VDD-0.1 V |
 |---|---|---|---|---|
-| tt | 0.90 us | 0.87 us | 0.91 us | 0.87 us |
-| ss_cold | 1.17 us | 1.14 us | 1.08 us | 1.04 us |
-| ff_hot | 0.65 us | 0.65 us | 0.75 us | 0.72 us |
+| tt | 0.96 us | 0.92 us | 0.92 us | 0.88 us |
+| ss_cold | 1.25 us | 1.22 us | 1.12 us | 1.08 us |
+| ff_hot | 0.69 us | 0.67 us | 0.76 us | 0.73 us |
+| sf | 0.95 us | 0.91 us | 0.91 us | 0.87 us |
+| fs | 0.97 us | 0.93 us | 0.93 us | 0.88 us |
 
-The off clamps hold the fold nodes at a rail until the edge, and the larger replica mirror
-slews VSHIFT from there, which costs about 0.2 us against the unclamped buffer (design
-failures document, DC paths in power-down and standby, and replica offset).
+On the way OUT leaves the span between VDD/2 and its final value by at most the excursion
+below, which the own row wake_up_excursion bounds at 50 mV. With IN at 0.1 V OUT first rises
+by up to 33 mV when the output stage turns on, and at the end of its slew it undershoots
+0.1 V by 8 to 18 mV. With IN at VDD-0.1 V it dips by 11 to 20 mV just after the edge, when
+the input pairs' tails start, and overshoots by 3 to 16 mV.
+
+| corner | EN edge, 0.1 V | PD edge, 0.1 V | EN edge, VDD-0.1 V | PD edge, VDD-0.1 V |
+|---|---|---|---|---|
+| tt | 28.9 mV | 31.7 mV | 12.5 mV | 17.2 mV |
+| ss_cold | 26.5 mV | 28.4 mV | 13.2 mV | 15.7 mV |
+| ff_hot | 21.4 mV | 20.8 mV | 15.9 mV | 18.0 mV |
+| sf | 30.7 mV | 33.1 mV | 10.7 mV | 14.8 mV |
+| fs | 27.3 mV | 30.3 mV | 14.5 mV | 20.0 mV |
+
+Both tables come from `signoff sim signoff/clutchbuffer.toml wakeup --corner
+tt,ss_cold,ff_hot,sf,fs -j 2` on the extracted core. The hold costs about 0.05 us of
+settling at tt and 0.09 us at ss_cold against the sequence without it, which let OUT fall to
+near VSS first and left it up to 1054 mV outside the span (design failures document,
+wake-up excursion). The off clamps hold the fold nodes at a rail until the edge, and the
+larger replica mirror slews VSHIFT from there, which costs about 0.2 us against the
+unclamped buffer (design failures document, DC paths in power-down and standby, and replica
+offset).
 
 ### Slew rate and large-step settling
 

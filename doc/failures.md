@@ -234,6 +234,109 @@ schematic at ss_cold put the cost on the fold clamps alone: 1.079 us with every 
 wherever leakage had left them. The fold nodes stay at the rails they sit near when
 active, and the wake-up row keeps 0.9 us of room.
 
+## Wake-up excursion
+
+The architecture asks that OUT move on wake-up from where the load left it (VDD/2, since
+the 10 kohm load returns there and OUT is high impedance when off) toward its final value,
+and stay within 50 mV of the span between the two. The wakeup bench prints this as
+excursion_mv, the worst of its four cases (EN rising and PD falling, IN at 0.1 V and at
+VDD-0.1 V), with the final value from the copy that has been enabled all along.
+
+**OUT first fell to near VSS.** With the first sequence the excursion read 1014 mV at tt,
+1054 mV at ss_cold, 913 mV at ff_hot, 999 mV at sf and 1030 mV at fs, always in the cases at
+VDD-0.1 V, where OUT fell from VDD/2 to about 0.64 V before it rose. At 0.1 V OUT fell to
+about 1 mV, 99 mV under its final value (`signoff sim signoff/clutchbuffer.toml wakeup
+--corner tt,ss_cold,ff_hot,sf,fs -j 2`, extracted core, settling 0.907 us at tt and
+1.165 us at ss_cold). ACTIVE released every block at once. The class-AB bias (IB_AB into
+VABN and VABP) was up within about 30 ns, but the fold's PB line is pulled down from VDD by
+the 10 uA of IBP alone across the gates of MP1 and MP2, and it took about 0.4 us at tt, with
+VCN, VFN and the fold mirror following it. Until then the fold neither sourced nor sank
+current at GP and GN, so the floating pair pulled them together until it cut off
+(GP 2.55 V, GN 0.78 V at tt), which left both output devices on. GN moves faster, because
+MN's gate carries about a third of MP's capacitance, so MN won and pulled OUT down. The
+input pairs, running from ACTIVE into the unbiased fold, also drove DP_P and DP_M up to
+about 3 V, which CCN coupled into OUT.
+
+Attempts 1 to 9 ran in scratch copies of the wakeup bench's own deck and cells (ngspice
+directly, extracted core, not kept in the project). The scratch figure takes the final
+value from the end of the run, within a fraction of a mV of the enabled copy. Figures are
+the excursion with IN at 0.1 V and at VDD-0.1 V on the EN edge.
+
+| attempt | change | excursion, 0.1 V / VDD-0.1 V | result |
+|---|---|---|---|
+| 1 | output stage enabled by a detector on PB (a PMOS copy of MPB against an NMOS copy of MNB) | 168 / 322 mV at tt | the p-pair drove DP_P and DP_M to 3.2 V during the hold, reverted |
+| 2 | attempt 1 and the four fold-node clamps held until the detector trips | 95 / 46 mV at tt | OUT rose about 35 mV while held, and both output devices came on at release, reverted |
+| 3 | attempt 2 and a slower class-AB turn-on, 1 pF cap_cmim on VABN, 1.7 pF on XA, or 1 pF on each of VABN and VABP | 176 to 184 / 12.5 mV at tt | MPAB, fed last in the stack, came about 0.1 us late, so GN stayed low and DP_P rose 1.2 V, reverted |
+| 4 | attempt 2 and switches across DN_P to DN_M and DP_P to DP_M for 0.1 us after release, timed by a source in the deck | 50 / 8 mV at tt | the low case is the drift before release, not pursued |
+| 5 | attempt 4 with the switches timed in transistors | 42 / 8 mV at tt, 25 / 14 mV at ss_cold, 72 / 207 mV at ff_hot | at ff_hot OUT drifted up 70 mV before release, and the fold mirror (MB) was still coming down from 2 V when the output stage came on, reverted |
+| 6 | attempt 5 and a kick on PB, an NB copy of 16u/0.5u, 16u/1u or 16u/2u until the detector trips | 37 / 184, 699 / 31 and 1422 / 96 mV at tt | released at 0.12 us but with PB, VCN and MB off their values, reverted |
+| 7 | no hold, the class-AB bias taken from a mirror of VCN in the summing stage in place of IB_AB | 169 / 510 mV at tt, 220 / 64 mV at ff_hot | the n-pair pulled GP down through MPC2 before the fold was biased, reverted |
+| 8 | input core and output stage both enabled by the detector, no kick | 16 / 218 mV at tt, settling 1.47 us | MN came on first with no input stage to steer it, reverted |
+| 9 | input core enabled by the detector, with the kick, and the output stage about 0.1 us later | 32.5 / 5.0 mV at tt, 29.9 / 13.3 mV at ss_cold, 23.4 / 14.7 mV at ff_hot | settling 1.15 us at tt and 1.50 us at ss_cold, because the shifter started late, not kept |
+| 10 | input core on ACTIVE, fold clamps and the kick until the detector trips, output stage about 0.1 us later through a current into a small cap_cmim | 32.5, 29.2, 19.2, 33.9 and 30.9 mV at tt, ss_cold, ff_hot, sf and fs | met, but the loop bench's operating point failed at Vcm = 0.1 V at tt and sf and at most points at ss_cold, replaced |
+| 11 | attempt 10 with the hold nodes charged by the rising edge of ACTIVE, OUT_ON from a NAND of ACTIVE and the inverted ON_EDGE | 29.9, 24.5, 31.2, 29.1 and 29.7 mV at tt, ss_cold, ff_hot, sf and fs | met, but ACTIVE reached the NAND one inverter ahead of ON_EDGE, which left a 0.4 ns pulse on OUT_ON at the edge, replaced |
+| 12 | attempt 11 with OUT_ON from a NOR of ACTIVE_B and ON_EDGE | 30.8, 28.6, 25.6, 31.8 and 29.5 mV at tt, ss_cold, ff_hot, sf and fs | met, but the powerdown bench found no operating point at ss_cold, with a singular matrix at ON_EDGE, which at zero supply reached VSS only through a long clamp and a stack of two devices, replaced |
+| 13 | ON_DELAY charged by MPPRE during HOLD, with a grounded cap_cmim and a minimum clamp, and OUT_ON a NOR of ACTIVE_B, FOLD_EDGE and ON_DELAY | 30.1, 26.7, 20.8, 31.5 and 28.7 mV at tt, ss_cold, ff_hot, sf and fs | met, but at ff_hot OUT_ON rose to 0.32 V for a few ns at the edge, while ON_DELAY was still charging, replaced |
+| 14 | attempt 13 with CFOLD at 8 um x 8 um and the NOR's FOLD_EDGE pull-down at 4u/0.45u | 31.7, 28.4, 21.4, 33.1 and 30.3 mV at tt, ss_cold, ff_hot, sf and fs | met, kept |
+
+Attempts 10 to 14 are `signoff sim signoff/clutchbuffer.toml wakeup --corner
+tt,ss_cold,ff_hot,sf,fs -j 2` on the extracted core, and their figures are the worst of all
+four cases. In attempt 10 the output stage's enable hung on weak nodes (the detector's
+1 uA against 0.6 uA, and a 0.5 uA timer). Gmin stepping pulls such nodes to VSS, so the
+output stage switched off along the way to the operating point, and neither gmin nor
+source stepping reached the closed loop at the bench's lowest point
+(`signoff sim signoff/clutchbuffer.toml loop --corner tt,ss_cold,ff_hot,sf,fs -j 2`).
+
+With attempt 13 the powerdown bench found no operating point at t = 0 at sf, where six of
+its buffers sit unpowered with their loads on live returns (`signoff sim
+signoff/clutchbuffer.toml powerdown --corner tt,ss_cold,ff_hot,sf,fs -j 2`). Each part of
+the sequence alone converged in a scratch copy of that deck, and so did the whole circuit
+with one device changed by 5 %, so the deck sat at the edge of convergence. The circuit
+without the sequence also needs dynamic gmin stepping there. The bench now allows 500
+Newton iterations (itl1, default 100), which changes no solution, and it converges at all
+five corners.
+
+**The sequence that was kept.** It lives in the summing stage, and OUT_ON and OUT_ON_B,
+two new outputs of that stage, drive the output stage's ACTIVE and ACTIVE_B pins at the top
+level. The input core and the rest of the summing stage still start from ACTIVE, so the
+shifter starts at the edge as before.
+
+1. The rising edge of ACTIVE charges FOLD_EDGE through CFOLD (8 um x 8 um cap_cmim, about
+   95 fF) to about 0.8 VDD.
+2. While FOLD_EDGE is high (HOLD), four extra minimum clamps hold DN_P, DN_M, DP_P and
+   DP_M at their rails, an NB copy (MNKICK, 16u/0.5u) pulls PB down at about five times
+   its own current, and MPPRE charges ON_DELAY.
+3. BIAS_UP rises once PB carries about 60 % of its current (MPUP, a tenth of MPB, against
+   MNUP, a sixteenth of MNB) and MNDONE discharges FOLD_EDGE. This ends HOLD about 0.11 us
+   after the edge at tt, 0.15 us at ss_cold and 0.08 us at ff_hot.
+4. After HOLD a 1.2 uA NB copy (MNONSINK) discharges ON_DELAY (5 um x 5 um cap_cmim), and
+   OUT_ON, a NOR of ACTIVE_B, FOLD_EDGE and ON_DELAY, rises about 0.17 us after the edge
+   at tt, 0.23 us at ss_cold and 0.12 us at ff_hot. This turns the output stage on while
+   the input stage already steers the fold. FOLD_EDGE rises with ACTIVE, ahead of ACTIVE_B
+   and of ON_DELAY, so the edge leaves no pulse on OUT_ON.
+
+In every steady state FOLD_EDGE and ON_DELAY sit at VSS, so OUT_ON equals ACTIVE at DC
+and the operating point is that of the buffer without the sequence. The loop bench
+converges again at every point. Each node has a DC path in every mode, through a long off
+clamp on FOLD_EDGE (0.5u/10u, so that it takes little of the edge's charge before ACTIVE_B
+falls) and minimum clamps on ON_DELAY and on the kick's middle node. The timings above
+come from scratch copies of the wakeup deck that also save these nodes.
+
+What is left of the excursion comes from the release itself. At 0.1 V OUT rises by up to
+33 mV when the output stage turns on, because the fold node DP_P steps up through CCN
+before MN conducts, and it undershoots 0.1 V by 8 to 18 mV at the end of its slew. At
+VDD-0.1 V OUT dips by 11 to 20 mV about 40 ns after the edge, when the input pairs' tails
+start under SENSE, and it overshoots by 3 to 16 mV. The settling time moved from 0.907 to
+0.962 us at tt and from 1.165 to 1.252 us at ss_cold. When ACTIVE falls, CFOLD should pull
+FOLD_EDGE below VSS for a few ns, until the drain junctions on it conduct. No bench runs
+that edge. The own row wake_up_excursion bounds the figure at 50 mV.
+
+The loop bench reads the same phase margin and GBW as the circuit without the sequence
+(63.14 deg at ff_hot, 4.748 MHz at ss_cold), the follower bench the same error (0.93 mV at
+ff_hot), and the supply bench 359.86 uA at tt against 359.07 uA, the detector's 0.6 uA and
+leakage. The power-down current at ff_hot is 0.184 uA (`signoff sim
+signoff/clutchbuffer.toml BENCH --corner tt,ss_cold,ff_hot,sf,fs -j 2` for each bench).
+
 ## gm bench under mismatch
 
 **End points divided by almost zero.** On 60 seeded runs of the extracted core (30 at tt,
