@@ -425,8 +425,8 @@ C {lab_pin.sym} 1280 1260 0 0 {name=lMNKICKg lab=NB}
 C {lab_pin.sym} 1320 1230 0 1 {name=lMNKICKt lab=PB}
 C {lab_pin.sym} 1320 1290 0 1 {name=lMNKICKu lab=KICK}
 C {lab_pin.sym} 1320 1260 0 1 {name=lMNKICKb lab=VSS}
-T {short copy of MNB, about 5x the
-PB current during HOLD} 1360 1280 0 0 0.2 0.2 {}
+T {short copy of MNB at four times its W/L,
+kicks PB during HOLD} 1360 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1420 0 0 {name=MNKSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1420 0 0 {name=lMNKSWg lab=HOLD}
 C {lab_pin.sym} 1320 1390 0 1 {name=lMNKSWt lab=KICK}

@@ -304,8 +304,8 @@ shifter starts at the edge as before.
 1. The rising edge of ACTIVE charges FOLD_EDGE through CFOLD (8 um x 8 um cap_cmim, about
    95 fF) to about 0.8 VDD.
 2. While FOLD_EDGE is high (HOLD), four extra minimum clamps hold DN_P, DN_M, DP_P and
-   DP_M at their rails, an NB copy (MNKICK, 16u/0.5u) pulls PB down at about five times
-   its own current, and MPPRE charges ON_DELAY.
+   DP_M at their rails, an NB copy at four times the W/L of MNB (MNKICK, 16u/0.5u)
+   pulls PB down, and MPPRE charges ON_DELAY.
 3. BIAS_UP rises once PB carries about 60 % of its current (MPUP, a tenth of MPB, against
    MNUP, a sixteenth of MNB) and MNDONE discharges FOLD_EDGE. This ends HOLD about 0.11 us
    after the edge at tt, 0.15 us at ss_cold and 0.08 us at ff_hot.
