@@ -228,6 +228,8 @@ C {iopin.sym} 20 70 0 0 {name=p6 lab=IBN}
 C {iopin.sym} 20 -130 0 0 {name=p7 lab=IBP}
 C {ipin.sym} -200 -40 0 0 {name=p8 lab=ACTIVE}
 C {ipin.sym} -200 20 0 0 {name=p9 lab=ACTIVE_B}
+C {opin.sym} -200 80 0 1 {name=p12 lab=OUT_ON}
+C {opin.sym} -200 140 0 1 {name=p13 lab=OUT_ON_B}
 C {iopin.sym} -200 -420 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -200 420 0 1 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -390 0 0 {name=MPB l=2u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -348,3 +350,194 @@ C {lab_pin.sym} 2920 830 0 1 {name=lkn2d lab=XN}
 C {lab_pin.sym} 2920 890 0 1 {name=lkn2s lab=VSS}
 C {lab_pin.sym} 2920 860 0 1 {name=lkn2b lab=VSS}
 T {off clamp, minimum} 2960 880 0 0 0.2 0.2 {}
+T {wake-up sequence. The input pairs start with ACTIVE, while PB takes about 0.4 us to come
+down on its own. The rising edge of ACTIVE charges FOLD_EDGE through CFOLD, and while it is
+high (HOLD) the fold nodes are clamped, PB is kicked and MPPRE charges ON_DELAY. BIAS_UP rises
+once PB carries about 60 % of its current and ends HOLD, MNONSINK then discharges ON_DELAY,
+and OUT_ON turns the output stage on about 65 ns after HOLD ends. Until then GP and GN stay
+at the rails and OUT keeps the level that the load gave it. OUT_ON is a NOR that takes
+FOLD_EDGE as well, because FOLD_EDGE rises with ACTIVE, ahead of ACTIVE_B and of ON_DELAY,
+so that the edge leaves no pulse on OUT_ON. FOLD_EDGE and ON_DELAY sit at VSS in every
+steady state, so OUT_ON equals ACTIVE at DC and the operating point does not depend on
+the sequence.} -200 980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 1260 0 0 {name=MPUP l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 1260 0 0 {name=lMPUPg lab=PB}
+C {lab_pin.sym} -80 1230 0 1 {name=lMPUPt lab=VDD}
+C {lab_pin.sym} -80 1290 0 1 {name=lMPUPu lab=BIAS_UP}
+C {lab_pin.sym} -80 1260 0 1 {name=lMPUPb lab=VDD}
+T {a tenth of MPB, 1 uA once PB is up} -40 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 1420 0 0 {name=MNUP l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 1420 0 0 {name=lMNUPg lab=NB}
+C {lab_pin.sym} -80 1390 0 1 {name=lMNUPt lab=BIAS_UP}
+C {lab_pin.sym} -80 1450 0 1 {name=lMNUPu lab=VSS}
+C {lab_pin.sym} -80 1420 0 1 {name=lMNUPb lab=VSS}
+T {a sixteenth of MNB, 0.6 uA, so BIAS_UP
+rises at about 60 % of the PB current} -40 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 1580 0 0 {name=MCLUP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 1580 0 0 {name=lMCLUPg lab=ACTIVE_B}
+C {lab_pin.sym} -80 1550 0 1 {name=lMCLUPt lab=BIAS_UP}
+C {lab_pin.sym} -80 1610 0 1 {name=lMCLUPu lab=VSS}
+C {lab_pin.sym} -80 1580 0 1 {name=lMCLUPb lab=VSS}
+T {off clamp, minimum} -40 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1260 0 0 {name=CFOLD w=8e-6 l=8e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 300 1230 0 1 {name=lCFOLDt lab=FOLD_EDGE}
+C {lab_pin.sym} 300 1290 0 1 {name=lCFOLDu lab=ACTIVE}
+T {about 95 fF, lifts FOLD_EDGE to about 0.8 VDD} 360 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1420 0 0 {name=MCLFE l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1420 0 0 {name=lMCLFEg lab=ACTIVE_B}
+C {lab_pin.sym} 320 1390 0 1 {name=lMCLFEt lab=FOLD_EDGE}
+C {lab_pin.sym} 320 1450 0 1 {name=lMCLFEu lab=VSS}
+C {lab_pin.sym} 320 1420 0 1 {name=lMCLFEb lab=VSS}
+T {off clamp, long, so that it takes little
+of the edge before ACTIVE_B falls} 360 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1580 0 0 {name=MNDONE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1580 0 0 {name=lMNDONEg lab=BIAS_UP}
+C {lab_pin.sym} 320 1550 0 1 {name=lMNDONEt lab=FOLD_EDGE}
+C {lab_pin.sym} 320 1610 0 1 {name=lMNDONEu lab=VSS}
+C {lab_pin.sym} 320 1580 0 1 {name=lMNDONEb lab=VSS}
+T {ends HOLD, minimum} 360 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1260 0 0 {name=MPHB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1260 0 0 {name=lMPHBg lab=FOLD_EDGE}
+C {lab_pin.sym} 720 1230 0 1 {name=lMPHBt lab=VDD}
+C {lab_pin.sym} 720 1290 0 1 {name=lMPHBu lab=HOLD_B}
+C {lab_pin.sym} 720 1260 0 1 {name=lMPHBb lab=VDD}
+T {inverter, minimum} 760 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1420 0 0 {name=MNHB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1420 0 0 {name=lMNHBg lab=FOLD_EDGE}
+C {lab_pin.sym} 720 1390 0 1 {name=lMNHBt lab=HOLD_B}
+C {lab_pin.sym} 720 1450 0 1 {name=lMNHBu lab=VSS}
+C {lab_pin.sym} 720 1420 0 1 {name=lMNHBb lab=VSS}
+T {inverter, minimum} 760 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1260 0 0 {name=MPH l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1260 0 0 {name=lMPHg lab=HOLD_B}
+C {lab_pin.sym} 1020 1230 0 1 {name=lMPHt lab=VDD}
+C {lab_pin.sym} 1020 1290 0 1 {name=lMPHu lab=HOLD}
+C {lab_pin.sym} 1020 1260 0 1 {name=lMPHb lab=VDD}
+T {inverter, minimum} 1060 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1420 0 0 {name=MNH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1420 0 0 {name=lMNHg lab=HOLD_B}
+C {lab_pin.sym} 1020 1390 0 1 {name=lMNHt lab=HOLD}
+C {lab_pin.sym} 1020 1450 0 1 {name=lMNHu lab=VSS}
+C {lab_pin.sym} 1020 1420 0 1 {name=lMNHb lab=VSS}
+T {inverter, minimum} 1060 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1260 0 0 {name=MNKICK l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1260 0 0 {name=lMNKICKg lab=NB}
+C {lab_pin.sym} 1320 1230 0 1 {name=lMNKICKt lab=PB}
+C {lab_pin.sym} 1320 1290 0 1 {name=lMNKICKu lab=KICK}
+C {lab_pin.sym} 1320 1260 0 1 {name=lMNKICKb lab=VSS}
+T {short copy of MNB at four times its W/L,
+kicks PB during HOLD} 1360 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1420 0 0 {name=MNKSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1420 0 0 {name=lMNKSWg lab=HOLD}
+C {lab_pin.sym} 1320 1390 0 1 {name=lMNKSWt lab=KICK}
+C {lab_pin.sym} 1320 1450 0 1 {name=lMNKSWu lab=VSS}
+C {lab_pin.sym} 1320 1420 0 1 {name=lMNKSWb lab=VSS}
+T {switch, minimum} 1360 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1580 0 0 {name=MCLKICK l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1580 0 0 {name=lMCLKICKg lab=ACTIVE_B}
+C {lab_pin.sym} 1320 1550 0 1 {name=lMCLKICKt lab=KICK}
+C {lab_pin.sym} 1320 1610 0 1 {name=lMCLKICKu lab=VSS}
+C {lab_pin.sym} 1320 1580 0 1 {name=lMCLKICKb lab=VSS}
+T {off clamp, minimum} 1360 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1260 0 0 {name=MPHDNP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 1260 0 0 {name=lMPHDNPg lab=HOLD_B}
+C {lab_pin.sym} 1720 1230 0 1 {name=lMPHDNPt lab=VDD}
+C {lab_pin.sym} 1720 1290 0 1 {name=lMPHDNPu lab=DN_P}
+C {lab_pin.sym} 1720 1260 0 1 {name=lMPHDNPb lab=VDD}
+T {fold clamp during HOLD, as MCLDNP} 1760 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1950 1260 0 0 {name=MPHDNM l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1930 1260 0 0 {name=lMPHDNMg lab=HOLD_B}
+C {lab_pin.sym} 1970 1230 0 1 {name=lMPHDNMt lab=VDD}
+C {lab_pin.sym} 1970 1290 0 1 {name=lMPHDNMu lab=DN_M}
+C {lab_pin.sym} 1970 1260 0 1 {name=lMPHDNMb lab=VDD}
+T {as MCLDNM} 2010 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1420 0 0 {name=MNHDPP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 1420 0 0 {name=lMNHDPPg lab=HOLD}
+C {lab_pin.sym} 1720 1390 0 1 {name=lMNHDPPt lab=DP_P}
+C {lab_pin.sym} 1720 1450 0 1 {name=lMNHDPPu lab=VSS}
+C {lab_pin.sym} 1720 1420 0 1 {name=lMNHDPPb lab=VSS}
+T {fold clamp during HOLD, as MCLDPP} 1760 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1950 1420 0 0 {name=MNHDPM l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1930 1420 0 0 {name=lMNHDPMg lab=HOLD}
+C {lab_pin.sym} 1970 1390 0 1 {name=lMNHDPMt lab=DP_M}
+C {lab_pin.sym} 1970 1450 0 1 {name=lMNHDPMu lab=VSS}
+C {lab_pin.sym} 1970 1420 0 1 {name=lMNHDPMb lab=VSS}
+T {as MCLDPM} 2010 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 1260 0 0 {name=MPPRE l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 1260 0 0 {name=lMPPREg lab=HOLD_B}
+C {lab_pin.sym} 2320 1230 0 1 {name=lMPPREt lab=VDD}
+C {lab_pin.sym} 2320 1290 0 1 {name=lMPPREu lab=ON_DELAY}
+C {lab_pin.sym} 2320 1260 0 1 {name=lMPPREb lab=VDD}
+T {charges ON_DELAY during HOLD, minimum} 2360 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 1420 0 0 {name=CDELAY w=5e-6 l=5e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2300 1390 0 1 {name=lCDELAYt lab=ON_DELAY}
+C {lab_pin.sym} 2300 1450 0 1 {name=lCDELAYu lab=VSS}
+T {about 40 fF} 2360 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1580 0 0 {name=MCLOD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 1580 0 0 {name=lMCLODg lab=ACTIVE_B}
+C {lab_pin.sym} 2320 1550 0 1 {name=lMCLODt lab=ON_DELAY}
+C {lab_pin.sym} 2320 1610 0 1 {name=lMCLODu lab=VSS}
+C {lab_pin.sym} 2320 1580 0 1 {name=lMCLODb lab=VSS}
+T {off clamp, minimum} 2360 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1260 0 0 {name=MNONSW l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2630 1260 0 0 {name=lMNONSWg lab=HOLD_B}
+C {lab_pin.sym} 2670 1230 0 1 {name=lMNONSWt lab=ON_DELAY}
+C {lab_pin.sym} 2670 1290 0 1 {name=lMNONSWu lab=ON_SINK}
+C {lab_pin.sym} 2670 1260 0 1 {name=lMNONSWb lab=VSS}
+T {switch, minimum} 2710 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1420 0 0 {name=MNONSINK l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2630 1420 0 0 {name=lMNONSINKg lab=NB}
+C {lab_pin.sym} 2670 1390 0 1 {name=lMNONSINKt lab=ON_SINK}
+C {lab_pin.sym} 2670 1450 0 1 {name=lMNONSINKu lab=VSS}
+C {lab_pin.sym} 2670 1420 0 1 {name=lMNONSINKb lab=VSS}
+T {an eighth of MNB, 1.2 uA, so OUT_ON
+follows HOLD by about 65 ns at tt} 2710 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1260 0 0 {name=MPNORACT l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 1260 0 0 {name=lMPNORACTg lab=ACTIVE_B}
+C {lab_pin.sym} 3020 1230 0 1 {name=lMPNORACTt lab=VDD}
+C {lab_pin.sym} 3020 1290 0 1 {name=lMPNORACTu lab=ON_STACK}
+C {lab_pin.sym} 3020 1260 0 1 {name=lMPNORACTb lab=VDD}
+T {nor series stack, 3x width} 3060 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1420 0 0 {name=MPNORFOLD l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 1420 0 0 {name=lMPNORFOLDg lab=FOLD_EDGE}
+C {lab_pin.sym} 3020 1390 0 1 {name=lMPNORFOLDt lab=ON_STACK}
+C {lab_pin.sym} 3020 1450 0 1 {name=lMPNORFOLDu lab=ON_STACK2}
+C {lab_pin.sym} 3020 1420 0 1 {name=lMPNORFOLDb lab=VDD}
+T {nor series stack, 3x width} 3060 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1580 0 0 {name=MPNORDLY l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 1580 0 0 {name=lMPNORDLYg lab=ON_DELAY}
+C {lab_pin.sym} 3020 1550 0 1 {name=lMPNORDLYt lab=ON_STACK2}
+C {lab_pin.sym} 3020 1610 0 1 {name=lMPNORDLYu lab=OUT_ON}
+C {lab_pin.sym} 3020 1580 0 1 {name=lMPNORDLYb lab=VDD}
+T {nor series stack, 3x width} 3060 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3350 1260 0 0 {name=MNNORACT l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3330 1260 0 0 {name=lMNNORACTg lab=ACTIVE_B}
+C {lab_pin.sym} 3370 1230 0 1 {name=lMNNORACTt lab=OUT_ON}
+C {lab_pin.sym} 3370 1290 0 1 {name=lMNNORACTu lab=VSS}
+C {lab_pin.sym} 3370 1260 0 1 {name=lMNNORACTb lab=VSS}
+T {nor pull-down, minimum} 3410 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3350 1420 0 0 {name=MNNORFOLD l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3330 1420 0 0 {name=lMNNORFOLDg lab=FOLD_EDGE}
+C {lab_pin.sym} 3370 1390 0 1 {name=lMNNORFOLDt lab=OUT_ON}
+C {lab_pin.sym} 3370 1450 0 1 {name=lMNNORFOLDu lab=VSS}
+C {lab_pin.sym} 3370 1420 0 1 {name=lMNNORFOLDb lab=VSS}
+T {wide, so that OUT_ON stays low at the edge
+while ON_DELAY charges} 3410 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3350 1580 0 0 {name=MNNORDLY l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3330 1580 0 0 {name=lMNNORDLYg lab=ON_DELAY}
+C {lab_pin.sym} 3370 1550 0 1 {name=lMNNORDLYt lab=OUT_ON}
+C {lab_pin.sym} 3370 1610 0 1 {name=lMNNORDLYu lab=VSS}
+C {lab_pin.sym} 3370 1580 0 1 {name=lMNNORDLYb lab=VSS}
+T {nor pull-down, minimum} 3410 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1260 0 0 {name=MPONB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3680 1260 0 0 {name=lMPONBg lab=OUT_ON}
+C {lab_pin.sym} 3720 1230 0 1 {name=lMPONBt lab=VDD}
+C {lab_pin.sym} 3720 1290 0 1 {name=lMPONBu lab=OUT_ON_B}
+C {lab_pin.sym} 3720 1260 0 1 {name=lMPONBb lab=VDD}
+T {inverter, minimum} 3760 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 1420 0 0 {name=MNONB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 1420 0 0 {name=lMNONBg lab=OUT_ON}
+C {lab_pin.sym} 3720 1390 0 1 {name=lMNONBt lab=OUT_ON_B}
+C {lab_pin.sym} 3720 1450 0 1 {name=lMNONBu lab=VSS}
+C {lab_pin.sym} 3720 1420 0 1 {name=lMNONBb lab=VSS}
+T {inverter, minimum} 3760 1440 0 0 0.2 0.2 {}
