@@ -20,6 +20,8 @@ BLOCK_SWEEP = "dec 20 0.1 300meg"
 # poles above that only bend the phase past the crossover.
 FIT_LIMIT_HZ = 20e6
 STAGE_FIT_FROM_HZ = 100
+# DC loop gain (about 80 dB) above which the gain table no longer picks knots
+GAIN_KNOT_LIMIT = 1e4
 # The core's gm drops by about 4 % below 100 Hz through a slow doublet, so the tables take
 # gm at 10 kHz, where it holds up to the UGF, and the gain is the DC loop gain divided by it.
 # The stage fit starts above that doublet.
@@ -339,11 +341,15 @@ def fit_stages(frequency, transimpedance):
     band = (frequency >= STAGE_FIT_FROM_HZ) & (frequency <= FIT_LIMIT_HZ)
     numerator, denominator = rational_fit(frequency[band], transimpedance[band], 1, 2)
     poles = corners_hz(denominator, "stage poles")
-    if np.any(poles <= 0):
+    # The summing node's conductance is near zero once the fold is cascoded well, so the
+    # first pole may sit on either side of the axis with a DC gain of either sign. Above
+    # it the stage is an integrator, and its constant (gain times pole) must be positive.
+    unity = numerator[0] * poles[0]
+    if poles[1] <= 0 or unity <= 0:
         raise ModelError(f"a stage pole lies in the right half plane: {poles} Hz")
     error = np.max(np.abs(evaluate(frequency[band], numerator, denominator)
                           / transimpedance[band] - 1))
-    return {"gain": numerator[0], "pole1": poles[0], "pole2": poles[1],
+    return {"gain": numerator[0], "pole1": poles[0], "pole2": poles[1], "unity": unity,
             "lead": numerator[1] / numerator[0], "error": error}
 
 
@@ -387,10 +393,23 @@ def choose_knots(positions, tables, count):
     return sorted(chosen)
 
 
+def knot_tables(gm_n, gm_p, gain, pole2, miller, lead):
+    """The tables that pick the knots, each with its scale: gm as a fraction of the largest
+    gm, the gain in log, the pole and the Miller capacitance as fractions of their means,
+    and the lead at the second pole. Above GAIN_KNOT_LIMIT the DC gain no longer moves the
+    UGF, and its scatter there (the summing node's conductance near zero) would draw knots
+    away from the transitions, so it is clipped."""
+    gm_scale = np.max(gm_n + gm_p)
+    return [(gm_n, gm_scale), (gm_p, gm_scale), (np.log(np.minimum(gain, GAIN_KNOT_LIMIT)), 1.0),
+            (pole2, np.mean(pole2)), (miller, np.mean(miller)),
+            (lead, 1 / (2 * np.pi * np.mean(pole2)))]
+
+
 def fit(points, dc, blocks, supply):
     """Model parameters from the DC sweep and the AC runs at each common-mode point."""
     sweep, columns = dc
     gm_n, gm_p, gain, pole2, miller, lead, stage_error = [], [], [], [], [], [], []
+    inverted = 0
     for frequency, vectors in blocks:
         difference = vectors["vdiff"]
         index = int(np.argmin(np.abs(frequency - GM_FREQUENCY)))
@@ -399,15 +418,19 @@ def fit(points, dc, blocks, supply):
         stages = fit_stages(frequency, vectors["v(out)"] / (vectors["in_n"] + vectors["in_p"]))
         if gm_n[-1] + gm_p[-1] <= 0:
             raise ModelError("the input stage has no gm at some point")
-        gain.append((vectors["v(out)"][0] / difference[0]).real / (gm_n[-1] + gm_p[-1]))
+        # a summing node with a slightly negative conductance turns the DC loop gain's sign,
+        # which the model does not carry: it takes the magnitude and the integrator above
+        loop_dc = (vectors["v(out)"][0] / difference[0]).real / (gm_n[-1] + gm_p[-1])
+        inverted += loop_dc < 0
+        gain.append(abs(loop_dc))
         pole2.append(stages["pole2"])
-        miller.append(1 / (2 * np.pi * stages["gain"] * stages["pole1"]))
+        miller.append(1 / (2 * np.pi * stages["unity"]))
         lead.append(stages["lead"])
         stage_error.append(stages["error"])
     gm_n, gm_p, gain, pole2 = np.array(gm_n), np.array(gm_p), np.array(gain), np.array(pole2)
     miller, lead = np.array(miller), np.array(lead)
     if np.any(gain <= 0):
-        raise ModelError("the DC loop gain is not positive at some point")
+        raise ModelError("the DC loop gain is zero at some point")
 
     # input capacitance of IN at 1 MHz, taken for SENSE as well
     capacitance = []
@@ -424,12 +447,7 @@ def fit(points, dc, blocks, supply):
         raise ModelError(f"the n pair still has {gm_n[0] * 1e6:.2f} uS at {points[0]:.2f} V")
     shifter = fit_shifter(frequency, vectors["in_p"] / vectors["vdiff"])
 
-    # misses compared as a fraction of the largest gm, of the gain, the pole and the Miller
-    # capacitance, and of the lead at the second pole
-    gm_scale = np.max(gm_n + gm_p)
-    knots = choose_knots(points, [(gm_n, gm_scale), (gm_p, gm_scale), (np.log(gain), 1.0),
-                                  (pole2, np.mean(pole2)), (miller, np.mean(miller)),
-                                  (lead, 1 / (2 * np.pi * np.mean(pole2)))], KNOTS)
+    knots = choose_knots(points, knot_tables(gm_n, gm_p, gain, pole2, miller, lead), KNOTS)
     top_n, top_p = int(np.argmax(gm_n)), int(np.argmax(gm_p))
     tail_n = np.interp(points[top_n], sweep, columns["tail_n"])
     tail_p = np.interp(points[top_p], sweep, columns["tail_p"])
@@ -452,6 +470,7 @@ def fit(points, dc, blocks, supply):
         "supply_active": float(np.interp(supply / 2, sweep, columns["supply_current"])),
     })
     quality = {"stage_error": max(stage_error), "shifter_error": shifter["error"],
+               "inverted": int(inverted),
                "miller": (min(miller), max(miller))}
     return parameters, quality
 
@@ -614,6 +633,7 @@ def main():
     print(f"model: fit at {corner}, stage fit error {quality['stage_error'] * 100:.2f} %, "
           f"shifter fit error {quality['shifter_error'] * 100:.2f} %, Miller capacitance "
           f"{quality['miller'][0] * 1e12:.3f} to {quality['miller'][1] * 1e12:.3f} pF")
+    print(f"model: the DC loop gain is inverted at {quality['inverted']} of {len(used)} points")
     print(f"model: shifter poles {parameters['shifter_pole1'] / 1e6:.3f} and "
           f"{parameters['shifter_pole2'] / 1e6:.3f} MHz, zeros "
           f"{parameters['shifter_zero1'] / 1e6:.3f} and {parameters['shifter_zero2'] / 1e6:.3f} MHz")

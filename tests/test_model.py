@@ -36,9 +36,45 @@ def test_stage_fit_recovers_gain_poles_and_zero(lead):
     fitted = model.fit_stages(FREQUENCY, response)
     assert fitted["gain"] == pytest.approx(1.2e9, rel=1e-4)
     assert fitted["pole1"] == pytest.approx(45.0, rel=1e-3)
+    assert fitted["unity"] == pytest.approx(1.2e9 * 45.0, rel=1e-3)
     assert fitted["pole2"] == pytest.approx(17e6, rel=1e-3)
     assert fitted["lead"] == pytest.approx(lead, rel=1e-2)
     assert fitted["error"] < 1e-4
+
+
+# far below the band a pole on either side reads the same there, so only gain times pole counts
+@pytest.mark.parametrize("side", [1, -1])
+def test_stage_fit_takes_a_pole_below_the_band_as_an_integrator(side):
+    s = 2j * np.pi * FREQUENCY
+    response = side * 3e9 / ((1 + side * s / (2 * np.pi * 2.0)) * (1 + s / (2 * np.pi * 17e6)))
+    fitted = model.fit_stages(FREQUENCY, response)
+    assert fitted["unity"] == pytest.approx(6e9, rel=1e-3)
+    assert fitted["pole2"] == pytest.approx(17e6, rel=1e-3)
+
+
+# a slightly negative summing-node conductance: negative DC gain, first pole in the
+# right half plane, the same integrator above it
+def test_stage_fit_takes_an_inverted_dc_gain_with_its_integrator():
+    s = 2j * np.pi * FREQUENCY
+    response = -2e9 / ((1 - s / (2 * np.pi * 300.0)) * (1 + s / (2 * np.pi * 17e6)))
+    fitted = model.fit_stages(FREQUENCY, response)
+    assert fitted["pole1"] == pytest.approx(-300.0, rel=1e-3)
+    assert fitted["unity"] == pytest.approx(6e11, rel=1e-3)
+    assert fitted["pole2"] == pytest.approx(17e6, rel=1e-3)
+
+
+def test_stage_fit_refuses_an_integrator_of_the_wrong_sign():
+    s = 2j * np.pi * FREQUENCY
+    response = -3e9 / ((1 + s / (2 * np.pi * 2.0)) * (1 + s / (2 * np.pi * 17e6)))
+    with pytest.raises(model.ModelError, match="right half plane"):
+        model.fit_stages(FREQUENCY, response)
+
+
+def test_stage_fit_refuses_a_right_half_plane_pole_in_the_band():
+    s = 2j * np.pi * FREQUENCY
+    response = 1e9 / ((1 - s / (2 * np.pi * 2e3)) * (1 + s / (2 * np.pi * 10e6)))
+    with pytest.raises(model.ModelError, match="right half plane"):
+        model.fit_stages(FREQUENCY, response)
 
 
 def test_stage_fit_refuses_a_right_half_plane_pole():
@@ -83,6 +119,21 @@ def test_knots_follow_the_table_that_misses_most(order):
     tables = [(small, 1.0), (large, 1.0)][::order]
     chosen = model.choose_knots(positions, tables, 3)
     assert positions[chosen[1]] == pytest.approx(2.0)
+
+
+# a gain scattered far above the limit picks no knot, so the knots land on the gm bend
+def test_gain_above_the_limit_leaves_the_knots_to_gm():
+    positions = np.linspace(0.1, 3.2, 32)
+    gm_n = np.interp(positions, [0.1, 0.8, 1.0, 3.2], [0.0, 0.0, 130e-6, 130e-6])
+    gm_p = 130e-6 - gm_n
+    flat = np.ones(32)
+    scattered = np.where(np.arange(32) % 2, 1e6, 5e8)
+    tables = model.knot_tables(gm_n, gm_p, scattered, 17e6 * flat, 3e-12 * flat, 1e-9 * flat)
+    knots = sorted(model.choose_knots(positions, tables, 4))
+    assert [positions[index] for index in knots[1:3]] == pytest.approx([0.8, 1.0], abs=0.06)
+    low_gain = np.where(np.arange(32) % 2, 1e2, 5e3)
+    tables = model.knot_tables(gm_n, gm_p, low_gain, 17e6 * flat, 3e-12 * flat, 1e-9 * flat)
+    assert sorted(model.choose_knots(positions, tables, 4)) != knots
 
 
 def test_knots_refuse_too_few_points_and_falling_positions():
