@@ -281,6 +281,30 @@ error at ff_hot is 0.94 mV (follower bench). Both gains are now own rows of the 
 run, the same sizes read 57.3 dB at 0.1 V, 75.5 dB mid-rail and 68.4 dB at VDD-0.1 V (scratch
 loop deck), against 37.9, 68.2 and 60.8 dB before.
 
+**The summing node's conductance near zero.** With the mend the model bench stopped with
+"a stage pole lies in the right half plane" at tt and ff_hot (`signoff sim
+signoff/clutchbuffer.toml model --corner tt,ss_cold,ff_hot,sf,fs -j 5 --schematic`), while
+ss_cold passed. The loop gain at 0.01 Hz, read from the loop deck on the extracted core,
+showed why: at tt it is +8,500 at Vcm = 0.1 V and +92,000 at 3.2 V, but -690,000 at 1.0 V,
+-155,000 at 1.65 V and -480,000 at 2.5 V, where it read +115,000 to +173,000 before the
+mend. An AC current into GP, GN, DN_P or DP_P of the open loop (the loop deck with OUT
+joined to SENSE through 1 GH) moves GP and GN the same way, against the current, by about
+8 Mohm. The cascoded fold and the class-AB pair leave the summing node with a net
+conductance of about 0.1 uS, and second-order terms inside the class-AB pair and the
+output stage set its sign. Doubling the length of either input pair, halving that of the
+fold sources, or MPAB and MNAB at 1 um changed it little. With the class-AB pair at its
+former width every corner read positive (+426 at 0.1 V at ff_hot, that is 52.6 dB, below
+the 60 dB row), with it at twice its width or with only one of its two devices widened the
+sign turned at some corners, each on scratch copies of the schematics. The closed loop is
+stable, since the stage's pole then lies at 10 to 700 Hz in the right half plane, far
+inside a loop gain of 80 dB or more, and the wakeup, step and follower benches settle as
+before. Out of the loop (an input beyond the rails) the summing node drifts with that time
+constant, about 0.2 ms at ff_hot, until the loop takes over again. The model bench now fits
+such a stage with the magnitude of its DC gain and the integrator above the first pole,
+which is all that its UGF, margin and THD depend on, and prints the number of inverted
+points. At tt 36 of 51 points are inverted. The loop bench prints the magnitude of the
+gain, as before.
+
 The price is a little output-stage gain at ff_hot: MP's higher minimum current leaves MN
 256 uA to sink at 0.1 V, and the stage bench (`signoff sim benches/design.toml stage
 --corner ff_hot,tt,ss_cold -j 2`, extracted core) reads 3.54 (NMOS) and 4.09 (PMOS) at
