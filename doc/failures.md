@@ -302,7 +302,7 @@ before. Out of the loop (an input beyond the rails) the summing node drifts with
 constant, about 0.2 ms at ff_hot, until the loop takes over again. The model bench now fits
 such a stage with the magnitude of its DC gain and the integrator above the first pole,
 which is all that its UGF, margin and THD depend on, and prints the number of inverted
-points. At tt 36 of 51 points are inverted. The loop bench prints the magnitude of the
+points: 37 of 51 at tt, 50 of 57 at ff_hot and none at ss_cold. The loop bench prints the magnitude of the
 gain, as before.
 
 The price is a little output-stage gain at ff_hot: MP's higher minimum current leaves MN
