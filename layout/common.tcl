@@ -314,17 +314,24 @@ proc ring_group {kind x0 x_rows y rows} {
     return [expr {$bottom - 3.0}]
 }
 
+# left trunks from the nearest out
+proc trunk_order {first_nets {local_trunks {}}} {
+    global net_tracks
+    set order $first_nets
+    foreach net [lsort [array names net_tracks]] {
+        if {$net ni $first_nets && ![dict exists $local_trunks $net]} {
+            lappend order $net
+        }
+    }
+    return $order
+}
+
 # trunks: one Metal4 line per net left of the blocks, first_nets nearest. A net in
 # local_trunks runs on its own trunk at the given x instead. Ports are labelled and
 # numbered in the order given.
 proc draw_trunks {trunk_x ports first_nets {local_trunks {}}} {
     global net_tracks track_reach track_pitch
-    set trunk_order $first_nets
-    foreach net [lsort [array names net_tracks]] {
-        if {$net ni $first_nets && ![dict exists $local_trunks $net]} {
-            lappend trunk_order $net
-        }
-    }
+    set trunk_order [trunk_order $first_nets $local_trunks]
     set left_x $trunk_x
     foreach net [concat $trunk_order [dict keys $local_trunks]] {
         set x $left_x
@@ -351,6 +358,19 @@ proc draw_trunks {trunk_x ports first_nets {local_trunks {}}} {
             set left_x [expr {$left_x - $track_pitch}]
         }
     }
+}
+
+# A net whose terminals all sit on one track needs no trunk: its track is drawn
+# between its outer vias and the net is left out of draw_trunks.
+proc local_track {net} {
+    global net_tracks track_reach
+    if {[llength $net_tracks($net)] != 1} {
+        error "local_track: $net has [llength $net_tracks($net)] tracks"
+    }
+    set track_y [lindex $net_tracks($net) 0]
+    lassign $track_reach([g $track_y]) low high
+    hwire metal3 0.3 $track_y $low $high
+    unset net_tracks($net)
 }
 
 # a label at a point on the given metal, made a port if the net is one
