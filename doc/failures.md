@@ -191,6 +191,16 @@ model's gate capacitance (4.46 fF for a 10 um x 4 um NMOS finger, 1.17 fF for 10
 1 um). Without MB's capacitors attempt 1 read 62.72 deg at ff_hot. This is part of the
 wiring figure of every drawn block, and the layout cannot remove it.
 
+**Wake-up devices added to the drawn block.** The wake-up sequence added about 30
+devices to the summing stage (its hold clamps, the OUT_ON drivers, CFOLD 8 um x 8 um and
+CDELAY 5 um x 5 um on cap_cmim). They sit in their own row between the PMOS and NMOS
+groups with their own tie rings; the hold clamps sit beside the fold clamps, and CFOLD
+and CDELAY beside the trunks they load. `signoff run signoff/summing.toml -j 2` then
+read SIGNOFF PASS: 68 devices and 14 ports match, 43,957 um2, 1630 fF of wiring, and
+summing_phase_margin from 61.77 deg at ff_hot to 65.74 deg over the five corners (was
+61.82 deg at ff_hot before these devices). The schematic loop reads 63.69 to 67.43 deg
+with the wake-up devices, so the drawn block costs 1.7 to 1.9 deg.
+
 ## Follower-well capacitance at ss, -40 C, 3.0 V, bcs passives
 
 Each follower's own n-well adds about 60 fF at its source that the extraction leaves out.
