@@ -108,8 +108,10 @@ rload out mid 10k
 vmid mid 0 {vdd/2}
 
 * The inductor closes the follower at DC and opens it above a millihertz, where the
-* capacitor drives SENSE in antiphase to IN, so the core sees a pure difference.
-lclose out sense_src 1g
+* capacitor drives SENSE in antiphase to IN, so the core sees a pure difference. It
+* lands on SENSE itself, as in the gm bench, whose operating points from cold failed
+* through the drive's 1 kohm.
+lclose out sense 1g
 cdrive drive sense_src 1
 vdrive drive 0 dc 0 ac 0.5 180
 rsense sense_src sense 1k

@@ -23,8 +23,9 @@ rload out in_dc 10k
 
 * The inductor closes the follower at DC and opens it in the band of interest, where
 * the capacitor drives SENSE in antiphase, so both shifters see a differential signal
-* and the p-pair's tail stays quiet.
-lclose out sense_src 1g
+* and the p-pair's tail stays quiet. It lands on SENSE itself, as in the gm bench,
+* whose operating points from cold failed through the drive's 1 kohm.
+lclose out sense 1g
 cdrive drive sense_src 1
 vdrive drive 0 dc 0 ac 0.5 180
 rsense sense_src sense 1k

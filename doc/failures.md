@@ -489,6 +489,26 @@ ff_hot), and the supply bench 359.86 uA at tt against 359.07 uA, the detector's 
 leakage. The power-down current at ff_hot is 0.184 uA (`signoff sim
 signoff/clutchbuffer.toml BENCH --corner tt,ss_cold,ff_hot,sf,fs -j 2` for each bench).
 
+## Operating points from cold with three blocks extracted
+
+The first `signoff run signoff/clutchbuffer.toml` with the summing and output stages
+extracted (and merged, layout/merge_fingers.py) met every row but the gm and model rows:
+the gm bench lost its AC point at 0.95 V and every point from 2.2 V up at tt (18 points at
+ss_cold), and the model bench's block runs lost every point from 2.2 V up at tt, each with
+"The operating point could not be simulated successfully" after gmin and source stepping.
+Both benches solve each AC point's operating point from cold, with the follower closed
+through a 1 GH inductor from OUT to the drive node, which reaches SENSE through the drive's
+1 kohm. Scratch copies of both run folders at 2.2, 2.6 and 3.0 V (ngspice -b, one `op` a
+point) showed that the cells are not at fault: the loop bench's deck on the same cells
+converged at all three, either block as a schematic converged, and neither KLU nor Sparse,
+pivrel 0.1, no shunt, gmin 1e-11, itl1 1000 or 100 gmin and source steps helped. The
+inductor landed on SENSE itself, so that SENSE sits on OUT at DC without the resistor
+between them, converged at every point of both decks. The resistor carries no DC current,
+and at the AC runs' 10 kHz the inductor is 63 Gohm across it, so the reading does not
+change. The gm, model and shifter benches now close the loop that way. `signoff sim
+signoff/clutchbuffer.toml gm --corner tt` then read 5.39 %, and the model bench at tt
+and fs ran whole (UGF agreement 2.12 % and 0.92 %).
+
 ## gm bench under mismatch
 
 **End points divided by almost zero.** On 60 seeded runs of the extracted core (30 at tt,
