@@ -67,7 +67,7 @@ rload out in_dc 10k
 * without the drive's 1 kohm between them. Through that resistor, with all three gain
 * blocks extracted, the operating point from cold failed gmin and source stepping at
 * Vcm from 2.2 V up (and at 0.95 V at tt); landed on SENSE every point converges. The
-* resistor carries no DC current either way, and at 10 kHz the inductor is 63 Gohm.
+* resistor carries no DC current either way, and at 10 kHz the inductor is 63 Tohm.
 lclose out sense 1g
 cdrive drive sense_src 1
 vdrive drive 0 dc 0 ac 0.5 180

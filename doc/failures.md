@@ -504,7 +504,7 @@ converged at all three, either block as a schematic converged, and neither KLU n
 pivrel 0.1, no shunt, gmin 1e-11, itl1 1000 or 100 gmin and source steps helped. The
 inductor landed on SENSE itself, so that SENSE sits on OUT at DC without the resistor
 between them, converged at every point of both decks. The resistor carries no DC current,
-and at the AC runs' 10 kHz the inductor is 63 Gohm across it, so the reading does not
+and at the AC runs' 10 kHz the inductor is 63 Tohm across it, so the reading does not
 change. The gm, model and shifter benches now close the loop that way. `signoff sim
 signoff/clutchbuffer.toml gm --corner tt` then read 5.39 %, and the model bench at tt
 and fs ran whole (UGF agreement 2.12 % and 0.92 %).
