@@ -149,10 +149,29 @@ datasheet: netlist gds merged model
 # every configuration in signoff/ that is not a limits file
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, which is printed whole once
+# all have ended. The buffer's takes most of the cores; each drawn block's runs its five
+# loop runs one at a time, which ends well before the buffer's. A configuration that
+# leaves no exit code has failed.
+SIGNOFF_JOBS_TOP ?= 6
+SIGNOFF_JOBS_BLOCK ?= 1
+
 signoff: netlist gds merged model
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs
+	@rm -f build/logs/signoff.*
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  if [ $$name = clutchbuffer ]; then jobs=$(SIGNOFF_JOBS_TOP); else jobs=$(SIGNOFF_JOBS_BLOCK); fi; \
+	  echo "signoff run $$config -j $$jobs" > build/logs/signoff.$$name.cmd; \
+	  { signoff run $$config -j $$jobs > build/logs/signoff.$$name.log 2>&1; \
+	    echo $$? > build/logs/signoff.$$name.rc; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $$(cat build/logs/signoff.$$name.cmd)"; \
+	  cat build/logs/signoff.$$name.log; \
+	  rc=$$(cat build/logs/signoff.$$name.rc 2>/dev/null); \
+	  if [ "$$rc" != 0 ]; then echo "== $$config ended with exit code '$$rc'"; status=1; fi; \
 	done; exit $$status
 
 # the CI job: tests, every sign-off, and the open items
