@@ -84,9 +84,13 @@ rsense sense_src sense 1k
 .control
 set num_threads=1
 set wr_singlescale
-* Sparse 1.3 stalls in gmin stepping on the extracted core, several seconds for
-* each operating point and some never converge. KLU converges in about a second.
-option numdgt=8 klu
+* Sparse 1.3 stalled in gmin stepping on the extracted core while it was simulated
+* finger by finger, several seconds for each operating point, and KLU was used. With
+* the drawn blocks' fingers merged, KLU lost one to three operating points of the
+* sweep at sf, fs and ff, -40 C, 3.6 V, all through failed gmin and source stepping,
+* and Sparse 1.3 converged every point at the five corners and those three, in about
+* 70 s a sweep.
+option numdgt=8 sparse
 
 * Every AC run solves its operating point from cold. Under mismatch about one in
 * two thousand of them failed gmin and source stepping, most often with the
@@ -97,7 +101,7 @@ option numdgt=8 klu
 * switched off so that a failed operating point is an error, never a false gm.
 * At ss_cold about one seed in seven still failed one operating point somewhere along
 * the sweep, through a singular matrix at a device's internal node in gmin stepping.
-* A pivot threshold of 1e-2 in place of 1e-3 lets KLU pivot past it.
+* A pivot threshold of 1e-2 in place of 1e-3 let KLU pivot past it.
 option rshunt=1e12 pivrel=1e-2
 optran 1 1 1 0 1u 0
 

@@ -509,6 +509,16 @@ change. The gm, model and shifter benches now close the loop that way. `signoff 
 signoff/clutchbuffer.toml gm --corner tt` then read 5.39 %, and the model bench at tt
 and fs ran whole (UGF agreement 2.12 % and 0.92 %).
 
+That was not the whole of it. `make datasheet` then lost the gm bench's AC points at
+2.075 and 3.3 V at sf and at 0.8 and 2.1 V at fs, and `make crossings` those at 0.3 and
+0.975 V at ff, -40 C, 3.6 V, each through failed gmin and source stepping on KLU. The same
+run folders on Sparse 1.3 converged every point (69 to 82 s a sweep), as the five corners'
+sweeps had in the scratch runs above. The gm bench now runs on Sparse 1.3, which the trim
+bench takes from it: `signoff sim signoff/clutchbuffer.toml trim --corner ss_cold,tt -j 4`
+read the same figures as on KLU (7.87 % at ss_cold and 6.33 % at tt, worst seeds).
+KLU was chosen when the extracted core was simulated finger by finger, where Sparse 1.3
+stalled; the merged netlists removed that.
+
 ## gm bench under mismatch
 
 **End points divided by almost zero.** On 60 seeded runs of the extracted core (30 at tt,
