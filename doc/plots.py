@@ -140,19 +140,46 @@ def read_loop_points(path):
 
 
 SETTLED = re.compile(r"(x\w+\.out): settled (\S+) us after the edge")
+EXCURSION = re.compile(r"(x\w+\.out): excursion (\S+) mV, from \S+ V at the edge toward \S+ V")
+WAKE_KINDS = {"settled": (SETTLED, "settling times"), "excursion": (EXCURSION, "excursions")}
 WAKE_CASES = ("xen_low.out", "xpd_low.out", "xen_high.out", "xpd_high.out")
+
+
+def read_wake(path, kind):
+    """One figure of each wake-up case from the wakeup bench's log: 'settled' (us from the
+    edge) or 'excursion' (mV outside the span). A case's line of either kind that matches
+    neither pattern is garbled."""
+    pattern, title = WAKE_KINDS[kind]
+    prefixes = tuple(f"{case}:" for case in WAKE_CASES)
+    found = {}
+    for line in read_text(path).splitlines():
+        if not line.startswith(prefixes):
+            continue
+        text = line.strip()
+        if not any(other.fullmatch(text) for other, _ in WAKE_KINDS.values()):
+            raise RunError(f"{path}: garbled line {text!r}")
+        match = pattern.fullmatch(text)
+        if not match:
+            continue
+        case = match.group(1)
+        if case in found:
+            raise RunError(f"{path}: two {title} for {case}")
+        found[case] = number(match.group(2), f"{path}: {case}")
+    if sorted(found) != sorted(WAKE_CASES):
+        raise RunError(f"{path}: {title} for {', '.join(sorted(found)) or 'no case'}, "
+                       f"expected {', '.join(WAKE_CASES)}")
+    return found
 
 
 def read_settling(path):
     """Settling time of each wake-up case, in us from its edge."""
-    found = {}
-    prefixes = tuple(f"{case}:" for case in WAKE_CASES)
-    for match in matched_lines(path, prefixes, SETTLED):
-        found[match.group(1)] = number(match.group(2), f"{path}: {match.group(1)}")
-    if sorted(found) != sorted(WAKE_CASES):
-        raise RunError(f"{path}: settling times for {', '.join(sorted(found)) or 'no case'}, "
-                       f"expected {', '.join(WAKE_CASES)}")
-    return found
+    return read_wake(path, "settled")
+
+
+def read_excursion(path):
+    """How far OUT leaves the span between its level at the edge and its final value, in
+    mV, for each wake-up case."""
+    return read_wake(path, "excursion")
 
 
 POWERDOWN_CASE = re.compile(r"case (\d): supply (\S+) uA, into OUT (\S+) uA")
@@ -267,6 +294,10 @@ def summary(root):
         settled = {corner: read_settling(run_folder(root, "wakeup", corner) / "run.log")[case]
                    for corner in EDGES}
         worst_line(f"wake-up settling, {case}", settled, "us", True)
+    for case in WAKE_CASES:
+        excursions = {corner: read_excursion(run_folder(root, "wakeup", corner) / "run.log")[case]
+                      for corner in EDGES}
+        worst_line(f"wake-up excursion, {case}", excursions, "mV", True)
 
     steps = {corner: read_figures(run_folder(root, "step", corner) / "run.log", STEP_FIGURES)
              for corner in EDGES}
@@ -342,7 +373,7 @@ def plot_follower(root, out):
         axes.plot(curve["v-sweep"], curve["signed_error_mv"], color=COLOURS[corner], label=corner)
     axes.set_xlabel("IN (V)")
     axes.set_ylabel("OUT - IN (mV)")
-    axes.set_title("Follower error, extracted core", fontsize=9)
+    axes.set_title("Follower error, three blocks extracted", fontsize=9)
     save(figure, out / "follower_error.png")
 
 
@@ -357,7 +388,7 @@ def plot_gm(root, out):
     for axes, title in ((low, "Input gm at DC"), (high, "|gm| at 5 MHz")):
         axes.set_xlabel("pin common mode (V)")
         axes.set_ylabel("gm (uS)")
-        axes.set_title(f"{title}, extracted core", fontsize=9)
+        axes.set_title(f"{title}, three blocks extracted", fontsize=9)
     save(figure, out / "gm.png")
 
 
@@ -376,8 +407,8 @@ def plot_loop(root, out):
     margin.set_ylabel("phase margin (deg)")
     for axes in (bandwidth, margin):
         axes.set_xlabel("Vcm (V)")
-    bandwidth.set_title("Loop gain UGF, extracted core", fontsize=9)
-    margin.set_title("Phase margin, extracted core", fontsize=9)
+    bandwidth.set_title("Loop gain UGF, three blocks extracted", fontsize=9)
+    margin.set_title("Phase margin, three blocks extracted", fontsize=9)
     save(figure, out / "loop.png")
 
 
@@ -395,7 +426,7 @@ def plot_wakeup(root, out):
         axes.set_xlim(-0.5, 2.5)
         axes.set_xlabel("time from the edge (us)")
         axes.set_ylabel("OUT (V)")
-        axes.set_title(f"Wake-up, IN at {level}, extracted core", fontsize=9)
+        axes.set_title(f"Wake-up, IN at {level}, three blocks extracted", fontsize=9)
     save(figure, out / "wakeup.png")
 
 
@@ -445,7 +476,7 @@ def plot_psrr(root, out):
                               label=f"tt, {VCM_NAMES[case]}")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
-    axes.set_title("Rejection of VDD, extracted core", fontsize=9)
+    axes.set_title("Rejection of VDD, three blocks extracted", fontsize=9)
     save(figure, out / "psrr.png")
 
 

@@ -69,6 +69,24 @@ def test_bad_wakeup_log_fails(case, reason):
         plots.read_settling(CASES / case)
 
 
+def test_wakeup_excursions_beside_settling():
+    path = CASES / "datasheet_wakeup_excursion.log"
+    assert plots.read_excursion(path) == {"xen_low.out": 28.8772, "xpd_low.out": 29.1873,
+                                          "xen_high.out": 11.0414, "xpd_high.out": 15.7997}
+    assert plots.read_settling(path)["xpd_high.out"] == 0.870408
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("datasheet_wakeup_excursion_missing.log", "excursions for .*expected"),
+    ("datasheet_wakeup_excursion_garbled.log", "garbled line"),
+    ("datasheet_wakeup_excursion_number.log", "'29.18x3' is not a number"),
+    ("datasheet_wakeup.log", "excursions for no case"),
+])
+def test_bad_excursion_log_fails(case, reason):
+    with pytest.raises(plots.RunError, match=reason):
+        plots.read_excursion(CASES / case)
+
+
 def test_powerdown_cases_and_figures():
     path = CASES / "datasheet_powerdown.log"
     cases = plots.read_powerdown_cases(path)
