@@ -578,7 +578,10 @@ def write_thd_deck(folder, header, card):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option reltol=1e-7 abstol=1e-15 vntol=1e-10 numdgt=12",
+        # At 1e-7 the model fitted to the planted R_S slip stopped at 0.5 ns with its time
+        # step too small, on stage gains up to 1.9e11 ohm. 1e-6 ran it, and read the same
+        # THD on the good circuit at tt to 0.001 dB (-89.887 and -89.886 dB).
+        "option reltol=1e-6 abstol=1e-15 vntol=1e-10 numdgt=12",
         f"tran {step:.6g} {stop:.6g} 0 {step / 4:.6g}",
         "linearize v(out)",
         "wrdata thd.dat v(out)",

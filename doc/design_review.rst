@@ -279,8 +279,10 @@ drawn core made at the same time.
      - Each drawn block's configuration takes the row that its parasitics move or that
        shows it still works: phase margin for the summing and output stages and the
        assembly, start-up for the reference, wake-up for the control.
-     - the locked limits files of each block, which gate nothing until each block is
-       drawn; each is on the pending list.
+     - signoff/summing.toml and signoff/output_stage.toml (summing_phase_margin and
+       output_stage_phase_margin at every corner, with that block extracted); the
+       reference, control and assembly limits files gate nothing until each is drawn,
+       and each is on the pending list.
    * - H1
      - Held in power-down from time zero, the buffer had no DC operating point at ss_cold,
        because the replica island (REP_B, REP_F, REP_N, REP_P and their tails) had no DC

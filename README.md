@@ -80,13 +80,31 @@ at the far end of an ADC's input resistor) adds to 1/gm_out inside the loop and 
 output pole down, and no bench covers that connection. With 1 kohm and 5 pF the phase
 margin would fall below the 55 deg of the specification.
 
-## Input core layout
+## Layout
 
-The input core is the only drawn block. layout/input_core.tcl places single fingers from
-the kit's Magic generators and wires them, and `make gds` writes build/gds/input_core.gds
-from it (layout/extblock.py then adds the EXTBlock marker that Magic leaves off rppd).
-The picture below is drawn from that GDS by layout/render.py
-(`make doc/input_core_layout.png`).
+Three of the five blocks are drawn: the input core, the summing stage and the output
+stage. Each has one short Magic script in layout/ that places single fingers or finger
+arrays from the kit's Magic generators and wires them, and all three source the shared
+helpers of layout/common.tcl (rows, channels of Metal3 tracks, Metal4 trunks, tie rings,
+port labels). `make gds` writes build/gds/NAME.gds for every script (layout/extblock.py then
+adds the EXTBlock marker that Magic leaves off rppd in the input core). Each picture below
+is drawn from that GDS by layout/render.py (`make doc/NAME_layout.png`). The areas and
+wiring capacitances are those that `signoff run signoff/NAME.toml` reports from the drawn
+GDS and its extraction.
+
+| block | size | area | wiring capacitance | devices and ports (LVS) |
+|---|---|---|---|---|
+| input_core | 174 um x 386 um | 67,158 um2 | 2713 fF | 62 devices and 12 ports |
+| summing | 183 um x 240 um | 43,957 um2 | 1630 fF | 68 devices and 14 ports |
+| output_stage | 88 um x 148 um | 13,101 um2 | 1059 fF | 18 devices and 10 ports |
+
+In every row the gates sit on one channel and the sources and drains on another, each
+channel a set of Metal3 tracks, one per net, and Metal4 trunks at the side join the tracks
+and carry the port labels. The wiring capacitance includes the field-poly capacitance that
+the kit's Magic rules give every gate on top of the model's own gate capacitance (design
+failures document, summing stage layout).
+
+### Input core
 
 ![input core layout, Magic GDS](doc/input_core_layout.png)
 
@@ -105,15 +123,43 @@ From top to bottom the core holds:
 - the n-pair with its tail in two crossed rows (replica MRN and MRNT at the row ends), and
   the bias and switch row, each in a substrate tie ring.
 
-Every row has its gates on one channel and its sources and drains on another, each channel
-a set of Metal3 tracks, one per net. Metal4 trunks on the left join the tracks, and the
-ports are labelled on them. The shifter nodes sit at the channel edges beside their own
+The shifter nodes sit at the channel edges beside their own
 follower net, since 65 fF between SHIFT_P and SHIFT_M in the first extraction cost 10 % of the
 GBW.
 
 The common-centroid pairs and tails use 5, 10.5, 5 and 10 um fingers (MNP/MNM, MPP/MPM,
 MTN, MTP), while the replica devices that copy them keep 4, 8.4, 4 and 8 um fingers. The
 small systematic error that this adds is part of every gm figure below.
+
+### Summing stage
+
+![summing stage layout, Magic GDS](doc/summing_layout.png)
+
+From top to bottom the summing stage holds one n-well at VDD with the folding sources MP1
+and MP2 and the cascodes MPC1 and MPC2, each pair in two crossed rows of mirrored 10 um
+fingers with a dummy at each end, then the PMOS bias row; the wake-up row (NMOS in a
+substrate ring, PMOS in an n-well ring) with CFOLD and CDELAY on cap_cmim beside its trunks;
+then the NMOS bias row and the cascodes MNC1 and MNC2 and folding sinks MN1 and MN2 in
+crossed rows. Neighbouring fingers are mirrored, so that each drain faces a drain of its
+own device; the first draw, without this, carried 1545 fF of wiring and cost 0.8 deg at
+ff_hot (design failures document, summing stage layout). DN_P, DP_P, GP and GN run at the
+channel edges beside a rail. The floating sources MPF and MNF open their rows beside the
+trunks, so that MA and MB stay short, and the hold clamps sit beside the off clamp of their
+fold node.
+
+### Output stage
+
+![output stage layout, Magic GDS](doc/output_stage_layout.png)
+
+The output stage holds MP in three rows of 10 um fingers in one n-well, with its class-AB
+copy MPAD1 point-symmetric about the middle finger, and MN in three rows with MNAD1 and
+MNAM centred on the middle finger. Each array is closed by dummies, and the PMOS and NMOS
+groups each sit in their own tie ring. The class-AB stacks (MPAD2 with MPAB, MNAD2 with MNAB) are interleaved,
+and the Miller capacitors on cap_cmim sit beside the n-rows with their bottom plates on OUT
+and their top plates leaving at opposite ends, so that CASC_P and CASC_N stay apart. OUT
+sits beside its own fingers in every strip channel and GP and GN beside theirs in the gate
+channels, so OUT never shares a channel edge with a gate net; the supply and OUT trunks run
+on the right, away from the gate trunks on the left.
 
 ## Results
 
@@ -171,7 +217,8 @@ PDK_ROOT (default /opt/pdk).
 | command | what it does |
 |---|---|
 | `make follower` | netlists the cells and runs the follower, the main job, at tt |
-| `make gds` | draws the input core into build/gds/input_core.gds |
+| `make gds` | draws every block of layout/ into build/gds/NAME.gds |
+| `make merged` | extracts each drawn block (`signoff extract`) and merges its parallel fingers (layout/merge_fingers.py) into build/merged/NAME.spice, which signoff/clutchbuffer.toml simulates |
 | `make model` | compiles model/clutchbuffer.va into build/model/clutchbuffer.osdi |
 | `make check` | the test command: pytest tests, the open items, and `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner |
@@ -181,13 +228,22 @@ PDK_ROOT (default /opt/pdk).
 | `make datasheet` | the datasheet runs outside CI (benches/datasheet.toml) and the plots in doc/, which need matplotlib |
 | `make trim` | the trim procedure outside CI on 30 seeds at the five corners (TRIM_SEEDS sets another count), recorded in doc/trim.md |
 
-There are two configurations. signoff/clutchbuffer.toml holds every row of the buffer and
-simulates the drawn input core from its extraction (wiring capacitance, parasitics "c")
-with the other four blocks from their schematics. signoff/input_core.toml signs off the
-drawn core alone: DRC, LVS, the gm row on the extracted core at every corner, and the own
-rule script (benches/rules.py), which counts LU.b and wide-metal spacing violations on the
-GDS. Every simulation uses the KLU solver, because the extracted core made the default
-solver about twelve times slower.
+There are four configurations. signoff/clutchbuffer.toml holds every row of the buffer
+and simulates the three drawn blocks (input core, summing stage, output stage) from their
+extractions (wiring capacitance, parasitics "c"), with the reference and the control block
+from their schematics. It reads each extraction with its parallel fingers merged into one
+device (build/merged/, `make merged`): the netlist is the same circuit, and the loop bench
+at tt runs in 46 s instead of 215 s. signoff/input_core.toml, signoff/summing.toml and
+signoff/output_stage.toml each sign off one drawn block alone: DRC, LVS, its wiring, the
+own rule script (benches/rules.py), which counts LU.b and wide-metal spacing violations on
+the GDS, and one row of its own, with that block extracted as Magic writes it and the
+others as schematics. For the input core the row is the gm deviation at every corner; for
+the summing and output stages it is the follower loop's phase margin at every corner.
+The top level (spice/clutchbuffer.spice) keeps its estimated wire loads, since every one
+of them is on a net between blocks, which no block's extraction holds. The tracking and
+shift benches use the KLU solver. Every other bench uses Sparse 1.3, which on the merged
+netlists converges at points where KLU lost the gm bench's operating point (design
+failures document, operating points from cold with three blocks extracted).
 
 Four benches of signoff/clutchbuffer.toml are commands rather than decks (model, replica,
 trim and trim_dac), and so is the rule script of signoff/input_core.toml. The first four,
@@ -227,9 +283,9 @@ blocks still to be drawn, which no check of either configuration judges.
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
 | model/ | the Verilog-A model |
-| layout/ | the input core's Magic script, the EXTBlock post-step and the picture script |
+| layout/ | one Magic script a drawn block (input_core, summing, output_stage) and their shared helpers (common.tcl), the EXTBlock post-step, the finger-merging script and the picture script |
 | spice/ | hand-written top level |
 | benches/ | ngspice testbenches, the gm, shifter, replica, model, trim, tracking and sweep scripts, the module that runs ngspice and reads its tables for the last five, the own rule script, and the configurations outside CI |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet with its plots and plot script, design note of the input core, model note, design review, design failures, corner crossings, the R_S/R_R sweep, the shift tracking, the trim record and the layout picture |
+| doc/ | datasheet with its plots and plot script, design note of the input core, model note, design review, design failures, corner crossings, the R_S/R_R sweep, the shift tracking, the trim record and the layout pictures |

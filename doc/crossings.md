@@ -1,10 +1,14 @@
 # Corner crossings
 
 These are the corners that CI does not run. Each block's shortest bench ran once at each,
-with the input core extracted from its layout and the other four blocks as schematics,
-with `make crossings` (benches/crossings.toml, one `signoff sim` per bench and corner, 50
-minutes in all). The figures below are from that run. Passives follow the process (wcs with ss,
-bcs with ff) except in the last two crossings.
+with the three drawn blocks (input core, summing stage, output stage) extracted from their
+layouts and the reference and control block as schematics, with `make crossings`
+(benches/crossings.toml, one `signoff sim` per bench and corner, 35 minutes in all beside
+other runs). The gm runs were made again with the same command at every crossing after the
+gm bench moved to Sparse 1.3, since KLU lost three operating points at ff_cold_high
+(design failures document, operating points from cold with three blocks extracted); the
+figures below are from those runs and from `make crossings` for the other benches.
+Passives follow the process (wcs with ss, bcs with ff) except in the last two crossings.
 
 | corner | process | VDD | temp | passives |
 |---|---|---|---|---|
@@ -18,29 +22,46 @@ bcs with ff) except in the last two crossings.
 
 ## Results
 
-Offsets are 3 sigma of 100 seeds, signed as the tool reports the worse side.
+Offsets are 3 sigma of 100 seeds, signed as the tool reports the worse side. The loop gain
+columns are the own rows loop_gain_rails (Vcm 0.1 V from each rail, at least 60 dB) and
+loop_gain_mid (VDD/2, at least 80 dB); the excursion is the own row wake_up_excursion (at
+most 50 mV).
 
-| corner | follower error | gm deviation | phase margin | GBW | wake-up | start-up current | offset low / mid / high |
-|---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.30 mV | 7.30 % | 64.6 deg | 4.10 MHz | 0.72 us | 11.0 uA | +7.72 / +5.36 / +6.24 mV |
-| ss_hot_high | 0.06 mV | 8.08 % | 66.7 deg | 4.25 MHz | 0.72 us | 11.3 uA | +8.22 / +5.41 / +6.35 mV |
-| ff_cold_low | 0.25 mV | 9.58 % | 58.9 deg | 6.46 MHz | 0.69 us | 9.9 uA | -7.44 / -5.31 / +6.08 mV |
-| ff_cold_high | 0.20 mV | 8.91 % | 61.0 deg | 6.78 MHz | 0.71 us | 10.1 uA | +8.38 / -5.30 / +6.12 mV |
-| ff_hot_low | 2.84 mV | 8.38 % | 59.2 deg | 5.76 MHz | 0.55 us | 14.6 uA | **+12.06** / +5.55 / +6.04 mV |
-| ss_cold_bcs | 0.17 mV | 11.35 % | 56.5 deg | 6.14 MHz | 0.68 us | 10.3 uA | +6.82 / -5.35 / +6.17 mV |
-| ff_hot_wcs | 0.35 mV | 9.56 % | 67.3 deg | 4.30 MHz | 0.73 us | 10.7 uA | +8.98 / +5.40 / +6.28 mV |
+| corner | follower error | gm deviation | phase margin | GBW | loop gain, rails / mid | wake-up | excursion | start-up current | offset low / mid / high |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 0.06 mV | 6.99 % | 65.9 deg | 4.29 MHz | 71.7 / 95.9 dB | 0.98 us | 31.1 mV | 11.0 uA | -6.51 / -5.40 / -5.80 mV |
+| ss_hot_high | 0.12 mV | 7.86 % | 67.0 deg | 4.41 MHz | 75.6 / 82.4 dB | 0.96 us | 30.5 mV | 11.3 uA | -7.23 / +5.36 / +5.70 mV |
+| ff_cold_low | 0.08 mV | 8.79 % | 59.1 deg | 6.86 MHz | 81.8 / 107.1 dB | 0.88 us | 25.6 mV | 9.9 uA | -6.17 / -5.36 / -5.68 mV |
+| ff_cold_high | 0.08 mV | 7.72 % | 60.6 deg | 7.10 MHz | 84.1 / 89.2 dB | 0.90 us | 27.9 mV | 10.1 uA | -6.94 / -5.34 / -5.62 mV |
+| ff_hot_low | 0.56 mV | 15.82 % | 58.2 deg | 5.95 MHz | **57.6** / **75.3** dB | 0.75 us | 21.6 mV | 14.6 uA | -7.23 / +5.44 / -5.84 mV |
+| ss_cold_bcs | 0.06 mV | 10.83 % | 58.5 deg | 6.59 MHz | 82.3 / 103.7 dB | 0.91 us | 27.7 mV | 10.3 uA | -5.84 / -5.43 / -5.73 mV |
+| ff_hot_wcs | 0.49 mV | 9.45 % | 66.7 deg | 4.44 MHz | 70.6 / **77.1** dB | 0.96 us | 20.6 mV | 10.7 uA | -8.04 / +5.33 / +5.79 mV |
 
-Against the rows that apply at every corner (follower_error, gm_deviation, phase_margin,
-gain_bandwidth, wake_up, reference_start_up and the three offsets), every figure is met
-but one. offset_low at ff_hot_low is +12.06 mV against 10 mV. It stays open in
-signoff/pending as crossing_offset_ff_hot_low, and its cause and three tries are in
-doc/failures.md (offset at ff, 125 C, 3.0 V). The follower error of 2.84 mV at that corner
-comes from the same cause.
+Against the specification's rows that apply at every corner (follower_error, gm_deviation,
+phase_margin, gain_bandwidth, wake_up, reference_start_up and the three offsets) every
+figure is met. offset_low at ff_hot_low, which read +12.06 mV in the first crossing run
+and +10.88 mV after the follower resize, now reads -7.23 mV with the fold mended (design
+failures document, offset at ff, 125 C, 3.0 V), and the follower error there fell from
+2.84 mV to 0.56 mV.
+
+Three figures of the own loop gain rows miss at the crossings: loop_gain_rails at
+ff_hot_low (57.6 dB) and loop_gain_mid at ff_hot_low (75.3 dB) and ff_hot_wcs (77.1 dB).
+Both rows are met at the five corners that CI runs (65.4 dB and 84.4 dB at ff_hot, the
+worst). They stand in signoff/pending as crossing_loop_gain_ff_hot, and no attempt at
+them has been made yet.
+
+gm deviation at ff_hot_low rose from 8.38 % in the first crossing run to 15.82 %, which is
+still met against the 20 % of gm_deviation. It comes from the top 75 mV of the sweep, where
+the reading at 10 kHz falls to 118 uS at Vcm = 2.975 V while |gm| at 5 MHz stays at 147 uS.
+The gm bench takes the 10 kHz reading for gm at DC, which held within 0.25 % before the
+fold was mended; whether it still holds at this corner near VDD, where the stages' DC
+gain is lowest, has not been traced.
 
 The tool also judges the rows that the specification sets at tt alone. Those judgements
 do not apply here, and they are left out of the verdict above. For the record,
-gm_deviation_stretch (10 % at tt) would read as missed at ss_cold_bcs (11.35 %). The
-gain-bandwidth at ss_hot_low (4.10 MHz) is the closest of these figures to its row.
+gm_deviation_stretch (10 % at tt) would read as missed at ss_cold_bcs (10.83 %) and
+ff_hot_low, and gm_deviation_tt (15 % at tt) at ff_hot_low. The gain-bandwidth at
+ss_hot_low (4.29 MHz) is the closest of these figures to its row.
 
 The supply and powerdown benches do not run at the crossings.
 
@@ -61,25 +82,14 @@ well_cap, which CI leaves at 0, and it ran once on the extracted core with 60 fF
 
 Both meet the 55 deg of the phase margin row. The first drawn core read 58.47 and
 52.36 deg there, and the bypass capacitors and the Miller capacitors were enlarged until
-the second crossing held (doc/failures.md, follower-well capacitance).
+the second crossing held (design failures document, follower-well capacitance). Those two
+runs were made with the input core alone extracted and 60 fF per follower.
 
-## After the follower resize
+After the followers were widened (96u/4u), the wider wells' estimate is 130 fF per
+follower. With the three blocks extracted it ran once at the harder crossing:
 
-The followers MFP and MFM went from 32u/4u to 96u/4u and MRF from 4u/4u to 12u/4u (doc/failures.md,
-shifter pole below its budget). `make crossings` was not run again in full after that.
-These runs on the extracted core repeat the figures that were closest to their rows:
+    signoff sim benches/crossings.toml loop --corner ss_cold_bcs --at well_cap=130f -j 1
 
-    signoff sim benches/crossings.toml offset --corner ff_hot_low -j 2
-    signoff sim benches/crossings.toml loop --corner ss_hot_low,ss_cold_bcs -j 2
-    signoff sim benches/crossings.toml loop --corner ss_cold_bcs --at well_cap=130f
+It read 57.91 deg at Vcm = 0.8 V (58.45 deg without the well capacitance, in the table
+above), with a GBW of 6.51 MHz, so the phase margin row holds there.
 
-| figure | corner | before | after |
-|---|---|---|---|
-| offset_low, 3 sigma of 100 samples | ff_hot_low | +12.06 mV | +10.88 mV (sigma 2.73 mV), still missed |
-| offset_mid and offset_high | ff_hot_low | met | +6.53 and +6.06 mV, met |
-| gain-bandwidth | ss_hot_low | 4.10 MHz | 4.22 MHz |
-| phase margin, no well capacitance | ss_cold_bcs | not run | 60.73 deg |
-| phase margin, well capacitance per follower | ss_cold_bcs | 55.76 deg (60 fF) | 60.11 deg (130 fF, the wider wells' estimate) |
-
-The other crossings (the follower, gm, startup and wakeup benches, and the other corners)
-keep the figures above from before the resize.

@@ -217,26 +217,30 @@ design failures document.
 The curves below come from `make datasheet`, which runs each bench of benches/datasheet.toml
 at one corner at a time (`signoff sim benches/datasheet.toml BENCH --corner CORNER -j 2`)
 into build/datasheet/ and then draws the plots with doc/plots.py. Every run simulates the
-extracted core as CI does, and the decks are the sign-off benches plus three
-that only the datasheet uses (step, noise and psrr). Each plot is read from the data file
-that its run wrote, and the figures quoted in the text are those that doc/plots.py prints
-for the same runs. The whole set takes about 30 minutes on two cores.
+three drawn blocks from their extractions and the reference and control block as
+schematics, as CI does ("three blocks extracted"), and the decks are the sign-off benches
+plus three that only the datasheet uses (step, noise and psrr). The gm runs were made again
+with the same command at the five corners after the gm bench moved to Sparse 1.3, since
+two of the first set lost an operating point on KLU (design failures document, operating
+points from cold with three blocks extracted). Each plot is read from the data file that
+its run wrote, and the figures quoted in the text are those that doc/plots.py prints for
+the same runs. The whole set takes about 32 minutes on two cores.
 
 ### Input transconductance
 
 ![input gm over the common mode](gm.png)
 
-Run: gm bench at tt, ss_cold, ff_hot, sf and fs. View: extracted core.
+Run: gm bench at tt, ss_cold, ff_hot, sf and fs. View: three blocks extracted.
 
 The left plot is the incremental gm of the input stage against the common mode of the two
 pins from 0 V to VDD. At each point the follower loop is closed for the operating point and
 opened for an AC run, which reads gm at 10 kHz in place of DC. The right plot is |gm| at
 5 MHz from the same AC runs, near the loop's unity-gain frequency. The mean gm at DC is
 132 uS at tt, 121 uS at ss_cold and 145 uS at ff_hot, and its largest deviation from the
-mean is 5.4 % at tt and 9.4 % at ss_cold. The wiggle between 0.5 V and 1.0 V is where the
+mean is 5.4 % at tt and 9.3 % at ss_cold (9.3 % at ff_hot). The wiggle between 0.5 V and 1.0 V is where the
 n-pair takes over from the p-pair. At 5 MHz the low end, where the p-pair works alone,
-reads below the high end, and |gm| deviates by 17.9 % from its mean at tt (gm bench at tt
-on the extracted core). In the p path alone, the p-pair's gate
+reads below the high end, and |gm| deviates by 17.9 % from its mean at tt and by 21.8 %
+at ff_hot. In the p path alone, the p-pair's gate
 capacitance divides against the bypass capacitors across R_S (to about 0.86), and the
 followers' own 1/gm_f adds a pole at 11 to 15 MHz (design failures document, shifter
 pole).
@@ -245,27 +249,32 @@ pole).
 
 ![follower error over the input range](follower_error.png)
 
-Run: follower bench at tt, ss_cold, ff_hot, sf and fs. View: extracted core.
+Run: follower bench at tt, ss_cold, ff_hot, sf and fs. View: three blocks extracted.
 
 OUT - IN over IN from 0.1 V to VDD-0.1 V, with the 10 kohm load returned to VDD/2. The
-error stays within 0.23 mV at every corner but ff_hot, where it reaches 0.78 mV. At
-ff_hot the loop gain falls at the low end (53 dB at Vcm = 0.3 V and 41.8 dB at 0.1 V, see
-below), which is the output stage's low gain near the rails listed among
-the open items.
+error stays within 0.08 mV at every corner but ff_hot, where it reaches 0.88 mV. At
+ff_hot the loop gain is lowest at the low end (65.4 dB at Vcm = 0.1 V, see below), where
+the output stage's gain under the load is 3.5, the lowest of the open items.
 
 ### Loop gain and phase margin
 
 ![loop UGF and phase margin over Vcm](loop.png)
 
-Run: loop bench at tt, ss_cold, ff_hot, sf and fs, from its 'point:' lines. View: extracted
-core.
+Run: loop bench at tt, ss_cold, ff_hot, sf and fs, from its 'point:' lines. View: three
+blocks extracted.
 
 The loop is broken between OUT and SENSE by double injection, at common-mode points from
 0.1 V to VDD-0.1 V, 0.1 V apart near the rails and 50 mV apart from 0.7 V to VDD-0.7 V
-(51 points at 3.3 V). The lowest UGF is 4.63 MHz at ss_cold and 5.29 MHz at tt, both at
-Vcm = 0.1 V, where the p-pair works alone. The lowest phase margin is 63.8 deg at ff_hot,
-at Vcm = 0.7 V, in the hand-over region. The DC loop gain is at least 68.6 dB at every Vcm at the other four
-corners. At ff_hot it falls to 41.8 dB at 0.1 V and to 65.2 dB at 3.5 V.
+(51 points at 3.3 V). The lowest UGF is 4.85 MHz at ss_cold and 5.51 MHz at tt, both at
+Vcm = 0.1 V, where the p-pair works alone. The lowest phase margin is 60.2 deg at ff_hot,
+at Vcm = 0.7 V, in the hand-over region, and 63.7 to 64.1 deg at the other four corners.
+The DC loop gain is lowest at Vcm = 0.1 V at every corner: 78.1 dB (fs) to 81.8 dB
+(ss_cold) at the other four and 65.4 dB at ff_hot, where it reads 94.4 dB at 3.5 V. The
+fold's cascodes now stay in saturation near VSS, which took the 0.1 V figure at ff_hot
+from 41.8 dB up (design failures document, summing stage and output stage). With the
+summing nodes' own conductance near zero, the stages' DC gain changes sign across the
+middle of the range at tt and ff_hot; the follower is stable at every point, and the
+loop bench reads the magnitude.
 
 ### Wake-up
 
@@ -320,7 +329,7 @@ offset).
 
 ![large step, both edges](step.png)
 
-Run: step bench (benches/step.sp) at tt, ss_cold and ff_hot. View: extracted core.
+Run: step bench (benches/step.sp) at tt, ss_cold and ff_hot. View: three blocks extracted.
 
 IN steps from 0.1 V to VDD-0.1 V and back through its 1 kohm source, with 5 ns edges and
 10 us between them. The slew rate is taken between 20 % and 80 % of the swing, and the
@@ -329,15 +338,16 @@ settled level.
 
 | corner | slew, rising | slew, falling | settling to 1 mV, rising | settling to 1 mV, falling |
 |---|---|---|---|---|
-| tt | 9.5 V/us | 16.3 V/us | 0.39 us | 0.38 us |
-| ss_cold | 6.7 V/us | 11.0 V/us | 0.47 us | 0.70 us |
-| ff_hot | 15.1 V/us | 25.6 V/us | 0.30 us | 0.41 us |
+| tt | 9.8 V/us | 16.7 V/us | 0.38 us | 0.28 us |
+| ss_cold | 6.9 V/us | 11.3 V/us | 0.47 us | 0.69 us |
+| ff_hot | 15.9 V/us | 26.4 V/us | 0.29 us | 0.39 us |
 
 ### Noise
 
 ![input-referred noise density](noise.png)
 
-Run: noise bench (benches/noise.sp) at tt, an ngspice .noise analysis. View: extracted core.
+Run: noise bench (benches/noise.sp) at tt, an ngspice .noise analysis. View: three blocks
+extracted.
 
 The density is the output noise divided by the gain from the source to OUT, so it includes
 the 1 kohm source (4.1 nV/rtHz) and the 10 kohm load. It is plotted up to 10 MHz, since
@@ -350,9 +360,13 @@ noise of a plain resistor of the same value at 1 MHz.
 
 | Vcm | 1 kHz | 10 kHz | 100 kHz | 1 MHz | output, 10 Hz to 100 MHz |
 |---|---|---|---|---|---|
-| 0.1 V | 237 nV/rtHz | 110 nV/rtHz | 92 nV/rtHz | 85 nV/rtHz | 374 uV rms |
-| VDD/2 | 183 nV/rtHz | 66 nV/rtHz | 40 nV/rtHz | 36 nV/rtHz | 291 uV rms |
-| VDD-0.1 V | 183 nV/rtHz | 66 nV/rtHz | 38 nV/rtHz | 35 nV/rtHz | 233 uV rms |
+| 0.1 V | 237 nV/rtHz | 110 nV/rtHz | 92 nV/rtHz | 84 nV/rtHz | 263 uV rms |
+| VDD/2 | 183 nV/rtHz | 66 nV/rtHz | 39 nV/rtHz | 36 nV/rtHz | 194 uV rms |
+| VDD-0.1 V | 183 nV/rtHz | 65 nV/rtHz | 38 nV/rtHz | 35 nV/rtHz | 174 uV rms |
+
+The densities up to 1 MHz read as in the previous datasheet run, made with the input core
+alone extracted and before the fold was mended, but the output noise from 10 Hz to
+100 MHz fell from 374, 291 and 233 uV rms. No run has separated where in the band it fell.
 
 Flicker noise dominates below about 100 kHz. At 0.1 V the p-pair carries the signal alone,
 through its shifters and R_S, and from 100 kHz up the noise is about 2.3 times that at
@@ -365,7 +379,8 @@ separated it.
 
 ![PSRR over frequency](psrr.png)
 
-Run: psrr bench (benches/psrr.sp) at tt, ss_cold, ff_hot, sf and fs. View: extracted core.
+Run: psrr bench (benches/psrr.sp) at tt, ss_cold, ff_hot, sf and fs. View: three blocks
+extracted.
 
 A 1 V AC signal on VDD, with IN, EN and the load's return on their own quiet sources, and
 PSRR = -20 log10 |v(OUT) / v(VDD)|. At low frequency the rejection is weakest where the
@@ -373,15 +388,18 @@ loop gain is lowest, at ff_hot near the rails.
 
 | frequency | VDD/2, worst corner | 0.1 V, worst corner | VDD-0.1 V, worst corner |
 |---|---|---|---|
-| 100 Hz | 82 dB (ff_hot) | 47 dB (ff_hot) | 59 dB (ff_hot) |
-| 10 kHz | 61 dB (ss_cold) | 47 dB (ff_hot) | 57 dB (ff_hot) |
-| 100 kHz | 41 dB (ss_cold) | 41 dB (ss_cold) | 41 dB (ss_cold) |
-| 1 MHz | 21 dB (ss_cold) | 21 dB (ss_cold) | 21 dB (ss_cold) |
+| 100 Hz | 80 dB (ff_hot) | 63 dB (ff_hot) | 60 dB (ff_hot) |
+| 10 kHz | 62 dB (ss_cold) | 61 dB (ff_hot) | 58 dB (ff_hot) |
+| 100 kHz | 42 dB (ss_cold) | 42 dB (ss_cold) | 41 dB (ss_cold) |
+| 1 MHz | 22 dB (ss_cold) | 21 dB (ss_cold) | 21 dB (ss_cold) |
+
+At 0.1 V and ff_hot the rejection at 100 Hz and 10 kHz rose from 47 dB with the fold's
+mend, which keeps its cascodes in saturation near VSS.
 
 ### Supply current
 
-Runs: supply bench and powerdown bench at tt, ss_cold, ff_hot, sf and fs. View: extracted
-core.
+Runs: supply bench and powerdown bench at tt, ss_cold, ff_hot, sf and fs. View: three
+blocks extracted.
 
 Each current is averaged late in a transient, so that a failed operating point cannot leave
 the reference off. The active current has OUT at mid-rail. Power-down is the worst of PD
@@ -390,10 +408,10 @@ with EN low and PD low. The current into OUT is the worst of power-down and stan
 
 | corner | active | standby | power-down | into OUT, not active |
 |---|---|---|---|---|
-| tt | 361 uA | 22.1 uA | 0.25 nA | 0.20 nA |
-| ss_cold | 231 uA | 16.8 uA | 1.5 pA | 21 fA |
-| ff_hot | 565 uA | 32.4 uA | 175 nA | 134 nA |
-| sf | 369 uA | 22.4 uA | 0.86 nA | 0.70 nA |
+| tt | 361 uA | 22.1 uA | 0.17 nA | 0.11 nA |
+| ss_cold | 233 uA | 16.8 uA | 7.0 pA | 73 fA |
+| ff_hot | 562 uA | 32.4 uA | 172 nA | 123 nA |
+| sf | 368 uA | 22.4 uA | 0.48 nA | 0.32 nA |
 | fs | 353 uA | 21.8 uA | 0.08 nA | 0.04 nA |
 
 The power-down cases include three that sit on a steady supply in their mode from time
@@ -423,15 +441,29 @@ after one to settle and harmonics 2 to 10. Its phase margin reads up to 7 deg ab
 transistors', its wake-up is instant, and it carries no noise or offset. doc/model.md
 describes its equations and fit.
 
-### Input core layout
+### Layout
 
 ![input core layout](input_core_layout.png)
+![summing stage layout](summing_layout.png)
+![output stage layout](output_stage_layout.png)
 
-View: the drawn GDS, 174 um x 386 um, written by Magic from layout/input_core.tcl (`make
-gds`) and drawn by layout/render.py (`make doc/input_core_layout.png`).
+View: the drawn GDS of each block, written by Magic from layout/NAME.tcl (`make gds`) and
+drawn by layout/render.py (`make doc/NAME_layout.png`). Areas and wiring capacitances
+come from `signoff run signoff/NAME.toml` on each block.
+
+| block | size | area | wiring capacitance |
+|---|---|---|---|
+| input core | 174 um x 386 um | 67,158 um2 | 2713 fF |
+| summing stage | 183 um x 240 um | 43,957 um2 | 1630 fF |
+| output stage | 88 um x 148 um | 13,101 um2 | 1059 fF |
 
 From top to bottom the core holds the four bypass capacitors, the rppd array (R_R in the
 middle, the eight units of each R_S interleaved around it and a dummy at each end), the
 replica buffer, the n-well with the shifter mirror and the p-pair with its tail in two
 crossed rows, the two followers each in its own n-well, and the n-pair with its tail in two
-crossed rows with the bias and switch row below.
+crossed rows with the bias and switch row below. The summing stage holds its PMOS folding
+sources and cascodes in crossed rows of mirrored fingers at the top, the wake-up row with
+its two cap_cmim timing capacitors in the middle, and the NMOS cascodes and folding sinks
+in crossed rows at the bottom. The output stage holds MP and MN as multi-finger arrays
+with their class-AB copies centred in them, the interleaved class-AB stacks, and the two
+Miller capacitors on cap_cmim.
