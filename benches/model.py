@@ -28,6 +28,9 @@ GAIN_KNOT_LIMIT = 1e4
 GM_FREQUENCY = 10e3
 # lowest loop gain at DC that a block run may show (the real one is 42 dB or more)
 MINIMUM_LOOP_GAIN = 10
+# the tries after a failed or invalid block run: (shift of Vcm in V, solver). KLU solves
+# points whose cold operating point Sparse 1.3 loses, and the other way round.
+RETRIES = ((0.0, "klu"), (0.005, "sparse"), (-0.005, "klu"))
 # the follower THD record: 10 kHz, 2.8 Vpp, 10 periods after one to settle
 THD_FREQUENCY = 10e3
 THD_AMPLITUDE = 1.4
@@ -121,8 +124,12 @@ DC_VECTORS = ("tail_n", "tail_p", "v(out)", "supply_current")
 AC_VECTORS = ("vdiff", "in_n", "in_p", "v(out)", "v(in)", "input_current")
 
 
-def write_block_deck(folder, header, cells, supply, points, name="blocks", sweep=True):
-    """The DC sweep (when asked) and one AC run for each (index, vcm) in points."""
+def write_block_deck(folder, header, cells, supply, points, name="blocks", sweep=True,
+                     solver="sparse"):
+    """The DC sweep (when asked) and one AC run for each (index, vcm) in points, on Sparse
+    1.3 or KLU."""
+    if solver not in ("sparse", "klu"):
+        raise ModelError(f"no solver {solver!r}")
     steps = int(round(supply / DC_STEP))
     lines = [
         "* Clutchbuffer model blocks: core gm and the summing and output stages",
@@ -136,10 +143,14 @@ def write_block_deck(folder, header, cells, supply, points, name="blocks", sweep
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=8",
-        # as in the gm bench: the planted R_S slip left the sweep's first operating point
-        # without a solution until every node had a shunt and KLU pivoted at 1e-2
-        "option rshunt=1e12 pivrel=1e-2",
+        f"option numdgt=8 {solver}",
+        # The planted R_S slip left the sweep's first operating point without a solution
+        # until every node had a shunt. With the three drawn blocks extracted, the slip at
+        # ss_cold lost the DC sweep's last point (VDD) and eight AC points at a pivot
+        # threshold of 1e-2; at 0.1 the sweep ran whole, and the AC points that still fail
+        # are run again, first on KLU, which solved the twelve that Sparse lost at the
+        # planted slip at ss_cold, then 5 mV away.
+        "option rshunt=1e12 pivrel=0.1",
     ]
     if sweep:
         lines += [
@@ -251,8 +262,8 @@ def block_valid(block):
 
 def block_runs(folder, header, cells, supply, points):
     """Block runs at every point. The AC operating point of each point is solved from cold
-    and fails now and then, so a failed or invalid point is run again 5 mV above, then
-    5 mV below. Returns the DC sweep, the points as run and their AC tables."""
+    and fails now and then, so a failed or invalid point is run again as RETRIES says.
+    Returns the DC sweep, the points as run and their AC tables."""
     for stale in folder.glob("block_*.dat"):
         stale.unlink()
     _, trouble = spicerun.run(folder, write_block_deck(folder, header, cells, supply,
@@ -276,17 +287,22 @@ def block_runs(folder, header, cells, supply, points):
     failed = [index for index, block in enumerate(blocks) if block is None]
     if trouble and not failed:
         raise ModelError(f"ngspice reported in {trouble[0]}")
-    for attempt, nudge in enumerate((0.005, -0.005)):
+    for attempt, (nudge, solver) in enumerate(RETRIES):
         if not failed:
             break
         retry = [(index, points[index] + nudge) for index in failed]
         for index, vcm in retry:
             print(f"model: no valid block run at vcm {points[index]:.3f} V, run again at "
-                  f"{vcm:.3f} V")
+                  f"{vcm:.3f} V on {solver}")
             used[index] = vcm
-        spicerun.run(folder, write_block_deck(folder, header, cells, supply, retry,
-                                              name=f"blocks_retry{attempt + 1}", sweep=False),
-                     ModelError, tolerate=True)
+        deck = write_block_deck(folder, header, cells, supply, retry,
+                                name=f"blocks_retry{attempt + 1}", sweep=False, solver=solver)
+        # ngspice exits with 1 when every analysis of a deck failed; the points that are
+        # still missing then go on to the next try, and the last one's misses fail the run
+        try:
+            spicerun.run(folder, deck, ModelError, tolerate=True)
+        except ModelError as failure:
+            print(f"model: {failure}")
         collect()
         failed = [index for index, block in enumerate(blocks) if block is None]
     if failed:

@@ -401,3 +401,22 @@ def test_block_netlist_wires_the_top_level(tmp_path):
     instances = {card for card in deck if card[0].startswith("x")}
     wires = {card for card in deck if card[0].startswith("cw_")}
     assert instances | wires == top
+
+
+def test_block_deck_takes_its_solver(tmp_path):
+    points = [(0, 0.1), (3, 1.65)]
+    for solver in ("sparse", "klu"):
+        deck = model.write_block_deck(tmp_path, "header.spice", "cells.spice", 3.3, points,
+                                      name=f"deck_{solver}", sweep=False, solver=solver)
+        text = Path(deck).read_text()
+        assert f"option numdgt=8 {solver}\n" in text
+        assert "alter vin dc = 1.650000" in text and "wrdata block_3.dat" in text
+        assert "dc vin" not in text
+    with pytest.raises(model.ModelError, match="no solver"):
+        model.write_block_deck(tmp_path, "header.spice", "cells.spice", 3.3, points,
+                               solver="nosolver")
+
+
+def test_retries_run_the_same_point_first_then_either_side():
+    assert model.RETRIES[0] == (0.0, "klu")
+    assert sorted(nudge for nudge, _ in model.RETRIES[1:]) == [-0.005, 0.005]
