@@ -31,6 +31,8 @@ MINIMUM_LOOP_GAIN = 10
 # the tries after a failed or invalid block run: (shift of Vcm in V, solver). KLU solves
 # points whose cold operating point Sparse 1.3 loses, and the other way round.
 RETRIES = ((0.0, "klu"), (0.005, "sparse"), (-0.005, "klu"))
+# KLU's and Sparse 1.3's pivot thresholds in the block runs
+PIVOT = {"sparse": "0.1", "klu": "1e-2"}
 # the follower THD record: 10 kHz, 2.8 Vpp, 10 periods after one to settle
 THD_FREQUENCY = 10e3
 THD_AMPLITUDE = 1.4
@@ -128,7 +130,7 @@ def write_block_deck(folder, header, cells, supply, points, name="blocks", sweep
                      solver="sparse"):
     """The DC sweep (when asked) and one AC run for each (index, vcm) in points, on Sparse
     1.3 or KLU."""
-    if solver not in ("sparse", "klu"):
+    if solver not in PIVOT:
         raise ModelError(f"no solver {solver!r}")
     steps = int(round(supply / DC_STEP))
     lines = [
@@ -146,11 +148,12 @@ def write_block_deck(folder, header, cells, supply, points, name="blocks", sweep
         f"option numdgt=8 {solver}",
         # The planted R_S slip left the sweep's first operating point without a solution
         # until every node had a shunt. With the three drawn blocks extracted, the slip at
-        # ss_cold lost the DC sweep's last point (VDD) and eight AC points at a pivot
-        # threshold of 1e-2; at 0.1 the sweep ran whole, and the AC points that still fail
-        # are run again, first on KLU, which solved the twelve that Sparse lost at the
-        # planted slip at ss_cold, then 5 mV away.
-        "option rshunt=1e12 pivrel=0.1",
+        # ss_cold on KLU (ngspice 45's default) lost the DC sweep's last point (VDD) and
+        # eight AC points at a pivot threshold of 1e-2, and twelve AC points at 0.1. On
+        # Sparse 1.3 at 0.1 the slip and the good circuit converged every point at the
+        # five corners. A point that still fails runs again on KLU at 1e-2, which solved
+        # those twelve points 5 mV above in a scratch run.
+        f"option rshunt=1e12 pivrel={PIVOT[solver]}",
     ]
     if sweep:
         lines += [

@@ -410,6 +410,7 @@ def test_block_deck_takes_its_solver(tmp_path):
                                       name=f"deck_{solver}", sweep=False, solver=solver)
         text = Path(deck).read_text()
         assert f"option numdgt=8 {solver}\n" in text
+        assert f"pivrel={'0.1' if solver == 'sparse' else '1e-2'}\n" in text
         assert "alter vin dc = 1.650000" in text and "wrdata block_3.dat" in text
         assert "dc vin" not in text
     with pytest.raises(model.ModelError, match="no solver"):

@@ -165,39 +165,54 @@ on the right, away from the gate trunks on the left.
 
 The datasheet, doc/datasheet.md, holds every row with its limit, value, worst corner, view
 and run, and the curves that a user of the buffer looks for. The short table below gives
-the main rows, each with the bench that measured it. The figures come from `signoff run`
-on both configurations as CI runs them (`.ci/run` on a clean clone), at code 8 except for
-the trim rows, each bench at every corner its row names. Corners are those of the
-specification: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs passives), ff_hot (ff,
-3.6 V, 125 C, bcs passives), sf and fs (3.3 V, 27 C). In signoff/clutchbuffer.toml the
-input core is its extracted layout (wiring capacitance) and the other four blocks are
-schematics, which the view column calls "extracted core".
+the main rows, each with the bench that measured it. The figures come from `signoff run
+signoff/clutchbuffer.toml -j 6` on this state of the design, as CI runs it, at code 8
+except for the trim rows, each bench at every corner its row names. Corners are those of
+the specification: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs passives), ff_hot (ff,
+3.6 V, 125 C, bcs passives), sf and fs (3.3 V, 27 C). signoff/clutchbuffer.toml simulates
+the input core, the summing stage and the output stage from their extracted layouts
+(wiring capacitance) and the reference and control block as schematics, which the view
+column calls "three blocks extracted". Records made before the summing and output stages
+were drawn (the design note, the R_S/R_R sweep, the shift tracking, the trim over 30 seeds
+and the older entries of the design failures document) say "extracted core" for the input
+core extracted and the other four blocks as schematics.
 
 | row | limit | value at the worst corner | corner | view | run |
 |---|---|---|---|---|---|
-| gm_deviation | at most 20 % | 9.36 % | ss_cold | extracted core | gm bench |
-| gm_deviation_tt | at most 15 % | 5.38 % | tt | extracted core | gm bench |
-| phase_margin | at least 55 deg | 63.82 deg | ff_hot | extracted core | loop bench |
-| gain_bandwidth | at least 4 MHz | 4.63 MHz | ss_cold | extracted core | loop bench |
-| follower_error | at most 10 mV | 0.78 mV | ff_hot | extracted core | follower bench |
-| wake_up | at most 2 us | 1.17 us | ss_cold | extracted core | wakeup bench |
-| supply_current | at most 400 uA at tt | 361 uA | tt | extracted core | supply bench |
-| power_down_current | at most 1 uA | 0.18 uA | ff_hot | extracted core | powerdown bench |
-| offset_low, offset_mid, offset_high | within 10 mV at tt | -5.71, +5.38, -5.88 mV | tt | extracted core | offset bench, 100 seeds |
-| model_ugf_agreement | at most 10 % | 1.57 % | tt | model against extracted core | model bench |
-| follower_thd (stretch) | at most -70 dB at tt | -88.6 dB | tt | model | model bench |
-| trim_deviation_tt (own row) | at most 10 % | 6.62 % | tt, four seeds | extracted core | trim bench |
-| trim_deviation_ss_cold (own row) | at most 10 % | 9.29 % | ss_cold, four seeds | extracted core | trim bench |
+| gm_deviation | at most 20 % | 9.30 % | ss_cold | three blocks extracted | gm bench |
+| gm_deviation_tt | at most 15 % | 5.39 % | tt | three blocks extracted | gm bench |
+| phase_margin | at least 55 deg | 60.19 deg | ff_hot | three blocks extracted | loop bench |
+| gain_bandwidth | at least 4 MHz | 4.85 MHz | ss_cold | three blocks extracted | loop bench |
+| loop_gain_rails (own row) | at least 60 dB | 65.38 dB | ff_hot | three blocks extracted | loop bench |
+| loop_gain_mid (own row) | at least 80 dB | 84.38 dB | ff_hot | three blocks extracted | loop bench |
+| follower_error | at most 10 mV | 0.88 mV | ff_hot | three blocks extracted | follower bench |
+| wake_up | at most 2 us | 1.24 us | ss_cold | three blocks extracted | wakeup bench |
+| wake_up_excursion (own row) | at most 50 mV | 30.37 mV | sf | three blocks extracted | wakeup bench |
+| supply_current | at most 400 uA at tt | 361 uA | tt | three blocks extracted | supply bench |
+| power_down_current | at most 1 uA | 0.17 uA | ff_hot | three blocks extracted | powerdown bench |
+| offset_low, offset_mid, offset_high | within 10 mV at tt | -6.60, -5.35, -5.70 mV | tt | three blocks extracted | offset bench, 100 seeds |
+| model_ugf_agreement | at most 10 % | 2.96 % | sf | model against three blocks extracted | model bench |
+| follower_thd (stretch) | at most -70 dB at tt | -89.9 dB | tt | model | model bench |
+| trim_deviation_tt (own row) | at most 10 % | 6.33 % | tt, four seeds | three blocks extracted | trim bench |
+| trim_deviation_ss_cold (own row) | at most 10 % | 7.87 % | ss_cold, four seeds | three blocks extracted | trim bench |
 
-Every row of both configurations is met at code 8, and the trim rows on their four seeds.
-At the corner crossings that CI does not run (doc/crossings.md) one row misses: offset_low
-at ff, 125 C, 3.0 V reads +10.11 mV against 10 mV. It is listed in signoff/pending with the
-architecture's targets that are not met (output-stage gain, shifter pole, DC gain at the
-rails at ff_hot and standby current at ff_hot) and the trim over 30 seeds, which leaves two
-seeds over 10 % at ss_cold and two at ff_hot (doc/trim.md), each with its best figure. The
-blocks still to be drawn and the assembly are on the same list. Design failures and the
-attempts at missed limits are in doc/failures.md, and the review findings with what covers
-each are in doc/design_review.rst.
+The three drawn blocks' own configurations read, with that block extracted as Magic writes
+it and the others as schematics: core_gm_deviation 9.30 % at ss_cold (signoff/input_core.toml),
+summing_phase_margin 61.77 deg at ff_hot (signoff/summing.toml) and
+output_stage_phase_margin 62.55 deg at ff_hot (signoff/output_stage.toml), each with DRC
+clean, LVS matched and the own rule script at 0.
+
+Every row of the four configurations is met at code 8, and the trim rows on their four
+seeds. At the corner crossings that CI does not run (doc/crossings.md) every row of the
+specification is met, and three figures of the own loop gain rows miss: loop_gain_rails
+57.6 dB and loop_gain_mid 75.3 dB at ff, 125 C, 3.0 V and loop_gain_mid 77.1 dB at ff,
+125 C, 3.6 V with wcs passives. They are listed in signoff/pending with the architecture's
+targets that are not met (output-stage gain, shifter pole and standby current at ff_hot)
+and the trim over 30 seeds, which leaves two seeds over 10 % at ss_cold and two at ff_hot
+(doc/trim.md), each with its best figure. The reference, the control block and the
+assembly, still to be drawn, are on the same list. Design failures and the attempts at
+missed limits are in doc/failures.md, and the review findings with what covers each are in
+doc/design_review.rst.
 
 The input core is explained in doc/design_note.md, which also holds the R_S/R_R sweep
 (doc/rs_rr_sweep.md), the residual tracking error of the shift (doc/shift_tracking.md) and
@@ -240,9 +255,10 @@ the GDS, and one row of its own, with that block extracted as Magic writes it an
 others as schematics. For the input core the row is the gm deviation at every corner; for
 the summing and output stages it is the follower loop's phase margin at every corner.
 The top level (spice/clutchbuffer.spice) keeps its estimated wire loads, since every one
-of them is on a net between blocks, which no block's extraction holds. The tracking and
-shift benches use the KLU solver. Every other bench uses Sparse 1.3, which on the merged
-netlists converges at points where KLU lost the gm bench's operating point (design
+of them is on a net between blocks, which no block's extraction holds. The gm bench (and
+the trim bench, which takes its solver from it), the model bench's block runs and the
+noise bench use Sparse 1.3; every other bench runs on ngspice 45's default solver, KLU. On
+the merged netlists Sparse 1.3 converged points of the gm bench that KLU lost (design
 failures document, operating points from cold with three blocks extracted).
 
 Four benches of signoff/clutchbuffer.toml are commands rather than decks (model, replica,
@@ -272,10 +288,14 @@ the weights of the trim DAC's 2-unit and 4-unit legs, so that the codes fall out
 
 .ci/run installs what CI needs and calls `make check`. Only the last line of `signoff
 run`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item is on the
-pending list. In CI, `signoff run` ended in SIGNOFF PASS on both configurations, in about
-17 minutes on 8 cores. `signoff run --release` was not run on this commit. The pending list
-still holds the corner crossing, the architecture targets, the trim over 30 seeds and the
-blocks still to be drawn, which no check of either configuration judges.
+pending list. `make signoff` runs the four configurations side by side
+(signoff/clutchbuffer.toml with -j 6, each drawn block's with -j 1), each into
+build/logs/signoff.NAME.log, and prints each log whole once all have ended; the buffer's
+configuration takes about 22 minutes of that on 8 cores, and each block's ends within it
+(10 to 13 minutes when run beside other work). `signoff run --release` was not run on this
+state. The pending list also holds the corner crossings' loop gain figures, the
+architecture targets, the trim over 30 seeds and the blocks still to be drawn, which no
+check of the four configurations judges.
 
 ## Layout of the repository
 

@@ -116,26 +116,30 @@ tt,ss_cold -j 8`).
 
 ### Results
 
-The trim bench runs the procedure on four fixed seeds at tt and at ss_cold, on the
-extracted core, and then sweeps gm(Vcm) from 0 V to VDD in 50 mV steps at code 8 and at
-the chosen code (same run as the code table).
+The trim bench runs the procedure on four fixed seeds at tt and at ss_cold, with the three
+drawn blocks extracted, and then sweeps gm(Vcm) from 0 V to VDD in 50 mV steps at code 8
+and at the chosen code (`signoff run signoff/clutchbuffer.toml -j 6`, trim bench).
 
 | corner | seed | code | deviation at code 8 | deviation trimmed |
 |---|---|---|---|---|
-| tt | 1 | 9 | 6.90 % | 6.62 % |
-| tt | 2 | 9 | 5.93 % | 5.04 % |
-| tt | 3 | 8 | 5.11 % | 5.11 % |
-| tt | 4 | 7 | 5.17 % | 5.53 % |
-| ss_cold | 1 | 3 | 10.82 % | 9.29 % |
-| ss_cold | 2 | 3 | 9.24 % | 7.08 % |
-| ss_cold | 3 | 2 | 8.57 % | 5.65 % |
-| ss_cold | 4 | 2 | 9.23 % | 6.57 % |
+| tt | 1 | 10 | 7.27 % | 5.49 % |
+| tt | 2 | 8 | 6.15 % | 6.15 % |
+| tt | 3 | 7 | 4.88 % | 5.28 % |
+| tt | 4 | 6 | 6.34 % | 6.33 % |
+| ss_cold | 1 | 4 | 7.38 % | 6.13 % |
+| ss_cold | 2 | 2 | 7.49 % | 6.40 % |
+| ss_cold | 3 | 0 | 9.45 % | 6.25 % |
+| ss_cold | 4 | 0 | 10.99 % | 7.87 % |
 
-The worst trimmed die reads 6.62 % at tt and 9.29 % at ss_cold, against the 10 % of the
-trim rows. The bandwidth profile is a close but not exact stand-in for gm, so a die can end
-a little worse than untrimmed (tt, seed 4). At ss_cold every die wants a low code, because
-the transitions overlap there and less p-pair gm lowers the bump where both pairs conduct.
-The record over 30 seeds at the five corners is doc/trim.md (`make trim`).
+The worst trimmed die reads 6.33 % at tt and 7.87 % at ss_cold, against the 10 % of the
+trim rows. With the input core alone extracted and before the fold was mended, the same
+seeds read 6.62 % and 9.29 %, at codes 9, 9, 8, 7 and 3, 3, 2, 2; the mend changed the
+untrimmed profiles as well. The bandwidth profile is a close but not exact stand-in for gm,
+so a die can end a little worse than untrimmed (tt, seed 3). At ss_cold every die wants a
+low code, because the transitions overlap there and less p-pair gm lowers the bump where
+both pairs conduct, and two of the four seeds now stop at code 0, the end of the DAC's
+range. The record over 30 seeds at the five corners is doc/trim.md (`make trim`), made
+before the fold was mended and not run again.
 
 ## Operating conditions
 
@@ -157,48 +161,58 @@ the passives against the transistors) are covered in Corner crossings.
 ## Results
 
 This table holds every row of the sign-off: the specification's rows, the own rows of
-signoff/clutchbuffer.toml, and the drawn core's rows of signoff/input_core.toml. The values
-come from `signoff run` on both configurations as CI runs them (`.ci/run` on a clean clone,
-build/signoff/NAME/report.json), at code 8 except for the trim rows, with each bench at every
-corner that its row names, and the value is the one at the worst corner. In the view column, "extracted core" means the input core as extracted from its
-layout with wiring capacitance and the other four blocks as schematics, which is how
-signoff/clutchbuffer.toml simulates the buffer. "Model" rows come from the Verilog-A model
-fitted at the same corner to block runs of that circuit.
+signoff/clutchbuffer.toml, and the drawn blocks' rows of signoff/input_core.toml,
+signoff/summing.toml and signoff/output_stage.toml. The values come from `signoff run` on
+each configuration on this state of the design (build/signoff/NAME/report.json;
+signoff/clutchbuffer.toml with -j 6, each block's with -j 1), at code 8 except for the trim
+rows, with each bench at every corner that its row names, and the value is the one at the
+worst corner. In the view column, "three blocks extracted" means the input core, the
+summing stage and the output stage as extracted from their layouts with wiring capacitance
+and the reference and control block as schematics, which is how signoff/clutchbuffer.toml
+simulates the buffer. A block's own configuration extracts that block alone. "Model" rows
+come from the Verilog-A model fitted at the same corner to block runs of that circuit.
 
 | row | figure | limit | value | worst corner | view | run |
 |---|---|---|---|---|---|---|
-| follower_error_tt | follower error, IN 0.1 V to VDD-0.1 V | at most 5 mV at tt | 0.19 mV, met | tt | extracted core | follower bench |
-| follower_error | follower error, IN 0.1 V to VDD-0.1 V | at most 10 mV | 0.78 mV, met | ff_hot | extracted core | follower bench |
-| gm_deviation | input gm deviation, Vcm 0 V to VDD | at most 20 % | 9.36 %, met | ss_cold | extracted core | gm bench |
-| gm_deviation_tt | input gm deviation at tt | at most 15 % | 5.38 %, met | tt | extracted core | gm bench |
-| gm_deviation_stretch | input gm deviation at tt (stretch) | at most 10 % | 5.38 %, met | tt | extracted core | gm bench |
-| core_gm_deviation | gm deviation of the drawn core, other blocks as schematics | at most 20 % | 9.36 %, met | ss_cold | extracted core (signoff/input_core.toml) | gm bench |
-| phase_margin | follower loop phase margin, Vcm 0.1 V to VDD-0.1 V | at least 55 deg | 63.82 deg, met | ff_hot | extracted core | loop bench |
-| gain_bandwidth | loop gain-bandwidth, Vcm 0.1 V to VDD-0.1 V | at least 4 MHz | 4.63 MHz, met | ss_cold | extracted core | loop bench |
-| replica_phase_margin | replica buffer loop phase margin | at least 55 deg | 64.28 deg, met | fs | extracted core | replica bench |
-| wake_up | settling to 1 mV after EN or PD | at most 2 us | 1.17 us, met | ss_cold | extracted core | wakeup bench |
-| supply_current | active quiescent current | at most 400 uA at tt | 361 uA, met | tt | extracted core | supply bench |
-| power_down_current | supply current in power-down | at most 1 uA | 0.18 uA, met | ff_hot | extracted core | powerdown bench |
-| output_off_leakage (own row) | current into OUT in power-down and standby | at most 1 uA | 0.13 uA, met | ff_hot | extracted core | powerdown bench |
-| reference_start_up | reference current after a 100 us supply ramp | at least 1 uA | 7.53 uA, met | ss_cold | extracted core | startup bench |
-| offset_low | offset at 0.1 V, mean and 3 sigma of 100 seeds | within 10 mV at tt | -5.71 mV, met | tt | extracted core | offset bench |
-| offset_mid | offset at VDD/2, mean and 3 sigma of 100 seeds | within 10 mV at tt | +5.38 mV, met | tt | extracted core | offset bench |
-| offset_high | offset at VDD-0.1 V, mean and 3 sigma of 100 seeds | within 10 mV at tt | -5.88 mV, met | tt | extracted core | offset bench |
-| model_ugf_agreement | largest UGF difference, model against transistors, over Vcm | at most 10 % | 1.57 %, met | tt | model against extracted core | model bench |
-| model_ugf_spread (own row) | (largest - smallest UGF) / mean of the model over Vcm | at most 30 % | 25.44 %, met | ff_hot | model | model bench |
-| follower_thd | THD at 10 kHz, 2.8 Vpp, 3.3 V (stretch) | at most -70 dB at tt | -88.6 dB, met | tt | model | model bench |
-| latch_up_ties (own row) | N+ areas farther than 20 um from a substrate tie | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
-| wide_metal_spacing (own row) | spaces below the wide-metal rules | 0 | 0, met | layout | drawn GDS (signoff/input_core.toml) | rules bench |
-| trim_dac_monotonic (own row) | smallest step of the trim DAC over its 16 codes, four seeds each | at least 1 % | 1.85 %, met | ss_cold | extracted core | trim_dac bench |
-| trim_deviation_tt (own row) | gm deviation at the code the trim procedure chose, four seeds | at most 10 % at tt | 6.62 %, met | tt | extracted core | trim bench |
-| trim_deviation_ss_cold (own row) | the same at ss_cold, four seeds | at most 10 % at ss_cold | 9.29 %, met | ss_cold | extracted core | trim bench |
+| follower_error_tt | follower error, IN 0.1 V to VDD-0.1 V | at most 5 mV at tt | 0.06 mV, met | tt | three blocks extracted | follower bench |
+| follower_error | follower error, IN 0.1 V to VDD-0.1 V | at most 10 mV | 0.88 mV, met | ff_hot | three blocks extracted | follower bench |
+| gm_deviation | input gm deviation, Vcm 0 V to VDD | at most 20 % | 9.30 %, met | ss_cold | three blocks extracted | gm bench |
+| gm_deviation_tt | input gm deviation at tt | at most 15 % | 5.39 %, met | tt | three blocks extracted | gm bench |
+| gm_deviation_stretch | input gm deviation at tt (stretch) | at most 10 % | 5.39 %, met | tt | three blocks extracted | gm bench |
+| core_gm_deviation | gm deviation of the drawn core, other blocks as schematics | at most 20 % | 9.30 %, met | ss_cold | input core extracted (signoff/input_core.toml) | gm bench |
+| phase_margin | follower loop phase margin, Vcm 0.1 V to VDD-0.1 V | at least 55 deg | 60.19 deg, met | ff_hot | three blocks extracted | loop bench |
+| gain_bandwidth | loop gain-bandwidth, Vcm 0.1 V to VDD-0.1 V | at least 4 MHz | 4.85 MHz, met | ss_cold | three blocks extracted | loop bench |
+| loop_gain_rails (own row) | DC loop gain at Vcm 0.1 V from each rail | at least 60 dB | 65.38 dB, met | ff_hot | three blocks extracted | loop bench |
+| loop_gain_mid (own row) | DC loop gain at VDD/2 | at least 80 dB | 84.38 dB, met | ff_hot | three blocks extracted | loop bench |
+| summing_phase_margin | follower loop phase margin with the summing stage drawn, other blocks as schematics | at least 55 deg | 61.77 deg, met | ff_hot | summing stage extracted (signoff/summing.toml) | loop bench |
+| output_stage_phase_margin | follower loop phase margin with the output stage drawn, other blocks as schematics | at least 55 deg | 62.55 deg, met | ff_hot | output stage extracted (signoff/output_stage.toml) | loop bench |
+| replica_phase_margin | replica buffer loop phase margin | at least 55 deg | 64.31 deg, met | fs | three blocks extracted | replica bench |
+| wake_up | settling to 1 mV after EN or PD | at most 2 us | 1.24 us, met | ss_cold | three blocks extracted | wakeup bench |
+| wake_up_excursion (own row) | OUT outside the span from its level at the edge to its final value | at most 50 mV | 30.37 mV, met | sf | three blocks extracted | wakeup bench |
+| supply_current | active quiescent current | at most 400 uA at tt | 361 uA, met | tt | three blocks extracted | supply bench |
+| power_down_current | supply current in power-down | at most 1 uA | 0.17 uA, met | ff_hot | three blocks extracted | powerdown bench |
+| output_off_leakage (own row) | current into OUT in power-down and standby | at most 1 uA | 0.12 uA, met | ff_hot | three blocks extracted | powerdown bench |
+| reference_start_up | reference current after a 100 us supply ramp | at least 1 uA | 7.53 uA, met | ss_cold | three blocks extracted | startup bench |
+| offset_low | offset at 0.1 V, mean and 3 sigma of 100 seeds | within 10 mV at tt | -6.60 mV, met | tt | three blocks extracted | offset bench |
+| offset_mid | offset at VDD/2, mean and 3 sigma of 100 seeds | within 10 mV at tt | -5.35 mV, met | tt | three blocks extracted | offset bench |
+| offset_high | offset at VDD-0.1 V, mean and 3 sigma of 100 seeds | within 10 mV at tt | -5.70 mV, met | tt | three blocks extracted | offset bench |
+| model_ugf_agreement | largest UGF difference, model against transistors, over Vcm | at most 10 % | 2.96 %, met | sf | model against three blocks extracted | model bench |
+| model_ugf_spread (own row) | (largest - smallest UGF) / mean of the model over Vcm | at most 30 % | 24.35 %, met | ff_hot | model | model bench |
+| follower_thd | THD at 10 kHz, 2.8 Vpp, 3.3 V (stretch) | at most -70 dB at tt | -89.9 dB, met | tt | model | model bench |
+| latch_up_ties (own row) | N+ areas farther than 20 um from a substrate tie | 0 | 0, met | layout | drawn GDS of each block | rules bench |
+| wide_metal_spacing (own row) | spaces below the wide-metal rules | 0 | 0, met | layout | drawn GDS of each block | rules bench |
+| trim_dac_monotonic (own row) | smallest step of the trim DAC over its 16 codes, four seeds each | at least 1 % | 1.85 %, met | ss_cold | three blocks extracted | trim_dac bench |
+| trim_deviation_tt (own row) | gm deviation at the code the trim procedure chose, four seeds | at most 10 % at tt | 6.33 %, met | tt | three blocks extracted | trim bench |
+| trim_deviation_ss_cold (own row) | the same at ss_cold, four seeds | at most 10 % at ss_cold | 7.87 %, met | ss_cold | three blocks extracted | trim bench |
 | DRC and LVS of the input core | kit's KLayout deck, Magic and Netgen | clean, match | clean, 62 devices and 12 ports match | layout | drawn GDS (signoff/input_core.toml) | drc, lvs |
+| DRC and LVS of the summing stage | kit's KLayout deck, Magic and Netgen | clean, match | clean, 68 devices and 14 ports match | layout | drawn GDS (signoff/summing.toml) | drc, lvs |
+| DRC and LVS of the output stage | kit's KLayout deck, Magic and Netgen | clean, match | clean, 18 devices and 10 ports match | layout | drawn GDS (signoff/output_stage.toml) | drc, lvs |
 
 The gm rows are the input stage's incremental gm at the closed follower's operating point,
-read at 10 kHz with the loop opened for AC, where it lies within 0.25 % of the gm at DC
-(design note, measuring gm). Extraction adds only capacitance, so they read the same on the
-schematic and on the extracted core, while the layout shows in the loop rows and in |gm| at
-5 MHz, which no row bounds.
+read at 10 kHz with the loop opened for AC, where it lay within 0.25 % of the gm at DC
+when the bench was written (design note, measuring gm). Extraction adds only capacitance,
+so they read the same on the schematic and on the extracted blocks, while the layout shows
+in the loop rows and in |gm| at 5 MHz, which no row bounds.
 
 ### Open items
 
@@ -207,10 +221,11 @@ design failures document.
 
 | item | reason |
 |---|---|
-| offset at ff, 125 C, 3.0 V | At this crossing, which CI does not run, offset_low reads +10.11 mV against 10 mV (+10.88 mV before the replica resize). Near VSS the fold's MPC1 and MPC2 run in triode and the low-end gain falls. |
-| output-stage gain | At 0.1 V from a rail under the load the output stage's gain is 4.0 (NMOS) and 4.7 (PMOS) at ff_hot, against the 10 that the architecture asks for. The loop gain at DC falls to about 42 dB at Vcm = 0.1 V at ff_hot, which sets the follower error and the low-frequency PSRR there. Every follower row is met with it. |
+| output-stage gain | At 0.1 V from a rail under the load the output stage's gain is 3.54 (NMOS) and 4.09 (PMOS) at ff_hot, against the 10 that the architecture asks for (three attempts). The loop gain rows near the rails (at least 60 dB) and the follower rows are met with it at the five corners. |
+| loop gain at the ff, 125 C crossings | At the corner crossings that CI does not run the own loop gain rows read 57.6 dB near the rails and 75.3 dB at mid-rail at ff, 125 C, 3.0 V, and 77.1 dB at mid-rail at ff, 125 C, 3.6 V with wcs passives. No attempt has been made at them yet. |
 | shifter pole | The shifter's -3 dB point at Vcm = 0.1 V is 11.1 to 15.2 MHz (12.5 to 17.5 MHz before the larger shifter mirror), below the 5 x GBW (40 MHz) that the architecture asks for. The phase margin row is met at every corner. |
-| trim over 30 seeds | The procedure leaves two of 30 seeds over 10 % at ss_cold (worst 12.0 %, at code 0, the end of the DAC's range) and two at ff_hot (worst 10.5 %), where seven seeds end worse than untrimmed (doc/trim.md). The trim rows on four seeds are met. |
+| standby current | The supply current with EN low is 32.4 uA at ff_hot, against the architecture's 30 uA; no row bounds it. |
+| trim over 30 seeds | With the input core alone extracted and before the fold was mended, the procedure left two of 30 seeds over 10 % at ss_cold (worst 12.0 %, at code 0, the end of the DAC's range) and two at ff_hot (worst 10.5 %), where seven seeds end worse than untrimmed (doc/trim.md). The trim rows on four seeds are met. |
 
 ## Figures
 
@@ -280,9 +295,9 @@ loop bench reads the magnitude.
 
 ![wake-up from both edges](wakeup.png)
 
-Run: wakeup bench at tt, ss_cold and ff_hot. View: extracted core. The plot was drawn
-before the wake-up sequence below and still shows the former dip of OUT toward VSS, so its
-curves are not those of the tables.
+Run: wakeup bench at tt, ss_cold and ff_hot (plot, `make datasheet`) and at the five
+corners (tables, `signoff run signoff/clutchbuffer.toml -j 6`). View: three blocks
+extracted.
 
 Each case starts with OUT at high impedance, resting at VDD/2 through the load. Solid lines
 start from standby (EN rising, PD low) and dashed lines from power-down (PD falling, EN
@@ -296,28 +311,29 @@ along.
 
 | corner | EN edge, 0.1 V | PD edge, 0.1 V | EN edge, VDD-0.1 V | PD edge, VDD-0.1 V |
 |---|---|---|---|---|
-| tt | 0.96 us | 0.92 us | 0.92 us | 0.88 us |
-| ss_cold | 1.25 us | 1.22 us | 1.12 us | 1.08 us |
-| ff_hot | 0.69 us | 0.67 us | 0.76 us | 0.73 us |
-| sf | 0.95 us | 0.91 us | 0.91 us | 0.87 us |
-| fs | 0.97 us | 0.93 us | 0.93 us | 0.88 us |
+| tt | 0.95 us | 0.91 us | 0.91 us | 0.87 us |
+| ss_cold | 1.24 us | 1.20 us | 1.11 us | 1.07 us |
+| ff_hot | 0.67 us | 0.65 us | 0.76 us | 0.73 us |
+| sf | 0.94 us | 0.90 us | 0.90 us | 0.86 us |
+| fs | 0.96 us | 0.92 us | 0.92 us | 0.88 us |
 
 On the way OUT leaves the span between VDD/2 and its final value by at most the excursion
-below, which the own row wake_up_excursion bounds at 50 mV. With IN at 0.1 V OUT first rises
-by up to 33 mV when the output stage turns on, and at the end of its slew it undershoots
-0.1 V by 8 to 18 mV. With IN at VDD-0.1 V it dips by 11 to 20 mV just after the edge, when
-the input pairs' tails start, and overshoots by 3 to 16 mV.
+below, which the own row wake_up_excursion bounds at 50 mV. In the run with the input core alone
+extracted, with IN at 0.1 V OUT first rose by up to 33 mV when the output stage turned on,
+and at the end of its slew it undershot 0.1 V by 8 to 18 mV; with IN at VDD-0.1 V it dipped
+by 11 to 20 mV just after the edge, when the input pairs' tails start, and overshot by 3 to
+16 mV. Those parts were not read again from the present runs, whose totals are below.
 
 | corner | EN edge, 0.1 V | PD edge, 0.1 V | EN edge, VDD-0.1 V | PD edge, VDD-0.1 V |
 |---|---|---|---|---|
-| tt | 28.9 mV | 31.7 mV | 12.5 mV | 17.2 mV |
-| ss_cold | 26.5 mV | 28.4 mV | 13.2 mV | 15.7 mV |
-| ff_hot | 21.4 mV | 20.8 mV | 15.9 mV | 18.0 mV |
-| sf | 30.7 mV | 33.1 mV | 10.7 mV | 14.8 mV |
-| fs | 27.3 mV | 30.3 mV | 14.5 mV | 20.0 mV |
+| tt | 28.9 mV | 29.2 mV | 11.0 mV | 15.8 mV |
+| ss_cold | 26.6 mV | 26.6 mV | 11.9 mV | 14.4 mV |
+| ff_hot | 18.6 mV | 17.1 mV | 20.0 mV | 19.6 mV |
+| sf | 30.0 mV | 30.4 mV | 9.4 mV | 13.6 mV |
+| fs | 27.6 mV | 27.8 mV | 12.8 mV | 18.4 mV |
 
-Both tables come from `signoff sim signoff/clutchbuffer.toml wakeup --corner
-tt,ss_cold,ff_hot,sf,fs -j 2` on the extracted core. The hold costs about 0.05 us of
+With the input core alone extracted the same bench read up to 33.1 mV (sf, PD edge,
+0.1 V). The hold costs about 0.05 us of
 settling at tt and 0.09 us at ss_cold against the sequence without it, which let OUT fall to
 near VSS first and left it up to 1054 mV outside the span (design failures document,
 wake-up excursion). The off clamps hold the fold nodes at a rail until the edge, and the
@@ -421,22 +437,32 @@ The specification bounds the active current at tt only (400 uA).
 
 ### Behavioural model
 
-Run: model bench of `signoff run signoff/clutchbuffer.toml` in CI at tt, ss_cold, ff_hot,
-sf and fs. View: the Verilog-A model (model/clutchbuffer.va) fitted at each corner
-to block runs of the extracted-core circuit, against the transistors' own loop run.
+Run: model bench, `signoff sim signoff/clutchbuffer.toml model --corner
+tt,ss_cold,ff_hot,sf,fs -j 5`, the same bench that CI runs. View: the Verilog-A model
+(model/clutchbuffer.va) fitted at each corner to block runs of the circuit with three
+blocks extracted, against the transistors' own loop run.
 
 | corner | UGF, model against transistors, worst over Vcm | model UGF spread over Vcm |
 |---|---|---|
-| tt | 1.57 % | 21.7 % |
-| ss_cold | 1.49 % | 17.9 % |
-| ff_hot | 0.70 % | 25.4 % |
-| sf | 1.44 % | 19.8 % |
-| fs | 1.54 % | 23.6 % |
+| tt | 2.12 % | 19.5 % |
+| ss_cold | 1.19 % | 17.0 % |
+| ff_hot | 1.02 % | 24.4 % |
+| sf | 2.96 % | 21.0 % |
+| fs | 0.92 % | 20.7 % |
+
+With the fold mended the summing nodes' own conductance is near zero, and the stages' DC
+loop gain turns sign over part of the range at every corner but ss_cold (the model bench
+prints at how many points). The fit takes the gain's magnitude there, which sets the model's
+DC gain but not its UGF (design failures document, the summing node's conductance near
+zero). The bench also prints the stage fit's worst error over the fitted band at any Vcm:
+0.94 % at ff_hot, 2.70 % at fs and 5.41 % at ss_cold, but 100.00 % at tt and sf, where
+at some point the fitted response departs from the circuit's in full. That point has not
+been traced; the UGF rows above are met with it.
 
 The model carries gm(Vcm) of both pairs as tables, the shifter's response in the p path,
 the stages' gain, Miller capacitance, second pole and zero as tables over V(OUT), the
 output swing, the slew limit and the three modes with their supply currents. As a
-follower at tt (3.3 V) it gives a THD of -88.6 dB for 10 kHz at 2.8 Vpp, from ten periods
+follower at tt (3.3 V) it gives a THD of -89.9 dB for 10 kHz at 2.8 Vpp, from ten periods
 after one to settle and harmonics 2 to 10. Its phase margin reads up to 7 deg above the
 transistors', its wake-up is instant, and it carries no noise or offset. doc/model.md
 describes its equations and fit.

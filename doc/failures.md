@@ -498,12 +498,15 @@ ss_cold), and the model bench's block runs lost every point from 2.2 V up at tt,
 "The operating point could not be simulated successfully" after gmin and source stepping.
 Both benches solve each AC point's operating point from cold, with the follower closed
 through a 1 GH inductor from OUT to the drive node, which reaches SENSE through the drive's
-1 kohm. Scratch copies of both run folders at 2.2, 2.6 and 3.0 V (ngspice -b, one `op` a
+1 kohm. Scratch copies of both run folders (ngspice -b, one `op` a
 point) showed that the cells are not at fault: the loop bench's deck on the same cells
-converged at all three, either block as a schematic converged, and neither KLU nor Sparse,
-pivrel 0.1, no shunt, gmin 1e-11, itl1 1000 or 100 gmin and source steps helped. The
-inductor landed on SENSE itself, so that SENSE sits on OUT at DC without the resistor
-between them, converged at every point of both decks. The resistor carries no DC current,
+converged at 2.2, 2.6 and 3.0 V, and either block as a schematic converged. In the gm deck
+on KLU, pivrel 0.1, no shunt, gmin 1e-11, itl1 1000 and 100 gmin and source steps did not
+help at 2.2 V, while Sparse 1.3 converged at 0.95 and 2.2 V. In the model deck, on
+ngspice's default solver (KLU in ngspice 45), a shunt, the reference's nodeset and the
+transient fallback made no difference at 2.2, 2.6 and 3.0 V. The inductor landed on SENSE
+itself, so that SENSE sits on OUT at DC without the resistor between them, converged at
+every point tried in both decks. The resistor carries no DC current,
 and at the AC runs' 10 kHz the inductor is 63 Tohm across it, so the reading does not
 change. The gm, model and shifter benches now close the loop that way. `signoff sim
 signoff/clutchbuffer.toml gm --corner tt` then read 5.39 %, and the model bench at tt
@@ -518,6 +521,15 @@ bench takes from it: `signoff sim signoff/clutchbuffer.toml trim --corner ss_col
 read the same figures as on KLU (7.87 % at ss_cold and 6.33 % at tt, worst seeds).
 KLU was chosen when the extracted core was simulated finger by finger, where Sparse 1.3
 stalled; the merged netlists removed that.
+
+The model bench's block runs, on ngspice 45's default solver KLU, then lost the planted
+R_S slip's DC sweep at VDD and eight AC points at ss_cold, so its fault run ended in an
+error there instead of a miss, and the model fitted to the slip at tt stopped its THD run
+at 0.5 ns. The block runs now use Sparse 1.3 at a pivot threshold of 0.1, which converged
+every point of the slip and of the good circuit at the five corners, a lost point runs
+again on KLU before it is moved, and the THD run uses a relative tolerance of 1e-6
+(model note, agreement; `signoff run signoff/clutchbuffer.toml
+--only faults -j 3` then read the slip's UGF spread at 28.5 % to 42.8 %).
 
 ## gm bench under mismatch
 

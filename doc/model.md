@@ -78,30 +78,43 @@ taken from numpy's FFT. The defaults in the Verilog-A file are the tt fit.
 
 ## Agreement
 
-These figures come from the model bench in `signoff run signoff/clutchbuffer.toml` as CI
-runs it (the same run as the results table of the datasheet), the model against the
-transistors with the extracted input core.
+These figures come from the model bench as CI runs it (`signoff sim
+signoff/clutchbuffer.toml model --corner tt,ss_cold,ff_hot,sf,fs -j 5`, the same bench and
+view as the datasheet's model table), the model against the transistors with the three
+drawn blocks extracted.
 
 | corner | UGF error, worst over Vcm | UGF spread, model | UGF spread, transistors | lowest margin, model | lowest margin, transistors |
 |---|---|---|---|---|---|
-| tt | 1.57 % | 21.7 % | 21.7 % | 71.6 deg | 65.8 deg |
-| ss_cold | 1.49 % | 17.9 % | 18.2 % | 70.6 deg | 65.6 deg |
-| ff_hot | 0.70 % | 25.4 % | 25.4 % | 70.0 deg | 63.8 deg |
-| sf | 1.44 % | 19.8 % | 19.8 % | 71.7 deg | 66.0 deg |
-| fs | 1.54 % | 23.6 % | 23.7 % | 71.6 deg | 65.7 deg |
+| tt | 2.12 % | 19.5 % | 19.3 % | 69.6 deg | 63.9 deg |
+| ss_cold | 1.19 % | 17.0 % | 15.9 % | 69.4 deg | 64.1 deg |
+| ff_hot | 1.02 % | 24.4 % | 24.9 % | 67.1 deg | 60.2 deg |
+| sf | 2.96 % | 21.0 % | 17.5 % | 69.9 deg | 63.9 deg |
+| fs | 0.92 % | 20.7 % | 21.2 % | 69.4 deg | 63.7 deg |
 
-The follower THD of the model at tt is -88.6 dB. With the R_S slip of
+The follower THD of the model at tt is -89.9 dB. With the R_S slip of
 tests/faults/shifter_ratio_slip.patch the model fitted to the slipped circuit reads a UGF
-spread of 31.7 % (ss_cold) to 43.3 % (ff_hot), which fails the own row model_ugf_spread
-(at most 30 %) at every corner (`signoff sim signoff/clutchbuffer.toml model --corner
-tt,ss_cold,ff_hot,sf,fs -j 5` on a patched copy, and the fault run of `signoff run`). The
-block runs' deck shunts every node with 1 Tohm and lets KLU pivot at 1e-2, as the gm bench
-does. Without that, the slipped circuit's DC sweep at tt found no first operating point
-and the fault run ended in an error instead of a miss.
+spread of 37.8 % (tt), 28.5 % (ss_cold), 42.8 % (ff_hot), 37.8 % (sf) and 38.8 % (fs),
+which fails the own row model_ugf_spread (at most 30 %) at every corner but ss_cold (the
+fault run of `signoff run signoff/clutchbuffer.toml --only faults -j 3`, three blocks
+extracted). With the input core alone extracted it read 31.7 % at ss_cold. The
+block runs' deck shunts every node with 1 Tohm. Without that, the slipped circuit's DC
+sweep at tt found no first operating point and the fault run ended in an error instead of
+a miss.
 
 In the slipped circuit at sf and ss_cold one AC operating point of the block runs settled
 away from the follower, and the bench ran that point again 5 mV away, as it does for any
 block run that fails or shows a loop gain under 20 dB.
+
+With the three drawn blocks extracted, the slipped circuit at ss_cold, on ngspice 45's
+default solver KLU, lost the DC sweep's last point and eight AC points at a pivot threshold
+of 1e-2, and twelve AC points at 0.1, at Vcm and 5 mV above alike, so the fault run ended in
+an error at ss_cold. On Sparse 1.3 at 0.1 every point of the slipped and of the good
+circuit converged at the five corners. The block runs now use Sparse 1.3, and a point that
+still fails runs again on KLU at 1e-2 (which solved those twelve points 5 mV above in a
+scratch run) before it is moved 5 mV either way (RETRIES in benches/model.py).
+At tt the slipped circuit's model also stopped the THD run at 0.5 ns with its time step
+too small at a relative tolerance of 1e-7; the THD run now uses 1e-6, which reads the good
+circuit's THD at tt within 0.001 dB of the former setting.
 
 ## Limits of the model
 
