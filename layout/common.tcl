@@ -135,6 +135,17 @@ proc nets_of {items} {
     return $nets
 }
 
+# the gate nets and the strip nets of a list of slots, each first seen first
+proc slot_nets {slots} {
+    set gate_nets {}
+    set strip_nets {}
+    foreach slot $slots {
+        lappend gate_nets [lindex $slot 5]
+        lappend strip_nets [lindex $slot 3] [lindex $slot 4]
+    }
+    return [list [nets_of $gate_nets] [nets_of $strip_nets]]
+}
+
 # A row of single fingers, gates up and strips down. A slot is
 # {kind w l left right gate}. Returns the gate and strip ends as {x y net}.
 proc place_row {x0 y_centre slots} {
@@ -200,15 +211,8 @@ proc stack_rows {x0 y_top rows {extra_gate {}}} {
     set index 0
     foreach slots $rows {
         set tallest [row_height $slots]
-        set gate_nets {}
-        set strip_nets {}
-        foreach slot $slots {
-            lappend gate_nets [lindex $slot 5]
-            lappend strip_nets [lindex $slot 3] [lindex $slot 4]
-        }
-        if {$index == 0} { set gate_nets [concat $extra_gate $gate_nets] }
-        set gate_nets [nets_of $gate_nets]
-        set strip_nets [nets_of $strip_nets]
+        lassign [slot_nets $slots] gate_nets strip_nets
+        if {$index == 0} { set gate_nets [nets_of [concat $extra_gate $gate_nets]] }
 
         set gate_lanes [channel $gate_nets [expr {$y - 0.4}]]
         set y [expr {$y - [channel_height $gate_nets] - 0.4}]

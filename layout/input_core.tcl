@@ -180,16 +180,7 @@ set y [ring_group well $x0 [expr {$x0 + 2.2}] $y [concat $mirror_rows $p_rows [l
 # followers, one n-well and tie ring each, on shared channels
 set follower_groups [list [list $follower_plus FOLLOW_P] [list $follower_replica REP_F] \
     [list $follower_minus FOLLOW_M]]
-set gate_nets {}
-set strip_nets {}
-foreach group $follower_groups {
-    foreach slot [lindex $group 0] {
-        lappend gate_nets [lindex $slot 5]
-        lappend strip_nets [lindex $slot 3] [lindex $slot 4]
-    }
-}
-set gate_nets [nets_of $gate_nets]
-set strip_nets [nets_of $strip_nets]
+lassign [slot_nets [concat {*}[lmap group $follower_groups {lindex $group 0}]]] gate_nets strip_nets
 set gate_lanes [channel $gate_nets [expr {$y - 0.4}]]
 set y [expr {$y - [channel_height $gate_nets] - 0.4 - 2.4}]
 set follower_half [expr {$follower_w / 2.0}]

@@ -144,16 +144,7 @@ set y [ring_group well $x0 [expr {$x0 + 2.2}] $y [concat $source_rows $p_cascode
 # Wake-up row between the two groups, outside the trunks of DN_P, DP_P, GP and GN:
 # the NMOS in a substrate ring, then the PMOS in an n-well ring, on shared channels.
 set wake_groups [list [list $wake_n_row substrate VSS] [list $wake_p_row well VDD]]
-set gate_nets {}
-set strip_nets {}
-foreach group $wake_groups {
-    foreach slot [lindex $group 0] {
-        lappend gate_nets [lindex $slot 5]
-        lappend strip_nets [lindex $slot 3] [lindex $slot 4]
-    }
-}
-set gate_nets [nets_of $gate_nets]
-set strip_nets [nets_of $strip_nets]
+lassign [slot_nets [concat {*}[lmap group $wake_groups {lindex $group 0}]]] gate_nets strip_nets
 set wake_half [expr {[row_height [concat $wake_n_row $wake_p_row]] / 2.0}]
 
 # ON_DELAY takes the bottom of the gate channel and the top of the strip channel, so
