@@ -139,32 +139,26 @@ def read_loop_points(path):
     return points
 
 
-SETTLED = re.compile(r"(x\w+\.out): settled (\S+) us after the edge")
-EXCURSION = re.compile(r"(x\w+\.out): excursion (\S+) mV, from \S+ V at the edge toward \S+ V")
-WAKE_KINDS = {"settled": (SETTLED, "settling times"), "excursion": (EXCURSION, "excursions")}
+WAKE_LINE = re.compile(r"(x\w+\.out): (?:settled (\S+) us after the edge|"
+                       r"excursion (\S+) mV, from \S+ V at the edge toward \S+ V)")
+# the group of WAKE_LINE that holds each kind of figure, and its name in messages
+WAKE_KINDS = {"settled": (2, "settling times"), "excursion": (3, "excursions")}
 WAKE_CASES = ("xen_low.out", "xpd_low.out", "xen_high.out", "xpd_high.out")
 
 
 def read_wake(path, kind):
     """One figure of each wake-up case from the wakeup bench's log: 'settled' (us from the
-    edge) or 'excursion' (mV outside the span). A case's line of either kind that matches
-    neither pattern is garbled."""
-    pattern, title = WAKE_KINDS[kind]
+    edge) or 'excursion' (mV outside the span). A case's line that is neither is garbled."""
+    group, title = WAKE_KINDS[kind]
     prefixes = tuple(f"{case}:" for case in WAKE_CASES)
     found = {}
-    for line in read_text(path).splitlines():
-        if not line.startswith(prefixes):
-            continue
-        text = line.strip()
-        if not any(other.fullmatch(text) for other, _ in WAKE_KINDS.values()):
-            raise RunError(f"{path}: garbled line {text!r}")
-        match = pattern.fullmatch(text)
-        if not match:
+    for match in matched_lines(path, prefixes, WAKE_LINE):
+        if match.group(group) is None:
             continue
         case = match.group(1)
         if case in found:
             raise RunError(f"{path}: two {title} for {case}")
-        found[case] = number(match.group(2), f"{path}: {case}")
+        found[case] = number(match.group(group), f"{path}: {case}")
     if sorted(found) != sorted(WAKE_CASES):
         raise RunError(f"{path}: {title} for {', '.join(sorted(found)) or 'no case'}, "
                        f"expected {', '.join(WAKE_CASES)}")
@@ -290,14 +284,13 @@ def summary(root):
     worst_line("loop UGF over Vcm", bandwidths, "MHz", False)
     worst_line("loop DC gain over Vcm", gains, "dB", False)
 
-    for case in WAKE_CASES:
-        settled = {corner: read_settling(run_folder(root, "wakeup", corner) / "run.log")[case]
-                   for corner in EDGES}
-        worst_line(f"wake-up settling, {case}", settled, "us", True)
-    for case in WAKE_CASES:
-        excursions = {corner: read_excursion(run_folder(root, "wakeup", corner) / "run.log")[case]
-                      for corner in EDGES}
-        worst_line(f"wake-up excursion, {case}", excursions, "mV", True)
+    wake_logs = {corner: run_folder(root, "wakeup", corner) / "run.log" for corner in EDGES}
+    for reader, name, unit in ((read_settling, "settling", "us"),
+                               (read_excursion, "excursion", "mV")):
+        figures = {corner: reader(log) for corner, log in wake_logs.items()}
+        for case in WAKE_CASES:
+            worst_line(f"wake-up {name}, {case}",
+                       {corner: figures[corner][case] for corner in EDGES}, unit, True)
 
     steps = {corner: read_figures(run_folder(root, "step", corner) / "run.log", STEP_FIGURES)
              for corner in EDGES}
