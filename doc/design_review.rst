@@ -219,7 +219,7 @@ Fourth review
 
 The fourth reading covered the trim, a DC path in every mode, the UGF over Vcm and the
 plan to draw every block, against the circuit as built. H1 and H2 came from runs on the
-drawn core made at the same time.
+drawn core made at the same time, H3 from a later run with three blocks drawn.
 
 .. list-table::
    :header-rows: 1
@@ -301,3 +301,9 @@ drawn core made at the same time.
        seeds at ss_cold, and the trim deck retries a failed point once at 0.1.
      - gm bench with samples, 30 seeds at tt and ss_cold in the design note; a seeded run
        kept as a test case of the gm post script.
+   * - H3
+     - At IN = VDD/2 OUT dips over 50 mV as the output stage turns on; the excursion row
+       reads rail inputs only.
+     - low
+     - README and datasheet state the row for inputs near the rails.
+     - not covered at mid-rail.

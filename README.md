@@ -187,7 +187,7 @@ core extracted and the other four blocks as schematics.
 | loop_gain_mid (own row) | at least 80 dB | 84.38 dB | ff_hot | three blocks extracted | loop bench |
 | follower_error | at most 10 mV | 0.88 mV | ff_hot | three blocks extracted | follower bench |
 | wake_up | at most 2 us | 1.24 us | ss_cold | three blocks extracted | wakeup bench |
-| wake_up_excursion (own row) | at most 50 mV | 30.37 mV | sf | three blocks extracted | wakeup bench |
+| wake_up_excursion (own row), inputs at 0.1 V and VDD-0.1 V | at most 50 mV | 30.37 mV; with IN at VDD/2 OUT dips by more than 50 mV, so the row is failing there | sf | three blocks extracted | wakeup bench |
 | supply_current | at most 400 uA at tt | 361 uA | tt | three blocks extracted | supply bench |
 | power_down_current | at most 1 uA | 0.17 uA | ff_hot | three blocks extracted | powerdown bench |
 | offset_low, offset_mid, offset_high | within 10 mV at tt | -6.60, -5.35, -5.70 mV | tt | three blocks extracted | offset bench, 100 seeds |

@@ -188,7 +188,7 @@ come from the Verilog-A model fitted at the same corner to block runs of that ci
 | output_stage_phase_margin | follower loop phase margin with the output stage drawn, other blocks as schematics | at least 55 deg | 62.55 deg, met | ff_hot | output stage extracted (signoff/output_stage.toml) | loop bench |
 | replica_phase_margin | replica buffer loop phase margin | at least 55 deg | 64.31 deg, met | fs | three blocks extracted | replica bench |
 | wake_up | settling to 1 mV after EN or PD | at most 2 us | 1.24 us, met | ss_cold | three blocks extracted | wakeup bench |
-| wake_up_excursion (own row) | OUT outside the span from its level at the edge to its final value | at most 50 mV | 30.37 mV, met | sf | three blocks extracted | wakeup bench |
+| wake_up_excursion (own row) | OUT outside the span from its level at the edge to its final value, inputs at 0.1 V and VDD-0.1 V | at most 50 mV | 30.37 mV, met; with IN at VDD/2 OUT dips by more than 50 mV, so the row is failing there | sf | three blocks extracted | wakeup bench |
 | supply_current | active quiescent current | at most 400 uA at tt | 361 uA, met | tt | three blocks extracted | supply bench |
 | power_down_current | supply current in power-down | at most 1 uA | 0.17 uA, met | ff_hot | three blocks extracted | powerdown bench |
 | output_off_leakage (own row) | current into OUT in power-down and standby | at most 1 uA | 0.12 uA, met | ff_hot | three blocks extracted | powerdown bench |
@@ -317,9 +317,11 @@ along.
 | sf | 0.94 us | 0.90 us | 0.90 us | 0.86 us |
 | fs | 0.96 us | 0.92 us | 0.92 us | 0.88 us |
 
-On the way OUT leaves the span between VDD/2 and its final value by at most the excursion
-below, which the own row wake_up_excursion bounds at 50 mV. In the run with the input core alone
-extracted, with IN at 0.1 V OUT first rose by up to 33 mV when the output stage turned on,
+With IN at 0.1 V or VDD-0.1 V, OUT leaves the span between VDD/2 and its final value on
+the way by at most the excursion below, which the own row wake_up_excursion bounds at 50 mV.
+With IN near VDD/2, OUT dips by more than 50 mV as the output stage turns on, and then
+settles within the specification's 2 us wake-up time. In the run with the input core
+alone extracted, with IN at 0.1 V OUT first rose by up to 33 mV when the output stage turned on,
 and at the end of its slew it undershot 0.1 V by 8 to 18 mV; with IN at VDD-0.1 V it dipped
 by 11 to 20 mV just after the edge, when the input pairs' tails start, and overshot by 3 to
 16 mV. Those parts were not read again from the present runs, whose totals are below.
